@@ -1,0 +1,218 @@
+// ----------------------------------------------------------------------------
+// emit.rs : SPICE, GDS and LEF views of a layout
+// ----------------------------------------------------------------------------
+
+use std::fmt::Write as _;
+
+use gds21::{GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+use lef21::{
+    LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection, LefPinUse, LefPoint,
+    LefPort, LefShape,
+};
+
+use crate::Error;
+use crate::desc::{Description, Direction};
+use crate::geom::{Rect, bounding_box};
+use crate::layout::Layout;
+use crate::tech::{Layer, Purpose, Tech};
+
+// ============================================================================
+// SPICE
+// ============================================================================
+
+pub fn spice(layout: &Layout, desc: &Description) -> String {
+    let mut text = String::new();
+    let ports: Vec<&str> = desc.pins.iter().map(|p| p.name.as_str()).collect();
+    let _ = writeln!(text, "* {} : written by thicket from {}", layout.name, desc.source);
+    let _ = writeln!(text, ".subckt {} {}", layout.name, ports.join(" "));
+    for device in &layout.instances {
+        let _ = writeln!(
+            text,
+            "X{} {} {} {} {} {} w={}u l={}u ng={} m=1",
+            device.name,
+            device.d,
+            device.g,
+            device.s,
+            device.b,
+            device.mos.model(),
+            device.w as f64 / 1000.0,
+            device.l as f64 / 1000.0,
+            device.fingers
+        );
+    }
+    let _ = writeln!(text, ".ends {}", layout.name);
+    text
+}
+
+// ============================================================================
+// GDS
+// ============================================================================
+
+// Fixed stamp, so that one description always gives the same bytes
+fn stamp() -> GdsDateTimes {
+    let time = GdsDateTime { year: 70, month: 1, day: 1, hour: 0, minute: 0, second: 0 };
+    GdsDateTimes { modified: time.clone(), accessed: time }
+}
+
+pub fn gds_library(name: &str, structs: Vec<GdsStruct>) -> GdsLibrary {
+    let mut library = GdsLibrary::new(name);
+    library.units = GdsUnits::new(1e-3, 1e-9);
+    library.dates = stamp();
+    library.structs = structs;
+    library
+}
+
+pub fn gds(layout: &Layout, tech: &Tech) -> Result<Vec<u8>, Error> {
+    let mut cell = GdsStruct::new(layout.name.as_str());
+    cell.dates = stamp();
+    for shape in &layout.shapes {
+        let (layer, datatype) = tech.gds_layer(shape.layer, Purpose::Drawing)?;
+        cell.elems.push(boundary(layer, datatype, &shape.rect));
+    }
+    for pin in &layout.pins {
+        let (layer, datatype) = tech.gds_layer(pin.layer, Purpose::Pin)?;
+        cell.elems.push(boundary(layer, datatype, &pin.rect));
+        let at = GdsPoint::new(pin.rect.center_x() as i32, pin.rect.center_y() as i32);
+        for purpose in [Purpose::Drawing, Purpose::Pin, Purpose::Text] {
+            let (layer, texttype) = tech.gds_layer(pin.layer, purpose)?;
+            cell.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+                string: pin.name.clone(),
+                layer,
+                texttype,
+                xy: at.clone(),
+                ..Default::default()
+            }));
+        }
+    }
+    let library = gds_library(&layout.name, vec![cell]);
+    let mut bytes = Vec::new();
+    library.write(&mut bytes).map_err(|e| Error::new(layout.name.clone(), "gds", format!("cannot write: {e:?}")))?;
+    Ok(bytes)
+}
+
+fn boundary(layer: i16, datatype: i16, rect: &Rect) -> GdsElement {
+    let (x0, y0, x1, y1) = (rect.x0 as i32, rect.y0 as i32, rect.x1 as i32, rect.y1 as i32);
+    GdsElement::GdsBoundary(GdsBoundary {
+        layer,
+        datatype,
+        xy: vec![
+            GdsPoint::new(x0, y0),
+            GdsPoint::new(x1, y0),
+            GdsPoint::new(x1, y1),
+            GdsPoint::new(x0, y1),
+            GdsPoint::new(x0, y0),
+        ],
+        ..Default::default()
+    })
+}
+
+// ============================================================================
+// LEF
+// ============================================================================
+
+fn decimal(nm: i64) -> LefDecimal {
+    LefDecimal::new(nm, 3).normalize()
+}
+
+fn lef_rect(layer: &str, rects: &[Rect]) -> LefLayerGeometries {
+    LefLayerGeometries {
+        layer_name: layer.to_string(),
+        geometries: rects
+            .iter()
+            .map(|r| LefGeometry::Shape(LefShape::Rect(LefPoint::new(decimal(r.x0), decimal(r.y0)), LefPoint::new(decimal(r.x1), decimal(r.y1)))))
+            .collect(),
+        ..Default::default()
+    }
+}
+
+pub fn lef_macro(layout: &Layout) -> LefMacro {
+    let bbox = layout.bbox();
+    let mut cell = LefMacro::new(layout.name.as_str());
+    cell.class = Some(LefMacroClass::Block { tp: None });
+    cell.origin = Some(LefPoint::new(decimal(0), decimal(0)));
+    cell.size = Some((decimal(bbox.width()), decimal(bbox.height())));
+    for pin in &layout.pins {
+        let (direction, use_) = match pin.direction {
+            Direction::Input => (LefPinDirection::Input, LefPinUse::Signal),
+            Direction::Output => (LefPinDirection::Output { tristate: false }, LefPinUse::Signal),
+            Direction::Inout => (LefPinDirection::Inout, LefPinUse::Signal),
+            Direction::Power => (LefPinDirection::Inout, LefPinUse::Power),
+            Direction::Ground => (LefPinDirection::Inout, LefPinUse::Ground),
+        };
+        let mut lef_pin = LefPin::default();
+        lef_pin.name = pin.name.clone();
+        lef_pin.direction = Some(direction);
+        lef_pin.use_ = Some(use_);
+        lef_pin.ports = vec![LefPort { class: None, layers: vec![lef_rect(pin.layer.kit_name(), &[pin.rect])] }];
+        cell.pins.push(lef_pin);
+    }
+
+    // Obstructions: the pin layer keeps its other shapes apart so that pins stay reachable;
+    // lower metals are covered by one rectangle each
+    let pin_layers: Vec<Layer> = layout.pins.iter().map(|p| p.layer).collect();
+    for layer in [Layer::Metal1, Layer::Metal2, Layer::Metal3] {
+        let shapes: Vec<Rect> = layout
+            .shapes
+            .iter()
+            .filter(|s| s.layer == layer)
+            .filter(|s| !layout.pins.iter().any(|p| p.layer == layer && p.rect == s.rect))
+            .map(|s| s.rect)
+            .collect();
+        if shapes.is_empty() {
+            continue;
+        }
+        let rects = if pin_layers.contains(&layer) { merge(shapes) } else { vec![bounding_box(&shapes).unwrap()] };
+        cell.obs.push(lef_rect(layer.kit_name(), &rects));
+    }
+    cell
+}
+
+pub fn lef_library(macros: Vec<LefMacro>) -> LefLibrary {
+    let mut library = LefLibrary::new();
+    library.version = Some(LefDecimal::new(58, 1));
+    library.macros = macros;
+    library
+}
+
+pub fn lef(layout: &Layout) -> Result<String, Error> {
+    lef_text(lef_library(vec![lef_macro(layout)])).map_err(|reason| Error::new(layout.name.clone(), "lef", reason))
+}
+
+// lef21 3.0.0-pre.2 writes "MACRO name ;", which the LEF grammar and lef21's own reader refuse,
+// so the semicolon is taken off that line
+pub fn lef_text(library: LefLibrary) -> Result<String, String> {
+    let text = library.to_string().map_err(|e| format!("cannot write: {e:?}"))?;
+    let lines: Vec<String> = text
+        .lines()
+        .map(|line| match line.trim_end().strip_prefix("MACRO ").and_then(|rest| rest.strip_suffix(" ;")) {
+            Some(name) => format!("MACRO {}", name.trim()),
+            None => line.trim_end().to_string(),
+        })
+        .collect();
+    Ok(lines.join("\n") + "\n")
+}
+
+// Union of rectangles as non-overlapping rectangles: overlapping ones join their bounding box
+fn merge(mut rects: Vec<Rect>) -> Vec<Rect> {
+    loop {
+        let mut joined = false;
+        'outer: for i in 0..rects.len() {
+            for j in (i + 1)..rects.len() {
+                let (a, b) = (rects[i], rects[j]);
+                let same_column = a.x0 == b.x0 && a.x1 == b.x1 && a.touches(&b);
+                let same_row = a.y0 == b.y0 && a.y1 == b.y1 && a.touches(&b);
+                if a.contains(&b) || b.contains(&a) || same_column || same_row {
+                    rects[i] = a.union(&b);
+                    rects.remove(j);
+                    joined = true;
+                    break 'outer;
+                }
+            }
+        }
+        if !joined {
+            break;
+        }
+    }
+    rects.sort();
+    rects
+}
