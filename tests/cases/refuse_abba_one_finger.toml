@@ -1,0 +1,64 @@
+# ----------------------------------------------------------------------------
+# refuse_abba_one_finger.toml : one-finger ABBA slots in a common-source pair
+# ----------------------------------------------------------------------------
+
+[cell]
+name = "case_pair"
+kit  = "ihp-sg13g2"
+kind = "test"
+
+[[pin]]
+name      = "DA"
+direction = "inout"
+
+[[pin]]
+name      = "DB"
+direction = "inout"
+
+[[pin]]
+name      = "G"
+direction = "input"
+
+[[pin]]
+name      = "S"
+direction = "inout"
+
+[[pin]]
+name      = "VSS"
+direction = "ground"
+
+[[device]]
+name = "MA"
+type = "nmos"
+w = 2.0
+l = 0.13
+fingers = 2
+d = "DA"
+g = "G"
+s = "S"
+b = "VSS"
+
+[[device]]
+name = "MB"
+type = "nmos"
+w = 2.0
+l = 0.13
+fingers = 2
+d = "DB"
+g = "G"
+s = "S"
+b = "VSS"
+
+[[group]]
+name    = "pair"
+devices = ["MA", "MB"]
+pattern = "ABBA"
+dummies = 1
+
+[[row]]
+items = ["pair"]
+
+[[guard]]
+kind      = "ring"
+diffusion = "p"
+net       = "VSS"

@@ -1,0 +1,131 @@
+// ----------------------------------------------------------------------------
+// refusals.rs : descriptions and kits that the command must refuse
+// ----------------------------------------------------------------------------
+
+mod common;
+
+use std::path::Path;
+use std::process::Command;
+
+use common::*;
+
+fn thicket(inputs: &[&Path], out: &Path, pdk_root: Option<&Path>) -> (bool, String) {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_thicket"));
+    command.arg("build").args(inputs).arg("--out").arg(out);
+    if let Some(root) = pdk_root {
+        command.env("PDK_ROOT", root);
+    }
+    let output = command.output().expect("thicket runs");
+    (output.status.success(), String::from_utf8_lossy(&output.stderr).to_string())
+}
+
+// Refused with the file, the key and the reason, and nothing written
+fn refused(case: &str, key: &str, reason: &str, pdk_root: Option<&Path>) {
+    let input = root().join("tests/cases").join(format!("{case}.toml"));
+    let out = scratch(case);
+    let (ok, message) = thicket(&[&input], &out, pdk_root);
+    assert!(!ok, "{case} was built");
+    for part in [format!("{case}.toml"), key.to_string(), reason.to_string()] {
+        assert!(message.contains(&part), "{case}: {part:?} missing from {message:?}");
+    }
+    assert!(files_under(&out).is_empty(), "{case}: files were written");
+}
+
+#[test]
+fn unknown_key() {
+    refused("refuse_unknown_key", "colour", "unknown field", None);
+}
+
+#[test]
+fn width_under_minimum() {
+    refused("refuse_w_min", "device.M1.w", "under the kit's minimum", None);
+}
+
+#[test]
+fn finger_off_grid() {
+    refused("refuse_finger_grid", "device.M1.w", "off the 0.005 um grid", None);
+}
+
+#[test]
+fn zero_fingers() {
+    refused("refuse_zero_fingers", "device.M1.fingers", "zero fingers", None);
+}
+
+#[test]
+fn dangling_net() {
+    refused("refuse_dangling_net", "net.FLOAT", "reaches nothing", None);
+}
+
+#[test]
+fn device_twice_in_group() {
+    refused("refuse_group_twice", "group.pair.devices", "named twice", None);
+}
+
+#[test]
+fn one_finger_abba_slot() {
+    refused("refuse_abba_one_finger", "group.pair.pattern", "even count per slot", None);
+}
+
+#[test]
+fn pattern_does_not_divide_fingers() {
+    refused("refuse_pattern_divide", "group.pair.pattern", "do not divide", None);
+}
+
+#[test]
+fn kit_not_on_this_machine() {
+    let message = "kit nokit is not installed";
+    let input = root().join("tests/cases/refuse_nokit.toml");
+    let out = scratch("refuse_nokit");
+    let (ok, text) = thicket(&[&input], &out, None);
+    assert!(!ok && text.contains(message) && text.contains("kit"), "{text}");
+    assert!(files_under(&out).is_empty());
+}
+
+#[test]
+fn empty_pdk_root() {
+    let empty = scratch("empty_pdk_root");
+    let input = root().join("tests/cases/refuse_empty_pdk_root.toml");
+    let out = scratch("refuse_empty_pdk_root_out");
+    let (ok, text) = thicket(&[&input], &out, Some(&empty));
+    assert!(!ok && text.contains("kit ihp-sg13g2 is not installed"), "{text}");
+    assert!(files_under(&out).is_empty());
+}
+
+// A kit whose rule table lacks a rule stops the build with the rule's name
+#[test]
+fn missing_rule_is_named() {
+    let kit = thicket::pdk_root().unwrap().join("ihp-sg13g2");
+    let fake = scratch("kit_without_rule");
+    let lyp = "libs.tech/klayout/tech/sg13g2.lyp";
+    let json = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json";
+    for file in [lyp, json] {
+        std::fs::create_dir_all(fake.join("ihp-sg13g2").join(file).parent().unwrap()).unwrap();
+    }
+    std::fs::copy(kit.join(lyp), fake.join("ihp-sg13g2").join(lyp)).unwrap();
+    let mut table: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(kit.join(json)).unwrap()).unwrap();
+    table["drc_rules"].as_object_mut().unwrap().remove("Cnt_f").expect("the kit has Cnt_f");
+    std::fs::write(fake.join("ihp-sg13g2").join(json), table.to_string()).unwrap();
+    let out = scratch("kit_without_rule_out");
+    let (ok, text) = thicket(&[&root().join("cells/mos_n.toml")], &out, Some(&fake));
+    assert!(!ok && text.contains("drc_rules.Cnt_f"), "{text}");
+    assert!(files_under(&out).is_empty());
+}
+
+// One refused description in a batch stops the whole batch before anything is written
+#[test]
+fn batch_writes_nothing_on_one_refusal() {
+    let good = root().join("cells/mos_n.toml");
+    let bad = root().join("tests/cases/refuse_zero_fingers.toml");
+    let out = scratch("batch");
+    let (ok, _) = thicket(&[&good, &bad], &out, None);
+    assert!(!ok);
+    assert!(files_under(&out).is_empty());
+}
+
+#[test]
+fn sound_description_builds() {
+    let out = scratch("sound");
+    let (ok, text) = thicket(&[&root().join("cells/mos_n.toml")], &out, None);
+    assert!(ok, "{text}");
+    assert_eq!(files_under(&out).len(), 3);
+}
