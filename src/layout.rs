@@ -123,6 +123,7 @@ struct Pitch {
     trunk_gap: i64,
     stack_pad: i64,
     strap_min: i64,
+    // shortest Metal2 or Metal3 line of minimum width that meets the area rule
     metal3_min: i64,
     empty_ring: i64,
 }
@@ -415,8 +416,10 @@ pub fn build(desc: &Description, tech: &Tech) -> Result<Layout, Error> {
     for (mos, rows) in &sections {
         let marks = (layout.shapes.len(), layout.gates.len(), layout.diffusions.len(), rows_geometry.len());
         let mut y = cursor;
+        let widest = rows.iter().map(|islands| row_width(&p, islands)).max().unwrap_or(0);
         for islands in rows {
-            let geometry = place_row(&mut layout, r, &p, islands, y, &trunk_nets);
+            let x = snap_down((widest - row_width(&p, islands)) / 2, r.grid);
+            let geometry = place_row(&mut layout, r, &p, islands, x, y, &trunk_nets);
             y = geometry.top_edge + p.row_gap;
             rows_geometry.push(geometry);
         }
@@ -478,13 +481,8 @@ pub fn build(desc: &Description, tech: &Tech) -> Result<Layout, Error> {
         }
     }
 
-    // trunks to the right of everything drawn so far
-    let right = layout.bbox().x1;
-    let trunk_x: BTreeMap<String, i64> = trunk_nets
-        .iter()
-        .enumerate()
-        .map(|(index, net)| (net.clone(), right + p.trunk_gap + p.track / 2 + index as i64 * p.track))
-        .collect();
+    // trunks on Metal3 over the cell, each in the free slot nearest the middle of its taps
+    let trunk_x = place_trunks(&layout, &p, &trunk_nets, &rows_geometry, &supply_stubs);
     let mut trunk_span: BTreeMap<String, (i64, i64)> = BTreeMap::new();
     let mut note_span = |net: &str, y: i64| {
         let span = trunk_span.entry(net.to_string()).or_insert((y, y));
@@ -509,8 +507,12 @@ pub fn build(desc: &Description, tech: &Tech) -> Result<Layout, Error> {
                     note_span(net, y);
                 }
                 let reach = p.via_half + r.metaln_endcap_via;
-                let x0 = xs.iter().min().unwrap() - reach;
-                let x1 = xs.iter().max().unwrap() + reach;
+                let mut x0 = xs.iter().min().unwrap() - reach;
+                let mut x1 = xs.iter().max().unwrap() + reach;
+                if x1 - x0 < p.metal3_min {
+                    x0 = snap_down((x0 + x1 - p.metal3_min) / 2, r.grid);
+                    x1 = x0 + p.metal3_min;
+                }
                 let half = r.metaln_width.max(r.vian_size + 2 * r.metaln_over_via) / 2;
                 layout.add(Layer::Metal2, Rect::new(x0, y - half, x1, y + half), Some(net));
             }
@@ -631,6 +633,43 @@ fn normalise(layout: &mut Layout) {
     }
 }
 
+fn place_trunks(layout: &Layout, p: &Pitch, nets: &[String], rows: &[RowGeometry], stubs: &[(String, Rect)]) -> BTreeMap<String, i64> {
+    let span = bounding_box(layout.rings.iter().map(|r| &r.outer)).unwrap_or_else(|| layout.bbox());
+    let first = span.x0 + p.ring_width + p.track / 2;
+    let count = ((span.width() - 2 * p.ring_width - p.track) / p.track + 1).max(0) as usize;
+    let mut slots: Vec<i64> = (0..count).map(|k| first + k as i64 * p.track).collect();
+    while slots.len() < nets.len() {
+        slots.push(span.x1 + p.trunk_gap + (slots.len() - count) as i64 * p.track);
+    }
+
+    // middle of each net's taps; ties count at the middle of their side
+    let mut taps: BTreeMap<&str, Vec<i64>> = BTreeMap::new();
+    for row in rows {
+        for tap in row.bottom.iter().chain(row.top.iter()) {
+            taps.entry(tap.net.as_str()).or_default().push(tap.x);
+        }
+    }
+    for (net, side) in stubs {
+        taps.entry(net.as_str()).or_default().push(side.center_x());
+    }
+    let middle = |net: &str| -> i64 {
+        let xs = taps.get(net).cloned().unwrap_or_default();
+        if xs.is_empty() { span.center_x() } else { xs.iter().sum::<i64>() / xs.len() as i64 }
+    };
+
+    // nets with the most taps choose first, ties broken by name
+    let mut order: Vec<&String> = nets.iter().collect();
+    order.sort_by_key(|n| (std::cmp::Reverse(taps.get(n.as_str()).map_or(0, |t| t.len())), n.to_string()));
+    let mut free = slots;
+    let mut placed = BTreeMap::new();
+    for net in order {
+        let want = middle(net);
+        let best = (0..free.len()).min_by_key(|&i| ((free[i] - want).abs(), free[i])).unwrap();
+        placed.insert(net.clone(), free.remove(best));
+    }
+    placed
+}
+
 fn channel_nets(taps: &[Tap], trunk_nets: &[String]) -> Vec<String> {
     let mut order: Vec<String> = Vec::new();
     for tap in taps {
@@ -668,6 +707,12 @@ fn via1_drop(layout: &mut Layout, p: &Pitch, tap: &Tap, y: i64, net: &str, downw
     layout.add(Layer::Via1, Rect::new(x - p.via_half, y - p.via_half, x + p.via_half, y + p.via_half), Some(net));
 }
 
+fn row_width(p: &Pitch, islands: &[Island]) -> i64 {
+    let gates: i64 = islands.iter().flat_map(|i| i.units.iter()).map(|u| (u.nets.len() as i64 - 1) * (u.length + p.inner_diffusion)).sum();
+    let ends = islands.len() as i64 * (2 * p.end_diffusion - p.inner_diffusion);
+    gates + ends + (islands.len() as i64 - 1) * p.island_gap
+}
+
 // ============================================================================
 // One row of islands; returns its taps with rows drawn from base_y upward
 // ============================================================================
@@ -677,6 +722,7 @@ fn place_row(
     r: &Rules,
     p: &Pitch,
     islands: &[Island],
+    base_x: i64,
     base_y: i64,
     trunk_nets: &[String],
 ) -> RowGeometry {
@@ -701,7 +747,7 @@ fn place_row(
 
     let mut bottom = Vec::new();
     let mut top = Vec::new();
-    let mut x = 0i64;
+    let mut x = base_x;
     let mut row_active: Option<Rect> = None;
     for island in islands {
         let width = island.finger_width();
