@@ -282,6 +282,9 @@ impl Description {
             if !is_name(&guard.net) {
                 return Err(self.refuse(format!("guard[{index}].net"), format!("{:?} is not a plain net name", guard.net)));
             }
+            if self.guards[..index].iter().any(|g| g.diffusion == guard.diffusion) {
+                return Err(self.refuse(format!("guard[{index}]"), format!("a second {:?} guard; each diffusion type takes one ring or tap", guard.diffusion)));
+            }
         }
         for device in &self.devices {
             let tied = self.guards.iter().any(|g| g.diffusion.biases() == device.mos && g.net == device.b);

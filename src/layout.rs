@@ -338,7 +338,6 @@ struct Tap {
 struct RowGeometry {
     bottom: Vec<Tap>,
     top: Vec<Tap>,
-    active_y: i64,
     base_y: i64,
     top_edge: i64,
 }
@@ -442,7 +441,6 @@ pub fn build(desc: &Description, tech: &Tech) -> Result<Layout, Error> {
             for tap in geometry.bottom.iter_mut().chain(geometry.top.iter_mut()) {
                 tap.strap = tap.strap.shift(0, lift);
             }
-            geometry.active_y += lift;
             geometry.base_y += lift;
             geometry.top_edge += lift;
         }
@@ -823,7 +821,7 @@ fn place_row(
     } else {
         pad_top - p.pad + p.strap_min
     };
-    RowGeometry { bottom, top, active_y, base_y, top_edge }
+    RowGeometry { bottom, top, base_y, top_edge }
 }
 
 // Contact offsets from the active edge, spread as the kit's MOS cell spreads them

@@ -72,6 +72,11 @@ fn pattern_does_not_divide_fingers() {
 }
 
 #[test]
+fn second_guard_of_one_diffusion() {
+    refused("refuse_second_guard", "guard[1]", "a second P guard", None);
+}
+
+#[test]
 fn kit_not_on_this_machine() {
     let message = "kit nokit is not installed";
     let input = root().join("tests/cases/refuse_nokit.toml");
