@@ -1,0 +1,104 @@
+// ----------------------------------------------------------------------------
+// hold_bench.rs : the count of the hold bench, run on stand-in outputs
+// ----------------------------------------------------------------------------
+//
+// benches/hold.sp is run by ngspice with a stand-in sense_amp whose OUT and
+// OUTB are sources with set levels at the bench's six check times, so that
+// the count is tested apart from the amplifier. The stand-in is a test part
+// only; the sign-off runs the deck on the extracted amplifier.
+
+mod common;
+
+use std::process::Command;
+
+use common::*;
+
+const VDD: f64 = 1.2;
+const CHECKS_NS: [f64; 6] = [3.9, 13.9, 15.9, 19.9, 29.9, 31.9];
+
+// A source that holds each level for 0.8 ns around its check time
+fn pwl(levels: &[f64; 6]) -> String {
+    let mut points = vec![format!("0 {}", levels[0])];
+    for (t, v) in CHECKS_NS.iter().zip(levels) {
+        points.push(format!("{:.2}n {v}", t - 0.4));
+        points.push(format!("{:.2}n {v}", t + 0.4));
+    }
+    format!("PWL({})", points.join(" "))
+}
+
+fn stand_in(out: &[f64; 6], outb: &[f64; 6]) -> String {
+    format!(
+        ".subckt sense_amp BL BLB SAEN OUT OUTB VDD VSS\nVO OUT VSS {}\nVOB OUTB VSS {}\n.ends sense_amp\n",
+        pwl(out),
+        pwl(outb)
+    )
+}
+
+// The deck with its parameter and the given cell; None when no count is printed
+fn count(case: &str, cell: &str) -> Option<f64> {
+    let deck = std::fs::read_to_string(root().join("benches/hold.sp")).expect("benches/hold.sp");
+    let (title, rest) = deck.split_once('\n').expect("title line");
+    let dir = scratch(case);
+    std::fs::create_dir_all(&dir).unwrap();
+    let path = dir.join("run.sp");
+    std::fs::write(&path, format!("{title}\n.param vdd={VDD}\n{cell}{rest}")).unwrap();
+    let output = Command::new("ngspice").arg("-b").arg(&path).current_dir(&dir).output().expect("ngspice runs");
+    let text = String::from_utf8_lossy(&output.stdout).to_string();
+    text.lines()
+        .find_map(|l| l.trim().strip_prefix("wrong = "))
+        .map(|v| v.trim().parse::<f64>().expect("a number after wrong ="))
+}
+
+fn nominal() -> ([f64; 6], [f64; 6]) {
+    ([VDD, VDD, VDD, 0.0, 0.0, 0.0], [0.0, 0.0, 0.0, VDD, VDD, VDD])
+}
+
+#[test]
+fn held_outputs_count_nothing() {
+    let (out, outb) = nominal();
+    assert_eq!(count("hold_nominal", &stand_in(&out, &outb)), Some(0.0));
+}
+
+#[test]
+fn high_output_just_past_the_band_counts() {
+    let (mut out, outb) = nominal();
+    out[1] = 0.89 * VDD;
+    assert_eq!(count("hold_high_past", &stand_in(&out, &outb)), Some(1.0));
+    out[1] = 0.91 * VDD;
+    assert_eq!(count("hold_high_inside", &stand_in(&out, &outb)), Some(0.0));
+}
+
+#[test]
+fn low_output_just_past_the_band_counts() {
+    let (out, mut outb) = nominal();
+    outb[1] = 0.11 * VDD;
+    assert_eq!(count("hold_low_past", &stand_in(&out, &outb)), Some(1.0));
+    outb[1] = 0.09 * VDD;
+    assert_eq!(count("hold_low_inside", &stand_in(&out, &outb)), Some(0.0));
+}
+
+// An overwrite in either direction counts both outputs
+#[test]
+fn overwrite_counts_in_both_directions() {
+    let (mut out, mut outb) = nominal();
+    out[1] = 0.0;
+    outb[1] = VDD;
+    assert_eq!(count("hold_overwrite_one", &stand_in(&out, &outb)), Some(2.0));
+    let (mut out, mut outb) = nominal();
+    out[4] = VDD;
+    outb[4] = 0.0;
+    assert_eq!(count("hold_overwrite_zero", &stand_in(&out, &outb)), Some(2.0));
+}
+
+// A read that never set the state counts at its own check
+#[test]
+fn unset_prior_state_counts() {
+    let (mut out, outb) = nominal();
+    out[0] = 0.5 * VDD;
+    assert_eq!(count("hold_unset", &stand_in(&out, &outb)), Some(1.0));
+}
+
+#[test]
+fn missing_cell_prints_no_count() {
+    assert_eq!(count("hold_missing_cell", ""), None);
+}

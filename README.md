@@ -10,7 +10,7 @@ The following tools must be on the machine. The kit is read from `$PDK_ROOT/ihp-
 |---|---|
 | Rust (cargo) | the generator and its tests |
 | `signoff` | the sign-off: DRC, LVS, extraction, LEF and the specification rows |
-| KLayout, Magic, netgen, ngspice | called by `signoff` |
+| KLayout, Magic, netgen, ngspice | called by `signoff`; ngspice also by the bench tests |
 | GNU make, patch | the build, and the planted faults |
 
 Two commands do all the work on a fresh machine.
@@ -25,6 +25,8 @@ Two commands do all the work on a fresh machine.
 ## 2. Sign-off
 
 `signoff` is the project's sign-off and a required tool. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list `signoff/pending`, which CI prints at the end of every run. The configuration is `signoff/thicket.toml`, and it includes the locked limits `signoff/thicket.limits.toml`.
+
+Besides the rows of the specification, the configuration holds the project's own row `hold`. Its bench `benches/hold.sp` reads a result, drives the opposite bitline to 0 V with SAEN low, as a write would, and counts the outputs that leave their rail.
 
 `.ci/run` installs what it uses, runs `make check` and exits non-zero when the tests or `signoff` fail.
 
@@ -49,6 +51,7 @@ The times below are from `.ci/run` on a clean clone, on an 8-core machine, on 20
 |---|---|
 | `src/` | the library (technology, description, layout, emitters) and `src/bin/thicket.rs` |
 | `cells/` | cell descriptions |
+| `benches/` | ngspice decks that `signoff` runs on the extracted cells |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | Rust tests, `cases/` (inputs written here) and `faults/` (planted bugs) |
 | `docs/` | the review table and reports |
