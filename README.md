@@ -32,18 +32,21 @@ Besides the rows of the specification, the configuration holds the project's own
 
 ## 3. CI time
 
-The times below are from `.ci/run` on a clean clone, on an 8-core machine, on 2026-12-25.
+The times below are from `.ci/run` on a clean clone with an empty HOME, held to two cores with `taskset -c 0,1`, on 2026-12-25. The sign-off checks run side by side, so their times add up to more than the run.
 
 | Step | Seconds |
 |---|---|
-| cargo build, release, with the registry fetch | 28 |
-| cargo test | 3 |
-| signoff drc (10 cells) | 8 |
-| signoff lvs | 2 |
-| signoff pex | 2 |
+| cargo build, release, with the registry fetch | 46 |
+| cargo test (44 tests) | 5 |
+| signoff drc (10 cells) | 14 |
+| signoff lvs | 4 |
+| signoff pex | 5 |
 | signoff lef | 0 |
-| signoff faults (2 faults, each rebuilt with `make`) | 18 |
-| whole `.ci/run` | 58 |
+| signoff spec (the `hold` row at three corners) | 15 |
+| signoff faults (3 faults, each rebuilt with `make`) | 27 |
+| whole `.ci/run` | 93 |
+
+The fault copies keep `target/`, so only the thicket crate is compiled again. Run `make check` with the same `CARGO_HOME` as the build, because another one makes every fault copy compile all dependencies again, which took the faults from 27 s to 128 s.
 
 ## 4. Layout
 
