@@ -45,7 +45,7 @@ With SAEN low, R1 and R2 connect SA0 and SAB0 to the bitlines, so a write that d
 
 The latch now takes SA0 and SAB0 only while SAEN is high. An inverter makes SAENB. In each NAND2 a PMOS on SAENB is placed in series with the SA0 or SAB0 PMOS, and an NMOS on SAENB across the SA0 or SAB0 NMOS, so that both inputs see the same load. With this latch the probe held both results through every write level at every corner, on the emitted and on the extracted netlist.
 
-The project's own row `hold` (bench `benches/hold.sp`, limit 0) holds the case in every run at every corner on the extracted netlist. It sets the state with a full-swing read, drives the opposite bitline to 0 V for 10 ns with SAEN low, and counts the checks where OUT or OUTB is more than VDD/10 from its rail. The planted fault `latch_set_ungated` ties the SAENB gates to VSS in the description, and the run catches it by this row (8 checks wrong at each corner). The tests in `tests/hold_bench.rs` run the deck on a stand-in cell with set output levels, just past and just inside the band on each side.
+The project's own row `hold` (bench `benches/hold.sp`, limit 0) holds the case in every run at every corner on the extracted netlist. It sets the state with a full-swing read, drives the opposite bitline to 0 V for 10 ns with SAEN low, and counts the checks where OUT or OUTB is more than VDD/10 from its rail. The planted fault `latch_set_ungated` ties the SAENB gates to VSS in the description, and the run catches it by this row (8 checks wrong at each corner in `.ci/run` on a clean clone of commit 2184086). The pattern bench, once built, also checks that OUT holds through a write of the opposite data. The tests in `tests/hold_bench.rs` run the deck on a stand-in cell with set output levels, just past and just inside the band on each side.
 
 ### 2.3 A small bitline differential passes the pattern row
 
