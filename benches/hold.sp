@@ -1,13 +1,12 @@
 * hold : sense amplifier holds its result through an opposite write, SAEN low
 * ----------------------------------------------------------------------------
 * A full-swing read of 1 (BLB at 0 V), then BL driven to 0 V for 10 ns with
-* SAEN low, as a write of 0 on the column would drive it; then the mirror: a
-* full-swing read of 0 and BLB driven to 0 V. The reads only set the state
-* to be held, so they do not depend on the offset, which the offset rows
-* judge. OUT and OUTB are checked at a rail after
-* each read (the prior state), at the end of each write and after the
-* bitlines return. wrong counts the checks where an output is more than
-* VDD/10 away from its rail.
+* SAEN low, as a write of 0 on the column would drive it. Then the mirror: a
+* full-swing read of 0 and BLB driven to 0 V. The reads only set the state to
+* be held, so they do not depend on the offset, which the offset rows judge.
+* OUT and OUTB are checked at a rail after each read, at the end of each write
+* and after the bitlines return. wrong counts the checks where an output is
+* more than VDD/10 away from its rail.
 
 X1 BL BLB SAEN OUT OUTB VDD VSS sense_amp
 VDD VDD 0 {vdd}

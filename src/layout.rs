@@ -705,10 +705,13 @@ fn via1_drop(layout: &mut Layout, p: &Pitch, tap: &Tap, y: i64, net: &str, downw
     layout.add(Layer::Via1, Rect::new(x - p.via_half, y - p.via_half, x + p.via_half, y + p.via_half), Some(net));
 }
 
+fn island_width(p: &Pitch, island: &Island) -> i64 {
+    let gates: i64 = island.units.iter().map(|u| (u.nets.len() as i64 - 1) * (u.length + p.inner_diffusion)).sum();
+    gates + 2 * p.end_diffusion - p.inner_diffusion
+}
+
 fn row_width(p: &Pitch, islands: &[Island]) -> i64 {
-    let gates: i64 = islands.iter().flat_map(|i| i.units.iter()).map(|u| (u.nets.len() as i64 - 1) * (u.length + p.inner_diffusion)).sum();
-    let ends = islands.len() as i64 * (2 * p.end_diffusion - p.inner_diffusion);
-    gates + ends + (islands.len() as i64 - 1) * p.island_gap
+    islands.iter().map(|i| island_width(p, i)).sum::<i64>() + (islands.len() as i64 - 1) * p.island_gap
 }
 
 // ============================================================================
@@ -758,7 +761,8 @@ fn place_row(
             gate_rects.push(Rect::new(cursor, active_y, cursor + unit.length, active_y + width));
             cursor += unit.length + p.inner_diffusion;
         }
-        let x_end = cursor - p.inner_diffusion + p.end_diffusion;
+        let x_end = x_start + island_width(p, island);
+        debug_assert_eq!(x_end, cursor - p.inner_diffusion + p.end_diffusion);
         let active = Rect::new(x_start, active_y, x_end, active_y + width);
         layout.add(Layer::Activ, active, None);
         row_active = Some(row_active.map_or(active, |a| a.union(&active)));

@@ -6,6 +6,7 @@
 
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
+use std::sync::atomic::{AtomicUsize, Ordering};
 
 use thicket::Built;
 use thicket::desc::MosType;
@@ -354,12 +355,16 @@ pub fn check_pins(spice: &str, gds: &[u8], lef: &str, tech: &Tech) -> Result<(),
     }
     let text_layer = tech.gds_layer(Layer::Metal3, Purpose::Text).map_err(|e| e.to_string())?;
     let labels: BTreeSet<String> = gds_labels(gds)?.into_iter().filter(|(_, l, t)| (*l, *t) == text_layer).map(|(s, _, _)| s).collect();
-    let folder = std::env::temp_dir().join(format!("thicket-pins-{}-{}", std::process::id(), circuit.name));
+    // lef21 reads only files; one folder per call, because tests run this in parallel threads
+    static CALLS: AtomicUsize = AtomicUsize::new(0);
+    let call = CALLS.fetch_add(1, Ordering::Relaxed);
+    let folder = std::env::temp_dir().join(format!("thicket-pins-{}-{}-{call}", std::process::id(), circuit.name));
     std::fs::create_dir_all(&folder).map_err(|e| e.to_string())?;
     let path = folder.join("cell.lef");
     std::fs::write(&path, lef).map_err(|e| e.to_string())?;
-    let library = lef21::LefLibrary::open(&path).map_err(|e| format!("LEF not readable: {e:?}"))?;
+    let library = lef21::LefLibrary::open(&path);
     let _ = std::fs::remove_dir_all(&folder);
+    let library = library.map_err(|e| format!("LEF not readable: {e:?}"))?;
     let macros: Vec<_> = library.macros.iter().filter(|m| m.name == circuit.name).collect();
     if macros.len() != 1 {
         return Err(format!("LEF has {} macros named {}", macros.len(), circuit.name));

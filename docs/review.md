@@ -15,7 +15,7 @@ The findings are listed below in the review's order.
 | DR5, the layer map lacks the front-end layers | Layers are read by name from `sg13g2.lyp` and rule values from the `drc_rules` table of `sg13g2_tech_mod.json` (`src/tech.rs`). The tests `missing_rule_is_named` and `empty_pdk_root` stop the build on a missing rule or kit. | done |
 | DR6, the worse of two bounce shifts hides a failure | The two shifts have their own locked rows, `bounce_droop` and `bounce_ground`. | bench pending (`thicket:spec:bounce_*`) |
 | DR7, bisection edges void sound runs | Belongs to the offset bench. | pending (`thicket:spec:offset_prior_*`) |
-| DR8, locked fault rows turn the first CI red | `signoff/pending` holds only rows under which something fails. `sa0_sab0_short` and `poly_spacing_cut` are caught by the run (lvs and drc), so their rows are left out. The rows of `n2_half_width` and `guard_ring_removed` are left out until those faults exist. | done for the two faults built |
+| DR8, locked fault rows turn the first CI red | `signoff/pending` holds only rows under which something fails. `sa0_sab0_short` and `poly_spacing_cut` are caught by the run (lvs and drc), and so is the project's own `latch_set_ungated` (spec:hold), so no row of theirs is listed. The rows of `n2_half_width` and `guard_ring_removed` are left out until those faults exist. | done for the three faults built |
 | DR9, delay at ss_hot and energy at 1.32 V collide | `cells/sense_amp.toml` holds a first hand sizing with its reasons. The joint sizing replaces it. | pending (`plan:sizing`) |
 | DR10, the rise time study overran a session | Belongs to the studies. | pending (`plan:study:offset_vs_rise`) |
 | DR11, the array's LEF outgrows 50 KB | The LEF emitter covers each lower metal with one obstruction rectangle and merges the shapes of the pin layer. The test `every_view_is_under_50_kb` fails any cell view of 50 KB or more, and `size_limit_edges` checks the limit's edge. The sense amplifier's views are 46.7 KB (GDS), 1.6 KB (LEF) and 1.7 KB (SPICE), so its GDS has little room left for larger sizes. The merged library files under `build/` are not held to the limit. | done for the cells built; the array is pending |
@@ -59,6 +59,6 @@ Running case 2 on the extracted netlist showed that it could not read a 1 at 100
 |---|---|---|
 | emitted schematic, gated latch | -2.5 | +2.5 |
 | extracted, ungated latch (commit 44bf591) | +45.0 | +45.6 |
-| extracted, gated latch | +120.3 | +118.8 |
+| extracted, gated latch (commit 2184086) | +120.3 | +118.8 |
 
 The routing is not balanced. In the extracted gated latch SA0 carries 17.5 fF of wiring capacitance and SAB0 19.5 fF, with its coupling to VDD, VSS, SAEN, SAENB and TAIL all unequal. Both extracted offsets are beyond the 60 mV limit, so the offset rows cannot be met until the routing is balanced to the 0.05 fF of the capacitance balance check. That belongs to the amplifier's benches, with the offset rows pending under `thicket:spec:offset_prior_*`.
