@@ -15,8 +15,15 @@ $(THICKET): $(SOURCES)
 	$(CARGO) build --release --locked
 	touch $@
 
+# Rewritten only when the list of descriptions changes. A deleted description
+# leaves no newer file behind, so the library also depends on this list.
+build/descriptions: FORCE
+	@mkdir -p build
+	@printf '%s\n' $(CELLS) > $@.new
+	@if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
+
 # Descriptions are built together, so one refused description writes nothing
-build/thicket.gds: $(THICKET) $(CELLS)
+build/thicket.gds: $(THICKET) $(CELLS) build/descriptions
 	$(THICKET) build $(CELLS) --out build
 	$(THICKET) merge --out build
 
@@ -30,3 +37,5 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+FORCE:

@@ -6,6 +6,7 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
 
 use serde::Deserialize;
+use toml::de::{DeTable, DeValue};
 
 use crate::Error;
 use crate::tech::Tech;
@@ -150,18 +151,7 @@ impl Description {
     }
 
     pub fn parse(text: &str, file: &str) -> Result<Description, Error> {
-        let mut desc: Description = toml::from_str(text).map_err(|e| {
-            let message = e.message().to_string();
-            let key = match message.split('`').nth(1) {
-                Some(k) if message.starts_with("unknown field") => k.to_string(),
-                _ => String::new(),
-            };
-            let place = match e.span() {
-                Some(span) => format!(" (line {})", text[..span.start].lines().count().max(1)),
-                None => String::new(),
-            };
-            Error::new(file.to_string(), key, format!("{message}{place}"))
-        })?;
+        let mut desc: Description = toml::from_str(text).map_err(|e| toml_error(&e, text, file))?;
         desc.source = file.to_string();
         Ok(desc)
     }
@@ -187,11 +177,16 @@ impl Description {
     // Checks that refuse a description before anything is drawn
     // ========================================================================
 
-    pub fn check(&self, tech: &Tech) -> Result<(), Error> {
-        let rules = &tech.rules;
+    pub fn check_kit(&self) -> Result<(), Error> {
         if self.cell.kit != crate::tech::KIT {
             return Err(self.refuse("cell.kit", format!("kit {} is not supported; thicket draws for {}", self.cell.kit, crate::tech::KIT)));
         }
+        Ok(())
+    }
+
+    pub fn check(&self, tech: &Tech) -> Result<(), Error> {
+        let rules = &tech.rules;
+        self.check_kit()?;
         if !is_name(&self.cell.name) {
             return Err(self.refuse("cell.name", format!("{:?} is not a plain cell name", self.cell.name)));
         }
@@ -328,8 +323,23 @@ impl Description {
             }
             let a = self.device(&group.devices[0]).unwrap();
             let b = self.device(&group.devices[1]).unwrap();
-            if a.mos != b.mos || a.w != b.w || a.l != b.l || a.fingers != b.fingers || a.b != b.b {
-                return Err(self.refuse(key, format!("{} and {} differ in type, size or bulk; a matched group needs equal devices", a.name, b.name)));
+            if a.fingers != b.fingers {
+                return Err(self.refuse(
+                    key,
+                    format!("{} has {} fingers and {} has {}; a matched group needs equal devices", a.name, a.fingers, b.name, b.fingers),
+                ));
+            }
+            if (a.w * 1000.0).round() != (b.w * 1000.0).round() {
+                return Err(self.refuse(key, format!("{} has w {} um and {} has w {} um; a matched group needs equal devices", a.name, a.w, b.name, b.w)));
+            }
+            if a.mos != b.mos || a.l != b.l || a.b != b.b {
+                return Err(self.refuse(key, format!("{} and {} differ in type, length or bulk; a matched group needs equal devices", a.name, b.name)));
+            }
+            if group.dummies == 0 {
+                return Err(self.refuse(
+                    format!("{key}.dummies"),
+                    "no end dummies; a matched group needs at least one dummy at each end".into(),
+                ));
             }
             if group.pattern.is_empty() || group.pattern.chars().any(|c| c != 'A' && c != 'B') {
                 return Err(self.refuse(format!("{key}.pattern"), format!("pattern {:?} must be made of A and B", group.pattern)));
@@ -338,6 +348,16 @@ impl Description {
             let slots_b = group.pattern.chars().filter(|&c| c == 'B').count() as u32;
             if slots_a == 0 || slots_b == 0 || slots_a != slots_b {
                 return Err(self.refuse(format!("{key}.pattern"), format!("pattern {:?} must give A and B the same number of slots", group.pattern)));
+            }
+            // With equal slot counts, equal sums of slot indices mean a shared centroid
+            let index_sum = |letter: char| -> usize { group.pattern.char_indices().filter(|&(_, c)| c == letter).map(|(i, _)| i).sum() };
+            let common_centroid = index_sum('A') == index_sum('B');
+            let interdigitated = group.pattern.as_bytes().windows(2).all(|pair| pair[0] != pair[1]);
+            if !common_centroid && !interdigitated {
+                return Err(self.refuse(
+                    format!("{key}.pattern"),
+                    format!("pattern {:?} is neither common-centroid (ABBA) nor interdigitated (ABAB)", group.pattern),
+                ));
             }
             if a.fingers % slots_a != 0 {
                 return Err(self.refuse(
@@ -413,7 +433,58 @@ impl Description {
     }
 }
 
-fn is_name(text: &str) -> bool {
+// ============================================================================
+// TOML errors, placed by line and key
+// ============================================================================
+
+fn toml_error(error: &toml::de::Error, text: &str, file: &str) -> Error {
+    let message = error.message().trim_end();
+    let Some(span) = error.span() else {
+        return Error::new(file, "", message.to_string());
+    };
+    let start = span.start.min(text.len());
+    let line = text.as_bytes()[..start].iter().filter(|&&byte| byte == b'\n').count() + 1;
+    // A text that does not parse has no trustworthy table to name
+    let mut key = DeTable::parse(text).ok().and_then(|document| locate(document.get_ref(), start)).unwrap_or_default();
+    if let Some(field) = message.strip_prefix("missing field `").and_then(|rest| rest.split('`').next()) {
+        key = if key.is_empty() { field.to_string() } else { format!("{key}.{field}") };
+    }
+    Error::new(file, key, format!("{message} (line {line})"))
+}
+
+// Key at byte offset `at`, spelt as the checks spell it: cell.kit, device.M1.w, guard[0].net.
+// The span of a [table] or [[array]] entry covers only its header, so search its body as well.
+fn locate(table: &DeTable, at: usize) -> Option<String> {
+    table.iter().find_map(|(key, value)| {
+        let name = key.get_ref();
+        if key.span().contains(&at) {
+            return Some(name.to_string());
+        }
+        let below = match value.get_ref() {
+            DeValue::Table(inner) => locate(inner, at).map(|rest| format!(".{rest}")),
+            DeValue::Array(items) => items.iter().enumerate().find_map(|(index, item)| {
+                let DeValue::Table(entry) = item.get_ref() else {
+                    return item.span().contains(&at).then(String::new);
+                };
+                let label = match entry.get("name").map(|n| n.get_ref()) {
+                    Some(DeValue::String(entry_name)) => format!(".{entry_name}"),
+                    _ => format!("[{index}]"),
+                };
+                match locate(entry, at) {
+                    Some(rest) => Some(format!("{label}.{rest}")),
+                    None => item.span().contains(&at).then_some(label),
+                }
+            }),
+            _ => None,
+        };
+        match below {
+            Some(rest) => Some(format!("{name}{rest}")),
+            None => value.span().contains(&at).then(|| name.to_string()),
+        }
+    })
+}
+
+pub fn is_name(text: &str) -> bool {
     !text.is_empty()
         && text.chars().next().is_some_and(|c| c.is_ascii_alphabetic())
         && text.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')

@@ -4,7 +4,7 @@
 
 use std::fmt::Write as _;
 
-use gds21::{GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+use gds21::{GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsProperty, GdsStruct, GdsTextElem, GdsUnits};
 use lef21::{
     LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection, LefPinUse, LefPoint,
     LefPort, LefShape,
@@ -67,7 +67,13 @@ pub fn gds(layout: &Layout, tech: &Tech) -> Result<Vec<u8>, Error> {
     cell.dates = stamp();
     for shape in &layout.shapes {
         let (layer, datatype) = tech.gds_layer(shape.layer, Purpose::Drawing)?;
-        cell.elems.push(boundary(layer, datatype, &shape.rect));
+        let mut element = boundary(layer, datatype, &shape.rect);
+        if shape.layer == Layer::GatPoly {
+            if let (GdsElement::GdsBoundary(b), Some(device)) = (&mut element, gate_device(layout, &shape.rect)?) {
+                b.properties.push(GdsProperty { attr: DEVICE_ATTRIBUTE, value: device.to_string() });
+            }
+        }
+        cell.elems.push(element);
     }
     for pin in &layout.pins {
         let (layer, datatype) = tech.gds_layer(pin.layer, Purpose::Pin)?;
@@ -88,6 +94,23 @@ pub fn gds(layout: &Layout, tech: &Tech) -> Result<Vec<u8>, Error> {
     let mut bytes = Vec::new();
     library.write(&mut bytes).map_err(|e| Error::new(layout.name.clone(), "gds", format!("cannot write: {e:?}")))?;
     Ok(bytes)
+}
+
+// Gate poly carries the name of its device as a property, which DRC and LVS ignore,
+// so that the GDS can be read back device by device
+pub const DEVICE_ATTRIBUTE: i16 = 1;
+
+fn gate_device<'a>(layout: &'a Layout, poly: &Rect) -> Result<Option<&'a str>, Error> {
+    let mut names = layout.gates.iter().filter(|g| poly.contains(&g.rect)).map(|g| g.device.as_str());
+    let first = names.next();
+    if let Some(other) = names.find(|n| Some(*n) != first) {
+        return Err(Error::new(
+            layout.name.clone(),
+            "gds",
+            format!("one poly shape {poly} crosses gates of {} and {other}; each poly must serve one device", first.unwrap()),
+        ));
+    }
+    Ok(first)
 }
 
 fn boundary(layer: i16, datatype: i16, rect: &Rect) -> GdsElement {

@@ -58,10 +58,31 @@ pub fn pdk_root() -> Result<PathBuf, Error> {
     }
 }
 
+pub const VIEW_LIMIT: usize = 50 * 1024;
+
+pub fn check_view_size(cell: &str, kind: &str, bytes: usize) -> Result<(), Error> {
+    if bytes >= VIEW_LIMIT {
+        return Err(Error::new(cell, kind, format!("view is {bytes} bytes; a view must stay under {VIEW_LIMIT} bytes (50 KB)")));
+    }
+    Ok(())
+}
+
+// The kit is checked against the description before it is loaded, so that a refusal names the description
+fn kit_root(description: &desc::Description) -> Result<PathBuf, Error> {
+    description.check_kit()?;
+    let kit = &description.cell.kit;
+    let refuse = |reason: String| Error::new(description.source.clone(), "cell.kit", reason);
+    let root = pdk_root().map_err(|_| refuse(format!("PDK_ROOT is not set; point it at the folder that holds {kit}")))?;
+    if !root.join(kit).is_dir() {
+        return Err(refuse(format!("kit {kit} is not installed under PDK_ROOT {}", root.display())));
+    }
+    Ok(root)
+}
+
 // Build one description in memory; nothing is written
 pub fn build(path: &Path) -> Result<Built, Error> {
     let description = desc::Description::read(path)?;
-    let tech = tech::Tech::load(&pdk_root()?, &description.cell.kit)?;
+    let tech = tech::Tech::load(&kit_root(&description)?, &description.cell.kit)?;
     let layout = layout::build(&description, &tech)?;
     let views = Views {
         name: layout.name.clone(),
@@ -69,6 +90,9 @@ pub fn build(path: &Path) -> Result<Built, Error> {
         gds: emit::gds(&layout, &tech)?,
         lef: emit::lef(&layout)?,
     };
+    for (kind, bytes) in [("spice", views.spice.len()), ("gds", views.gds.len()), ("lef", views.lef.len())] {
+        check_view_size(&views.name, kind, bytes)?;
+    }
     Ok(Built { description, tech, layout, views })
 }
 

@@ -9,7 +9,7 @@
 
 mod common;
 
-use std::process::Command;
+use std::process::{Command, ExitStatus};
 
 use common::*;
 
@@ -34,8 +34,14 @@ fn stand_in(out: &[f64; 6], outb: &[f64; 6]) -> String {
     )
 }
 
-// The deck with its parameter and the given cell; None when no count is printed
-fn count(case: &str, cell: &str) -> Option<f64> {
+struct Run {
+    status: ExitStatus,
+    stdout: String,
+    stderr: String,
+}
+
+// The deck with its parameter and the given cell
+fn run(case: &str, cell: &str) -> Run {
     let deck = std::fs::read_to_string(root().join("benches/hold.sp")).expect("benches/hold.sp");
     let (title, rest) = deck.split_once('\n').expect("title line");
     let dir = scratch(case);
@@ -43,10 +49,25 @@ fn count(case: &str, cell: &str) -> Option<f64> {
     let path = dir.join("run.sp");
     std::fs::write(&path, format!("{title}\n.param vdd={VDD}\n{cell}{rest}")).unwrap();
     let output = Command::new("ngspice").arg("-b").arg(&path).current_dir(&dir).output().expect("ngspice runs");
-    let text = String::from_utf8_lossy(&output.stdout).to_string();
-    text.lines()
+    Run {
+        status: output.status,
+        stdout: String::from_utf8_lossy(&output.stdout).to_string(),
+        stderr: String::from_utf8_lossy(&output.stderr).to_string(),
+    }
+}
+
+fn printed_count(stdout: &str) -> Option<f64> {
+    stdout
+        .lines()
         .find_map(|l| l.trim().strip_prefix("wrong = "))
         .map(|v| v.trim().parse::<f64>().expect("a number after wrong ="))
+}
+
+// None when ngspice succeeds but prints no count
+fn count(case: &str, cell: &str) -> Option<f64> {
+    let run = run(case, cell);
+    assert!(run.status.success(), "{case}: ngspice exited with {}\n{}", run.status, run.stderr);
+    printed_count(&run.stdout)
 }
 
 fn nominal() -> ([f64; 6], [f64; 6]) {
@@ -100,5 +121,8 @@ fn unset_prior_state_counts() {
 
 #[test]
 fn missing_cell_prints_no_count() {
-    assert_eq!(count("hold_missing_cell", ""), None);
+    let run = run("hold_missing_cell", "");
+    assert!(!run.status.success(), "ngspice ran the deck without sense_amp");
+    assert!(run.stderr.contains("unknown subckt"), "{}\n{}", run.stdout, run.stderr);
+    assert_eq!(printed_count(&run.stdout), None);
 }

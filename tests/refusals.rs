@@ -19,8 +19,8 @@ fn thicket(inputs: &[&Path], out: &Path, pdk_root: Option<&Path>) -> (bool, Stri
     (output.status.success(), String::from_utf8_lossy(&output.stderr).to_string())
 }
 
-// Refused with the file, the key and the reason, and nothing written
-fn refused(case: &str, key: &str, reason: &str, pdk_root: Option<&Path>) {
+// Refused with the file, the key and the reason, and nothing written; gives back the message
+fn refused(case: &str, key: &str, reason: &str, pdk_root: Option<&Path>) -> String {
     let input = root().join("tests/cases").join(format!("{case}.toml"));
     let out = scratch(case);
     let (ok, message) = thicket(&[&input], &out, pdk_root);
@@ -29,11 +29,25 @@ fn refused(case: &str, key: &str, reason: &str, pdk_root: Option<&Path>) {
         assert!(message.contains(&part), "{case}: {part:?} missing from {message:?}");
     }
     assert!(files_under(&out).is_empty(), "{case}: files were written");
+    message
 }
 
 #[test]
 fn unknown_key() {
-    refused("refuse_unknown_key", "colour", "unknown field", None);
+    let message = refused("refuse_unknown_key", "cell.colour", "unknown field `colour`", None);
+    assert!(message.contains("(line 9)"), "{message}");
+}
+
+#[test]
+fn width_given_as_string() {
+    let message = refused("refuse_w_string", "device.M1.w", "invalid type: string", None);
+    assert!(message.contains("(line 29)"), "{message}");
+}
+
+#[test]
+fn garbled_toml() {
+    let message = refused("refuse_garbled", "", "unclosed array table", None);
+    assert!(message.contains("(line 26)"), "{message}");
 }
 
 #[test]
@@ -72,18 +86,38 @@ fn pattern_does_not_divide_fingers() {
 }
 
 #[test]
+fn pattern_neither_centroid_nor_interdigitated() {
+    refused("refuse_aabb", "group.pair.pattern", "\"AABB\" is neither common-centroid (ABBA) nor interdigitated", None);
+}
+
+#[test]
+fn group_without_dummies() {
+    refused("refuse_no_dummies", "group.pair.dummies", "no end dummies", None);
+}
+
+#[test]
+fn first_device_has_more_fingers() {
+    refused("refuse_fingers_a_more", "group.pair", "MA has 4 fingers and MB has 2", None);
+}
+
+#[test]
+fn second_device_has_more_fingers() {
+    refused("refuse_fingers_b_more", "group.pair", "MA has 2 fingers and MB has 4", None);
+}
+
+#[test]
+fn group_of_unequal_widths() {
+    refused("refuse_width_unequal", "group.pair", "MA has w 2 um and MB has w 4 um", None);
+}
+
+#[test]
 fn second_guard_of_one_diffusion() {
     refused("refuse_second_guard", "guard[1]", "a second P guard", None);
 }
 
 #[test]
 fn kit_not_on_this_machine() {
-    let message = "kit nokit is not installed";
-    let input = root().join("tests/cases/refuse_nokit.toml");
-    let out = scratch("refuse_nokit");
-    let (ok, text) = thicket(&[&input], &out, None);
-    assert!(!ok && text.contains(message) && text.contains("kit"), "{text}");
-    assert!(files_under(&out).is_empty());
+    refused("refuse_nokit", "cell.kit", "kit nokit is not supported; thicket draws for ihp-sg13g2", None);
 }
 
 #[test]
@@ -92,7 +126,21 @@ fn empty_pdk_root() {
     let input = root().join("tests/cases/refuse_empty_pdk_root.toml");
     let out = scratch("refuse_empty_pdk_root_out");
     let (ok, text) = thicket(&[&input], &out, Some(&empty));
-    assert!(!ok && text.contains("kit ihp-sg13g2 is not installed"), "{text}");
+    assert!(!ok, "{text}");
+    let folder = format!("kit ihp-sg13g2 is not installed under PDK_ROOT {}", empty.display());
+    for part in ["refuse_empty_pdk_root.toml: cell.kit", folder.as_str()] {
+        assert!(text.contains(part), "{part:?} missing from {text:?}");
+    }
+    assert!(files_under(&out).is_empty());
+}
+
+// An empty PDK_ROOT counts as unset
+#[test]
+fn pdk_root_unset() {
+    let input = root().join("tests/cases/refuse_empty_pdk_root.toml");
+    let out = scratch("pdk_root_unset_out");
+    let (ok, text) = thicket(&[&input], &out, Some(Path::new("")));
+    assert!(!ok && text.contains("refuse_empty_pdk_root.toml: cell.kit: PDK_ROOT is not set"), "{text}");
     assert!(files_under(&out).is_empty());
 }
 
@@ -132,5 +180,18 @@ fn sound_description_builds() {
     let out = scratch("sound");
     let (ok, text) = thicket(&[&root().join("cells/mos_n.toml")], &out, None);
     assert!(ok, "{text}");
-    assert_eq!(files_under(&out).len(), 3);
+    for view in ["spice/mos_n.spice", "gds/mos_n.gds", "lef/mos_n.lef"] {
+        assert!(out.join(view).is_file(), "{view} was not written");
+    }
+}
+
+#[test]
+fn view_size_limit() {
+    for kind in ["spice", "gds", "lef"] {
+        assert_eq!(thicket::check_view_size("pair_n", kind, thicket::VIEW_LIMIT - 1), Ok(()));
+        let error = thicket::check_view_size("pair_n", kind, thicket::VIEW_LIMIT).unwrap_err();
+        assert_eq!((error.file.as_str(), error.key.as_str()), ("pair_n", kind));
+        let error = thicket::check_view_size("pair_n", kind, 60_000).unwrap_err();
+        assert!(error.reason.contains("60000 bytes") && error.reason.contains("51200 bytes"), "{error}");
+    }
 }

@@ -8,24 +8,12 @@ use std::collections::BTreeSet;
 
 use common::*;
 
-const VIEW_LIMIT: usize = 50 * 1024;
-
-fn under_limit(bytes: usize) -> bool {
-    bytes < VIEW_LIMIT
-}
-
-#[test]
-fn size_limit_edges() {
-    assert!(under_limit(VIEW_LIMIT - 1));
-    assert!(!under_limit(VIEW_LIMIT));
-}
-
 #[test]
 fn every_view_is_under_50_kb() {
     for built in build_all() {
         let v = &built.views;
         for (kind, size) in [("spice", v.spice.len()), ("gds", v.gds.len()), ("lef", v.lef.len())] {
-            assert!(under_limit(size), "{} {kind} view is {size} bytes", v.name);
+            thicket::check_view_size(&v.name, kind, size).unwrap_or_else(|e| panic!("{e}"));
         }
     }
 }
@@ -61,13 +49,11 @@ fn topology(text: &str) -> Result<BTreeSet<Vec<String>>, String> {
     Ok(devices)
 }
 
-#[test]
-fn amplifier_topology_matches_the_fixture() {
-    let fixture = std::fs::read_to_string(root().join("tests/cases/sense_amp.topology")).unwrap();
-    let expected = topology(&fixture).unwrap();
-    let built = thicket::build(&root().join("cells/sense_amp.toml")).unwrap();
-    let circuit = read_spice(&built.views.spice).unwrap();
-    let emitted: BTreeSet<Vec<String>> = circuit
+// The emitted devices against the fixture, end dummies left out
+fn compare_with_fixture(spice: &str) -> Result<(), String> {
+    let fixture = std::fs::read_to_string(root().join("tests/cases/sense_amp.topology")).map_err(|e| e.to_string())?;
+    let expected = topology(&fixture)?;
+    let emitted: BTreeSet<Vec<String>> = read_spice(spice)?
         .devices
         .iter()
         .filter(|d| !d.name.starts_with("DUM_"))
@@ -81,9 +67,22 @@ fn amplifier_topology_matches_the_fixture() {
             row
         })
         .collect();
-    assert_eq!(emitted, expected);
+    let unlisted: Vec<String> = emitted.difference(&expected).map(|row| row.join(" ")).collect();
+    let missing: Vec<String> = expected.difference(&emitted).map(|row| row.join(" ")).collect();
+    if unlisted.is_empty() && missing.is_empty() {
+        Ok(())
+    } else {
+        Err(format!("emitted but not in the fixture {unlisted:?}, in the fixture but not emitted {missing:?}"))
+    }
+}
+
+#[test]
+fn amplifier_topology_matches_the_fixture() {
+    let built = thicket::build(&root().join("cells/sense_amp.toml")).unwrap_or_else(|e| panic!("{e}"));
+    compare_with_fixture(&built.views.spice).unwrap_or_else(|e| panic!("{e}"));
 
     // end dummies are shorted and tied off: nmos gate to VSS, pmos gate to VDD
+    let circuit = read_spice(&built.views.spice).unwrap();
     for dummy in circuit.devices.iter().filter(|d| d.name.starts_with("DUM_")) {
         let off = match dummy.mos {
             thicket::desc::MosType::Nmos => "VSS",
@@ -102,10 +101,20 @@ fn topology_reader_refuses_bad_fixtures() {
     assert!(topology("N1 nmos SA0 SAB0 TAIL VSS\nN1 nmos SA0 SAB0 TAIL VSS\n").is_err());
 }
 
-// A wrong net in the generator changes the topology, though LVS would still match the views
+// A swapped net still gives views that agree with each other, so only the topology catches it
 #[test]
-fn topology_differs_on_a_swapped_net() {
-    let fixture = std::fs::read_to_string(root().join("tests/cases/sense_amp.topology")).unwrap();
-    let swapped = fixture.replace("N1   nmos SA0  SAB0", "N1   nmos SAB0 SA0 ");
-    assert_ne!(topology(&fixture).unwrap(), topology(&swapped).unwrap());
+fn swapped_net_in_a_built_copy_fails_the_topology() {
+    let text = std::fs::read_to_string(root().join("cells/sense_amp.toml")).unwrap();
+    let mut description: toml::Table = text.parse().unwrap();
+    let devices = description["device"].as_array_mut().unwrap();
+    let n1 = devices.iter_mut().find(|d| d["name"].as_str() == Some("N1")).expect("device N1").as_table_mut().unwrap();
+    assert_eq!((n1["d"].as_str(), n1["g"].as_str()), (Some("SA0"), Some("SAB0")));
+    n1.insert("d".into(), "SAB0".into());
+    n1.insert("g".into(), "SA0".into());
+
+    let copy = scratch("sense_amp_swapped").join("sense_amp.toml");
+    std::fs::write(&copy, toml::to_string(&description).unwrap()).unwrap();
+    let built = thicket::build(&copy).unwrap_or_else(|e| panic!("{e}"));
+    let difference = compare_with_fixture(&built.views.spice).expect_err("the swapped copy matches the fixture");
+    assert!(difference.contains("N1 nmos SAB0 SA0 TAIL VSS"), "{difference}");
 }

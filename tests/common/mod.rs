@@ -4,6 +4,12 @@
 
 #![allow(dead_code)]
 
+pub mod checks;
+pub mod extract;
+
+#[allow(unused_imports)]
+pub use checks::*;
+
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicUsize, Ordering};
@@ -11,7 +17,6 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 use thicket::Built;
 use thicket::desc::MosType;
 use thicket::geom::Rect;
-use thicket::layout::Layout;
 use thicket::tech::{Layer, Purpose, Tech};
 
 pub fn root() -> PathBuf {
@@ -40,32 +45,6 @@ pub fn build_all() -> Vec<Built> {
 // ============================================================================
 // Readers
 // ============================================================================
-
-pub fn gds_rects(gds: &[u8], spec: (i16, i16)) -> Result<Vec<Rect>, String> {
-    let library = gds21::GdsLibrary::from_bytes(gds).map_err(|e| format!("GDS not readable: {e:?}"))?;
-    let mut rects = Vec::new();
-    for cell in &library.structs {
-        for element in &cell.elems {
-            if let gds21::GdsElement::GdsBoundary(b) = element {
-                if (b.layer, b.datatype) != spec {
-                    continue;
-                }
-                let xs: Vec<i64> = b.xy.iter().map(|p| p.x as i64).collect();
-                let ys: Vec<i64> = b.xy.iter().map(|p| p.y as i64).collect();
-                let rect = Rect::new(*xs.iter().min().unwrap(), *ys.iter().min().unwrap(), *xs.iter().max().unwrap(), *ys.iter().max().unwrap());
-                if b.xy.len() != 5 || rect.area() * 2 != shoelace(&b.xy).abs() {
-                    return Err(format!("boundary on {}/{} is not a rectangle", spec.0, spec.1));
-                }
-                rects.push(rect);
-            }
-        }
-    }
-    Ok(rects)
-}
-
-fn shoelace(points: &[gds21::GdsPoint]) -> i64 {
-    points.windows(2).map(|w| w[0].x as i64 * w[1].y as i64 - w[1].x as i64 * w[0].y as i64).sum()
-}
 
 pub fn gds_labels(gds: &[u8]) -> Result<Vec<(String, i16, i16)>, String> {
     let library = gds21::GdsLibrary::from_bytes(gds).map_err(|e| format!("GDS not readable: {e:?}"))?;
@@ -153,197 +132,6 @@ pub fn read_spice(text: &str) -> Result<Subcircuit, String> {
 }
 
 // ============================================================================
-// Invariant 1: SPICE devices against gates read back from the GDS
-// ============================================================================
-
-// Gates as (type, L, finger W) in nm, from poly over active; type from pSD and NWell
-pub fn gds_gates(gds: &[u8], tech: &Tech) -> Result<Vec<(MosType, i64, i64)>, String> {
-    let layer = |l| tech.gds_layer(l, Purpose::Drawing).map_err(|e| e.to_string());
-    let active = gds_rects(gds, layer(Layer::Activ)?)?;
-    let poly = gds_rects(gds, layer(Layer::GatPoly)?)?;
-    let psd = gds_rects(gds, layer(Layer::PSd)?)?;
-    let nwell = gds_rects(gds, layer(Layer::NWell)?)?;
-    let mut gates = Vec::new();
-    for a in &active {
-        for p in &poly {
-            let Some(gate) = a.intersect(p) else { continue };
-            // the poly must cross the active fully, top to bottom
-            if gate.y0 != a.y0 || gate.y1 != a.y1 || p.y0 >= a.y0 || p.y1 <= a.y1 {
-                return Err(format!("poly {p} does not cross active {a} cleanly"));
-            }
-            let in_psd = psd.iter().any(|s| s.contains(&gate));
-            let in_nwell = nwell.iter().any(|s| s.contains(&gate));
-            let mos = match (in_psd, in_nwell) {
-                (true, true) => MosType::Pmos,
-                (false, false) => MosType::Nmos,
-                _ => return Err(format!("gate {gate} has pSD {in_psd} and NWell {in_nwell}")),
-            };
-            gates.push((mos, gate.width(), gate.height()));
-        }
-    }
-    Ok(gates)
-}
-
-pub fn check_device_views(spice: &str, gds: &[u8], tech: &Tech) -> Result<(), String> {
-    let circuit = read_spice(spice)?;
-    let mut expected: BTreeMap<(MosType, i64, i64), i64> = BTreeMap::new();
-    for device in &circuit.devices {
-        if device.fingers < 1 || device.multiplier != 1 || device.w % device.fingers != 0 {
-            return Err(format!("{}: ng {} m {} w {}", device.name, device.fingers, device.multiplier, device.w));
-        }
-        *expected.entry((device.mos, device.l, device.w / device.fingers)).or_default() += device.fingers;
-    }
-    let mut found: BTreeMap<(MosType, i64, i64), i64> = BTreeMap::new();
-    for gate in gds_gates(gds, tech)? {
-        *found.entry(gate).or_default() += 1;
-    }
-    if expected != found {
-        return Err(format!("fingers by (type, L nm, W nm): SPICE {expected:?}, GDS {found:?}"));
-    }
-    Ok(())
-}
-
-// ============================================================================
-// Invariant 2: matched groups
-// ============================================================================
-
-pub fn check_matched_groups(layout: &Layout, drains: &BTreeMap<String, String>) -> Result<(), String> {
-    for group in &layout.groups {
-        let mut gates: Vec<(usize, &thicket::layout::Gate)> =
-            layout.gates.iter().enumerate().filter(|(_, g)| g.group.as_deref() == Some(group.name.as_str())).collect();
-        gates.sort_by_key(|(_, g)| (g.rect.y0, g.rect.x0));
-        if gates.is_empty() {
-            return Err(format!("group {} has no gate", group.name));
-        }
-
-        // dummies at both ends, none inside
-        let lead = gates.iter().take_while(|(_, g)| g.dummy).count();
-        let trail = gates.iter().rev().take_while(|(_, g)| g.dummy).count();
-        let inner = gates.iter().filter(|(_, g)| g.dummy).count() - lead - trail;
-        if lead as u32 != group.dummies || trail as u32 != group.dummies || inner != 0 {
-            return Err(format!("group {}: dummies {lead} left, {trail} right, {inner} inside, want {} each end", group.name, group.dummies));
-        }
-
-        // slot sequence against the pattern
-        let mut letters = String::new();
-        let mut previous: Option<&str> = None;
-        let mut run = 0;
-        let mut runs = Vec::new();
-        for (_, gate) in gates.iter().filter(|(_, g)| !g.dummy) {
-            if previous != Some(gate.device.as_str()) {
-                if previous.is_some() {
-                    runs.push(run);
-                }
-                letters.push(if gate.device == group.devices[0] { 'A' } else if gate.device == group.devices[1] { 'B' } else { '?' });
-                previous = Some(gate.device.as_str());
-                run = 0;
-            }
-            run += 1;
-        }
-        runs.push(run);
-        // runs of equal letters in the pattern, each slot holding the same finger count
-        let mut expected_letters = String::new();
-        let mut expected_runs = Vec::new();
-        for letter in group.pattern.chars() {
-            if expected_letters.ends_with(letter) {
-                *expected_runs.last_mut().unwrap() += 1;
-            } else {
-                expected_letters.push(letter);
-                expected_runs.push(1);
-            }
-        }
-        let gates_a = gates.iter().filter(|(_, g)| g.device == group.devices[0]).count();
-        let slots_a = group.pattern.chars().filter(|&c| c == 'A').count();
-        let per_slot = gates_a / slots_a.max(1);
-        let expected_runs: Vec<usize> = expected_runs.iter().map(|k| k * per_slot).collect();
-        if letters != expected_letters || runs != expected_runs {
-            return Err(format!("group {}: slots {letters} {runs:?} against pattern {} ({expected_runs:?})", group.name, group.pattern));
-        }
-
-        // drain area, perimeter and neighbours per device
-        let mut profile: Vec<(i64, i64, Vec<String>)> = Vec::new();
-        for device in &group.devices {
-            let drain = drains.get(device).ok_or(format!("no drain net for {device}"))?;
-            let mut area = 0;
-            let mut perimeter = 0;
-            let mut neighbours = Vec::new();
-            for region in layout.diffusions.iter().filter(|d| &d.net == drain) {
-                let sides: Vec<Option<usize>> = vec![region.left, region.right];
-                let touches = sides.iter().flatten().any(|&g| layout.gates[g].device == *device);
-                if !touches {
-                    continue;
-                }
-                area += region.rect.area();
-                perimeter += 2 * (region.rect.width() + region.rect.height());
-                for side in sides {
-                    neighbours.push(match side {
-                        None => "end".to_string(),
-                        Some(g) if layout.gates[g].device == *device => "own".to_string(),
-                        Some(g) if layout.gates[g].dummy => "dummy".to_string(),
-                        Some(_) => "other".to_string(),
-                    });
-                }
-            }
-            neighbours.sort();
-            if area == 0 {
-                return Err(format!("group {}: {device} has no drain diffusion", group.name));
-            }
-            profile.push((area, perimeter, neighbours));
-        }
-        if profile[0] != profile[1] {
-            return Err(format!(
-                "group {}: drains differ, {} {:?} against {} {:?}",
-                group.name, group.devices[0], profile[0], group.devices[1], profile[1]
-            ));
-        }
-    }
-    Ok(())
-}
-
-// ============================================================================
-// Invariant 3: rings and ties
-// ============================================================================
-
-pub fn check_guards(layout: &Layout, bulks: &BTreeMap<String, String>, analog: bool) -> Result<(), String> {
-    use thicket::desc::{Diffusion, GuardKind};
-    for gate in layout.gates.iter() {
-        let bulk = bulks.get(&gate.device).cloned().or_else(|| {
-            gate.device.strip_prefix("DUM_").and_then(|_| layout.groups.iter().find(|g| Some(&g.name) == gate.group.as_ref())).and_then(|g| bulks.get(&g.devices[0]).cloned())
-        });
-        let bulk = bulk.ok_or(format!("no bulk for {}", gate.device))?;
-        let wanted = match gate.mos {
-            MosType::Nmos => Diffusion::P,
-            MosType::Pmos => Diffusion::N,
-        };
-        let ties: Vec<_> = layout.rings.iter().filter(|r| r.diffusion == wanted && r.net == bulk).collect();
-        if ties.is_empty() {
-            return Err(format!("{} gate of {} has no tie on {bulk}", format!("{:?}", gate.mos), gate.device));
-        }
-        if analog {
-            let enclosed = ties.iter().any(|r| r.kind == GuardKind::Ring && r.inner.contains(&gate.rect) && ring_closed(layout, r));
-            if !enclosed {
-                return Err(format!("gate of {} at {} is not inside a closed {wanted:?} ring on {bulk}", gate.device, gate.rect));
-            }
-        }
-    }
-    Ok(())
-}
-
-// The ring's band must be covered by active of its net on all four sides
-pub fn ring_closed(layout: &Layout, ring: &thicket::layout::Ring) -> bool {
-    let (o, i) = (ring.outer, ring.inner);
-    let sides = [
-        Rect::new(o.x0, o.y0, o.x1, i.y0),
-        Rect::new(o.x0, i.y1, o.x1, o.y1),
-        Rect::new(o.x0, i.y0, i.x0, i.y1),
-        Rect::new(i.x1, i.y0, o.x1, i.y1),
-    ];
-    sides.iter().all(|side| {
-        layout.shapes.iter().any(|s| s.layer == Layer::Activ && s.net.as_deref() == Some(ring.net.as_str()) && s.rect.contains(side))
-    })
-}
-
-// ============================================================================
 // Invariant 4: pins across the three views
 // ============================================================================
 
@@ -396,4 +184,44 @@ pub fn files_under(path: &Path) -> Vec<PathBuf> {
         }
     }
     found
+}
+
+// ============================================================================
+// Edited copies of a GDS view
+// ============================================================================
+
+pub fn edit_gds(gds: &[u8], edit: impl FnOnce(&mut Vec<gds21::GdsElement>)) -> Vec<u8> {
+    let mut library = gds21::GdsLibrary::from_bytes(gds).expect("readable GDS");
+    edit(&mut library.structs[0].elems);
+    let mut bytes = Vec::new();
+    library.write(&mut bytes).expect("writable GDS");
+    bytes
+}
+
+// Layer, datatype and rectangle of a boundary
+pub fn boundary_of(element: &gds21::GdsElement) -> Option<((i16, i16), Rect)> {
+    let gds21::GdsElement::GdsBoundary(b) = element else { return None };
+    let xs = b.xy.iter().map(|p| p.x as i64);
+    let ys = b.xy.iter().map(|p| p.y as i64);
+    let rect = Rect::new(xs.clone().min()?, ys.clone().min()?, xs.max()?, ys.max()?);
+    Some(((b.layer, b.datatype), rect))
+}
+
+pub fn device_of(element: &gds21::GdsElement) -> Option<&str> {
+    let gds21::GdsElement::GdsBoundary(b) = element else { return None };
+    b.properties.iter().find(|p| p.attr == thicket::emit::DEVICE_ATTRIBUTE).map(|p| p.value.as_str())
+}
+
+pub fn rectangle(spec: (i16, i16), rect: Rect) -> gds21::GdsElement {
+    let (x0, y0, x1, y1) = (rect.x0 as i32, rect.y0 as i32, rect.x1 as i32, rect.y1 as i32);
+    gds21::GdsElement::GdsBoundary(gds21::GdsBoundary {
+        layer: spec.0,
+        datatype: spec.1,
+        xy: [(x0, y0), (x1, y0), (x1, y1), (x0, y1), (x0, y0)].iter().map(|&(x, y)| gds21::GdsPoint::new(x, y)).collect(),
+        ..Default::default()
+    })
+}
+
+pub fn drawing(tech: &Tech, layer: Layer) -> (i16, i16) {
+    tech.gds_layer(layer, Purpose::Drawing).unwrap()
 }

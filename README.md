@@ -17,16 +17,18 @@ Two commands do all the work on a fresh machine.
 
 | Command | Does |
 |---|---|
-| `make` | builds every cell into `build/spice`, `build/gds` and `build/lef`, and merges them into `build/thicket.spice`, `.gds` and `.lef` |
+| `make` | builds every cell into `build/spice`, `build/gds` and `build/lef`, and merges the cells of that build into `build/thicket.spice`, `.gds` and `.lef` |
 | `make check` | runs the Rust tests and then `signoff run signoff/thicket.toml` |
 
-`thicket build cells/NAME.toml --out build` builds single cells. A description that cannot be built is refused with its file, key and reason, and nothing is written.
+`thicket build cells/NAME.toml --out build` builds single cells. A description that cannot be built is refused with its file, key and reason, and nothing is written. Each build writes `build/cells.manifest`, and `thicket merge --out build` merges exactly the cells listed there, so a single-cell build followed by a merge gives a library of that cell alone until the next `make`.
 
 ## 2. Sign-off
 
 `signoff` is the project's sign-off and a required tool. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list `signoff/pending`, which CI prints at the end of every run. The configuration is `signoff/thicket.toml`, and it includes the locked limits `signoff/thicket.limits.toml`.
 
 Besides the rows of the specification, the configuration holds the project's own row `hold`. Its bench `benches/hold.sp` reads a result, drives the opposite bitline to 0 V with SAEN low, as a write would, and counts the outputs that leave their rail.
+
+The Rust tests hold the views of every cell to four invariants, read back from the emitted files as another tool would read them. Devices are compared one by one between the SPICE view and the gates of the GDS view, matched groups are measured in the GDS (pattern, end dummies, drain area, drain perimeter and neighbouring gates), and every gate must have a tie on its bulk net and, in an analog cell, lie inside a closed and contacted ring on that net. Each gate poly carries its device's name as GDS property 1, which DRC and LVS ignore. The test `swapped_widths_fault_is_caught` applies `tests/faults/spice_widths_swapped.patch` to a copy of the crate, builds it in `target/fault-copies` and requires the device comparison to fail.
 
 `.ci/run` installs what it uses, runs `make check` and exits non-zero when the tests or `signoff` fail.
 
@@ -56,5 +58,5 @@ The fault copies keep `target/`, so only the thicket crate is compiled again. Ru
 | `cells/` | cell descriptions |
 | `benches/` | ngspice decks that `signoff` runs on the extracted cells |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `tests/` | Rust tests, `cases/` (inputs written here) and `faults/` (planted bugs) |
-| `docs/` | the review table and reports |
+| `tests/` | Rust tests, `cases/` (inputs written here) and `faults/` (planted bugs, for `signoff` and for the tests) |
+| `doc/` | the design review table (`doc/design_review.rst`) |
