@@ -113,7 +113,7 @@ fn gate_device<'a>(layout: &'a Layout, poly: &Rect) -> Result<Option<&'a str>, E
     Ok(first)
 }
 
-fn boundary(layer: i16, datatype: i16, rect: &Rect) -> GdsElement {
+pub fn boundary(layer: i16, datatype: i16, rect: &Rect) -> GdsElement {
     let (x0, y0, x1, y1) = (rect.x0 as i32, rect.y0 as i32, rect.x1 as i32, rect.y1 as i32);
     GdsElement::GdsBoundary(GdsBoundary {
         layer,

@@ -51,7 +51,7 @@ impl Drawn {
             match element {
                 gds21::GdsElement::GdsBoundary(b) => {
                     let Some(&layer) = drawing.get(&(b.layer, b.datatype)) else { continue };
-                    let rect = rectangle(&b.xy).ok_or(format!("boundary on {} is not a rectangle", layer.kit_name()))?;
+                    let rect = read_rectangle(&b.xy).ok_or(format!("boundary on {} is not a rectangle", layer.kit_name()))?;
                     drawn.shapes.entry(layer).or_default().push(rect);
                     if layer == Layer::GatPoly {
                         let device = b.properties.iter().find(|p| p.attr == DEVICE_ATTRIBUTE).map(|p| p.value.clone());
@@ -74,7 +74,7 @@ impl Drawn {
     }
 }
 
-fn rectangle(points: &[gds21::GdsPoint]) -> Option<Rect> {
+pub fn read_rectangle(points: &[gds21::GdsPoint]) -> Option<Rect> {
     if points.len() != 5 || points[0] != points[4] {
         return None;
     }

@@ -201,10 +201,7 @@ pub fn edit_gds(gds: &[u8], edit: impl FnOnce(&mut Vec<gds21::GdsElement>)) -> V
 // Layer, datatype and rectangle of a boundary
 pub fn boundary_of(element: &gds21::GdsElement) -> Option<((i16, i16), Rect)> {
     let gds21::GdsElement::GdsBoundary(b) = element else { return None };
-    let xs = b.xy.iter().map(|p| p.x as i64);
-    let ys = b.xy.iter().map(|p| p.y as i64);
-    let rect = Rect::new(xs.clone().min()?, ys.clone().min()?, xs.max()?, ys.max()?);
-    Some(((b.layer, b.datatype), rect))
+    Some(((b.layer, b.datatype), extract::read_rectangle(&b.xy)?))
 }
 
 pub fn device_of(element: &gds21::GdsElement) -> Option<&str> {
@@ -213,13 +210,7 @@ pub fn device_of(element: &gds21::GdsElement) -> Option<&str> {
 }
 
 pub fn rectangle(spec: (i16, i16), rect: Rect) -> gds21::GdsElement {
-    let (x0, y0, x1, y1) = (rect.x0 as i32, rect.y0 as i32, rect.x1 as i32, rect.y1 as i32);
-    gds21::GdsElement::GdsBoundary(gds21::GdsBoundary {
-        layer: spec.0,
-        datatype: spec.1,
-        xy: [(x0, y0), (x1, y0), (x1, y1), (x0, y1), (x0, y0)].iter().map(|&(x, y)| gds21::GdsPoint::new(x, y)).collect(),
-        ..Default::default()
-    })
+    thicket::emit::boundary(spec.0, spec.1, &rect)
 }
 
 pub fn drawing(tech: &Tech, layer: Layer) -> (i16, i16) {
