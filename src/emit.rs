@@ -16,6 +16,11 @@ use crate::geom::{Rect, bounding_box};
 use crate::layout::Layout;
 use crate::tech::{Layer, Purpose, Tech};
 
+mod contact;
+
+use contact::{ContactCell, arrays};
+pub use contact::CONTACT_CELLS;
+
 // ============================================================================
 // SPICE
 // ============================================================================
@@ -63,9 +68,17 @@ pub fn gds_library(name: &str, structs: Vec<GdsStruct>) -> GdsLibrary {
 }
 
 pub fn gds(layout: &Layout, tech: &Tech) -> Result<Vec<u8>, Error> {
+    let refuse = |reason: String| Error::new(layout.name.clone(), "gds", reason);
     let mut cell = GdsStruct::new(layout.name.as_str());
     cell.dates = stamp();
+
+    // Flat shapes
+    let mut cuts: Vec<ContactCell> = CONTACT_CELLS.iter().map(|&(layer, name)| ContactCell::new(layer, name, &tech.rules)).collect();
     for shape in &layout.shapes {
+        if let Some(contact) = cuts.iter_mut().find(|c| c.layer == shape.layer && c.fits(&shape.rect)) {
+            contact.corners.insert((shape.rect.y0, shape.rect.x0));
+            continue;
+        }
         let (layer, datatype) = tech.gds_layer(shape.layer, Purpose::Drawing)?;
         let mut element = boundary(layer, datatype, &shape.rect);
         if shape.layer == Layer::GatPoly {
@@ -75,25 +88,46 @@ pub fn gds(layout: &Layout, tech: &Tech) -> Result<Vec<u8>, Error> {
         }
         cell.elems.push(element);
     }
+
+    // Cuts as references
+    let mut structs = Vec::new();
+    for contact in cuts.iter().filter(|c| !c.corners.is_empty()) {
+        for array in arrays(&contact.corners) {
+            cell.elems.push(contact.reference(&array).map_err(refuse)?);
+        }
+        structs.push(contact.cell(tech)?);
+    }
+
+    // Port labels
     for pin in &layout.pins {
         let (layer, datatype) = tech.gds_layer(pin.layer, Purpose::Pin)?;
         cell.elems.push(boundary(layer, datatype, &pin.rect));
         let at = GdsPoint::new(pin.rect.center_x() as i32, pin.rect.center_y() as i32);
         for purpose in [Purpose::Drawing, Purpose::Pin, Purpose::Text] {
-            let (layer, texttype) = tech.gds_layer(pin.layer, purpose)?;
-            cell.elems.push(GdsElement::GdsTextElem(GdsTextElem {
-                string: pin.name.clone(),
-                layer,
-                texttype,
-                xy: at.clone(),
-                ..Default::default()
-            }));
+            cell.elems.push(text(&pin.name, tech.gds_layer(pin.layer, purpose)?, at.clone()));
         }
     }
-    let library = gds_library(&layout.name, vec![cell]);
+
+    // Inner net labels
+    for label in &layout.labels {
+        let point = Rect::new(label.x, label.y, label.x, label.y);
+        if !label.layer.is_metal() || !layout.shapes.iter().any(|s| s.layer == label.layer && s.rect.contains(&point)) {
+            let place = format!("({:.3}, {:.3}) um", label.x as f64 / 1000.0, label.y as f64 / 1000.0);
+            return Err(refuse(format!("label {} at {place} lies on no {} shape", label.net, label.layer.kit_name())));
+        }
+        let at = GdsPoint::new(label.x as i32, label.y as i32);
+        cell.elems.push(text(&label.net, tech.gds_layer(label.layer, Purpose::Text)?, at));
+    }
+
+    structs.insert(0, cell);
+    let library = gds_library(&layout.name, structs);
     let mut bytes = Vec::new();
-    library.write(&mut bytes).map_err(|e| Error::new(layout.name.clone(), "gds", format!("cannot write: {e:?}")))?;
+    library.write(&mut bytes).map_err(|e| refuse(format!("cannot write: {e:?}")))?;
     Ok(bytes)
+}
+
+fn text(string: &str, (layer, texttype): (i16, i16), xy: GdsPoint) -> GdsElement {
+    GdsElement::GdsTextElem(GdsTextElem { string: string.to_string(), layer, texttype, xy, ..Default::default() })
 }
 
 // Gate poly carries the name of its device as a property, which DRC and LVS ignore,

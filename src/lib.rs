@@ -4,8 +4,10 @@
 
 pub mod desc;
 pub mod emit;
+pub mod floorplan;
 pub mod geom;
 pub mod layout;
+pub mod primitive;
 pub mod tech;
 
 use std::fmt;

@@ -359,3 +359,33 @@ fn pins_refuse_a_garbled_lef() {
     let built = one("mos_n");
     assert!(check_pins(&built.views.spice, &built.views.gds, "MACRO mos_n ;; garbage", &built.tech).is_err());
 }
+
+// ============================================================================
+// Two-row cross of the amplifier
+// ============================================================================
+
+fn amplifier() -> Built {
+    thicket::build(std::path::Path::new("cells/sense_amp.toml")).expect("sense_amp builds")
+}
+
+#[test]
+fn cross_read_against_its_rows_turned_fails() {
+    let built = amplifier();
+    let mut desc = built.description.clone();
+    for group in desc.groups.iter_mut().filter(|g| g.pattern == "AB/BA") {
+        group.pattern = "BA/AB".into();
+    }
+    let result = check_matched_groups(&desc, &built.views.spice, &built.views.gds, &built.tech);
+    assert!(result.as_ref().is_err_and(|e| e.contains("against pattern")), "turned cross passed: {result:?}");
+}
+
+#[test]
+fn cross_read_as_one_row_fails() {
+    let built = amplifier();
+    let mut desc = built.description.clone();
+    for group in desc.groups.iter_mut().filter(|g| g.pattern == "AB/BA") {
+        group.pattern = "ABBA".into();
+    }
+    let result = check_matched_groups(&desc, &built.views.spice, &built.views.gds, &built.tech);
+    assert!(result.as_ref().is_err_and(|e| e.contains("rows")), "cross read as one row passed: {result:?}");
+}

@@ -1,9 +1,10 @@
 // ----------------------------------------------------------------------------
-// merge.rs : the merged library holds the manifest's cells only
+// merge.rs : merged blocks hold the manifest's cells only
 // ----------------------------------------------------------------------------
 
 mod common;
 
+use std::collections::{BTreeMap, BTreeSet};
 use std::ffi::OsStr;
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -40,20 +41,27 @@ fn make(folder: &Path) {
     );
 }
 
-// Cell names of the descriptions under the folder's cells/, in make's order
-fn described_cells(folder: &Path) -> Vec<String> {
+// Blocks of the descriptions under the folder's cells/, each with its cells, in make's order
+fn described_blocks(folder: &Path) -> BTreeMap<String, Vec<String>> {
     let mut paths: Vec<PathBuf> = std::fs::read_dir(folder.join("cells"))
         .unwrap()
         .map(|e| e.unwrap().path())
         .filter(|p| p.extension().is_some_and(|x| x == "toml"))
         .collect();
     paths.sort();
-    paths.iter().map(|p| thicket::desc::Description::read(p).unwrap_or_else(|e| panic!("{e}")).cell.name).collect()
+    let mut blocks: BTreeMap<String, Vec<String>> = BTreeMap::new();
+    for path in paths {
+        let header = thicket::desc::Description::read(&path).unwrap_or_else(|e| panic!("{e}")).cell;
+        blocks.entry(header.block()).or_default().push(header.name);
+    }
+    blocks
 }
 
-// Cell names in file order, from the merged SPICE, GDS and LEF
-fn merged_cells(build: &Path) -> [(&'static str, Vec<String>); 3] {
-    let spice = std::fs::read_to_string(build.join("thicket.spice")).unwrap();
+// Cell names in file order, from the merged SPICE, GDS and LEF of one block;
+// the contact cells are left out of the GDS list and returned apart
+fn merged_cells(build: &Path, block: &str) -> ([(String, Vec<String>); 3], Vec<String>) {
+    let file = |kind: &str| build.join(format!("{block}.{kind}"));
+    let spice = std::fs::read_to_string(file("spice")).unwrap();
     let subcircuits = spice
         .lines()
         .filter_map(|line| {
@@ -64,41 +72,101 @@ fn merged_cells(build: &Path) -> [(&'static str, Vec<String>); 3] {
             }
         })
         .collect();
-    let structs = gds21::GdsLibrary::open(build.join("thicket.gds")).unwrap().structs.into_iter().map(|s| s.name).collect();
-    let macros = lef21::LefLibrary::open(build.join("thicket.lef")).unwrap().macros.into_iter().map(|m| m.name).collect();
-    [("thicket.spice", subcircuits), ("thicket.gds", structs), ("thicket.lef", macros)]
+    let (structs, contacts): (Vec<String>, Vec<String>) =
+        gds21::GdsLibrary::open(file("gds")).unwrap().structs.into_iter().map(|s| s.name).partition(|n| thicket::desc::is_name(n));
+    let macros = lef21::LefLibrary::open(file("lef")).unwrap().macros.into_iter().map(|m| m.name).collect();
+    ([(format!("{block}.spice"), subcircuits), (format!("{block}.gds"), structs), (format!("{block}.lef"), macros)], contacts)
+}
+
+fn merged_files(build: &Path) -> BTreeSet<String> {
+    std::fs::read_dir(build)
+        .unwrap()
+        .map(|e| e.unwrap().file_name().to_string_lossy().to_string())
+        .filter(|n| [".spice", ".gds", ".lef"].iter().any(|x| n.ends_with(x)))
+        .collect()
+}
+
+// Every block has its three files and nothing else is merged
+fn assert_blocks(folder: &Path, when: &str) {
+    let build = folder.join("build");
+    let blocks = described_blocks(folder);
+    let expected: BTreeSet<String> = blocks.keys().flat_map(|b| ["spice", "gds", "lef"].map(|k| format!("{b}.{k}"))).collect();
+    assert_eq!(merged_files(&build), expected, "merged files {when}");
+    let contact_names: Vec<&str> = thicket::emit::CONTACT_CELLS.iter().map(|(_, name)| *name).collect();
+    for (block, cells) in &blocks {
+        let (lists, contacts) = merged_cells(&build, block);
+        for (file, merged) in lists {
+            assert_eq!(&merged, cells, "{file} {when}");
+        }
+        assert!(contacts.iter().all(|c| contact_names.contains(&c.as_str())), "{block}.gds {when} holds {contacts:?}");
+        let once: BTreeSet<&String> = contacts.iter().collect();
+        assert_eq!(once.len(), contacts.len(), "{block}.gds {when} holds a contact cell twice: {contacts:?}");
+    }
 }
 
 #[test]
-fn deleted_description_leaves_the_library() {
+fn deleted_description_leaves_its_block() {
     let folder = scratch("merge_deleted");
     std::fs::create_dir_all(folder.join("cells")).unwrap();
     for path in descriptions() {
         std::fs::copy(&path, folder.join("cells").join(path.file_name().unwrap())).unwrap();
     }
-    assert!(folder.join("cells/tap_n.toml").exists(), "cells/tap_n.toml is gone from the project");
+    for name in ["tap_n", "sense_amp"] {
+        assert!(folder.join(format!("cells/{name}.toml")).exists(), "cells/{name}.toml is gone from the project");
+    }
 
     make(&folder);
-    let every = described_cells(&folder);
-    assert!(every.iter().any(|c| c == "tap_n"));
-    for (file, cells) in merged_cells(&folder.join("build")) {
-        assert_eq!(cells, every, "{file} after the first make");
-    }
+    let blocks = described_blocks(&folder);
+    assert!(blocks.len() >= 2 && blocks["primitives"].iter().any(|c| c == "tap_n"), "{blocks:?}");
+    assert_blocks(&folder, "after the first make");
+    assert!(!folder.join("build/thicket.gds").exists());
 
     std::fs::remove_file(folder.join("cells/tap_n.toml")).unwrap();
     make(&folder);
-    let remaining = described_cells(&folder);
-    assert_eq!(remaining.len(), every.len() - 1);
-    for (file, cells) in merged_cells(&folder.join("build")) {
-        assert!(!cells.iter().any(|c| c == "tap_n"), "{file} still holds tap_n: {cells:?}");
-        assert_eq!(cells, remaining, "{file} after the deletion");
-    }
+    assert!(!described_blocks(&folder)["primitives"].iter().any(|c| c == "tap_n"));
+    assert_blocks(&folder, "after tap_n was deleted");
 
-    // an unchanged list of descriptions leaves the library alone
-    let library = folder.join("build/thicket.gds");
+    // an unchanged list of descriptions leaves every block alone
+    let library = folder.join("build/primitives.gds");
     let before = std::fs::metadata(&library).unwrap().modified().unwrap();
     make(&folder);
-    assert_eq!(std::fs::metadata(&library).unwrap().modified().unwrap(), before, "make rebuilt an unchanged library");
+    assert_eq!(std::fs::metadata(&library).unwrap().modified().unwrap(), before, "make rebuilt an unchanged block");
+
+    // the last description of a block takes the block's files with it
+    std::fs::remove_file(folder.join("cells/sense_amp.toml")).unwrap();
+    make(&folder);
+    assert!(!folder.join("build/sense_amp.gds").exists(), "build/sense_amp.gds outlived its description");
+    assert_blocks(&folder, "after sense_amp was deleted");
+}
+
+#[test]
+fn block_key_groups_cells_and_refuses_a_path() {
+    let folder = scratch("merge_block_key");
+    let edited = |name: &str, block: &str| {
+        let mut description: toml::Table = std::fs::read_to_string(root().join(format!("cells/{name}.toml"))).unwrap().parse().unwrap();
+        description["cell"].as_table_mut().unwrap().insert("block".into(), block.into());
+        let path = folder.join(format!("{name}.toml"));
+        std::fs::write(&path, toml::to_string(&description).unwrap()).unwrap();
+        path
+    };
+    let (first, second) = (edited("mos_n", "devices"), edited("tap_p", "devices"));
+    let out = folder.join("out");
+    let (ok, message) = thicket([OsStr::new("build"), first.as_os_str(), second.as_os_str(), OsStr::new("--out"), out.as_os_str()]);
+    assert!(ok, "{message}");
+    let (ok, message) = merge(&out);
+    assert!(ok, "{message}");
+    let (lists, _) = merged_cells(&out, "devices");
+    for (file, cells) in lists {
+        assert_eq!(cells, ["mos_n", "tap_p"], "{file}");
+    }
+    assert!(!out.join("primitives.gds").exists());
+
+    let bad = edited("mos_p", "../up");
+    let out = folder.join("refused");
+    let (ok, message) = thicket([OsStr::new("build"), bad.as_os_str(), OsStr::new("--out"), out.as_os_str()]);
+    assert!(!ok, "block ../up was built");
+    assert!(message.contains(&bad.display().to_string()) && message.contains("cell.block"), "{message}");
+    assert!(files_under(&out).is_empty(), "files were written");
 }
 
 #[test]
@@ -137,7 +205,7 @@ fn merge_without_manifest_names_it() {
     let (ok, message) = merge(&out);
     assert!(!ok, "merged without a manifest");
     assert!(message.contains(&manifest.display().to_string()), "{message}");
-    assert!(!out.join("thicket.gds").exists());
+    assert!(!out.join("primitives.gds").exists());
 }
 
 #[test]
@@ -145,18 +213,49 @@ fn garbled_manifest_or_missing_view_names_the_file() {
     let (out, manifest) = built_mos_n("merge_garbled");
     let written = std::fs::read_to_string(&manifest).unwrap();
     let header = written.lines().next().unwrap();
-    assert_eq!(written.lines().skip(1).map(|l| l.split_whitespace().next().unwrap()).collect::<Vec<_>>(), ["mos_n"]);
+    let rows: Vec<Vec<&str>> = written.lines().skip(1).map(|l| l.split('\t').collect()).collect();
+    assert_eq!(rows.len(), 1);
+    assert_eq!(rows[0][..2], ["mos_n", "primitives"]);
 
-    for text in ["mos_n\tcells/mos_n.toml\n".to_string(), format!("{header}\nmos_n\n"), format!("{header}\n"), format!("{header}\nmos_n\tcells/mos_n.toml\nmos_n\tcells/mos_n.toml\n")] {
+    let row = "mos_n\tprimitives\tcells/mos_n.toml\n";
+    for text in [
+        row.to_string(),
+        format!("{header}\nmos_n\tcells/mos_n.toml\n"),
+        format!("{header}\nmos_n\tprimitives\n"),
+        format!("{header}\nmos_n\t../up\tcells/mos_n.toml\n"),
+        format!("{header}\n"),
+        format!("{header}\n{row}{row}"),
+        format!("{header}\n{row}mos_n\tother\tcells/mos_n.toml\n"),
+    ] {
         std::fs::write(&manifest, &text).unwrap();
         let (ok, message) = merge(&out);
         assert!(!ok, "merged from {text:?}");
         assert!(message.contains(&manifest.display().to_string()) && message.contains("garbled"), "{text:?}: {message}");
     }
 
-    std::fs::write(&manifest, format!("{header}\nmos_n\tcells/mos_n.toml\nghost\tcells/ghost.toml\n")).unwrap();
+    std::fs::write(&manifest, format!("{header}\n{row}ghost\tprimitives\tcells/ghost.toml\n")).unwrap();
     let (ok, message) = merge(&out);
     assert!(!ok, "merged a cell without views");
     assert!(message.contains(&out.join("spice/ghost.spice").display().to_string()), "{message}");
-    assert!(!out.join("thicket.gds").exists());
+    assert!(!out.join("primitives.gds").exists());
+}
+
+// Two copies of one contact cell that differ cannot both be kept
+#[test]
+fn differing_contact_cells_are_refused() {
+    let out = scratch("merge_contact_differs");
+    let cells = [root().join("cells/mos_n.toml"), root().join("cells/tap_p.toml")];
+    let (ok, message) = thicket([OsStr::new("build"), cells[0].as_os_str(), cells[1].as_os_str(), OsStr::new("--out"), out.as_os_str()]);
+    assert!(ok, "{message}");
+    let path = out.join("gds/tap_p.gds");
+    let mut library = gds21::GdsLibrary::open(&path).unwrap();
+    let contact = library.structs.iter_mut().find(|s| s.name == thicket::emit::CONTACT_CELLS[0].1).expect("tap_p holds a contact cell");
+    let gds21::GdsElement::GdsBoundary(cut) = &mut contact.elems[0] else { panic!("contact cell holds no boundary") };
+    cut.xy[2].x += 10;
+    cut.xy[1].x += 10;
+    library.save(&path).unwrap();
+    let (ok, message) = merge(&out);
+    assert!(!ok, "merged two different contact cells");
+    assert!(message.contains(&path.display().to_string()) && message.contains(thicket::emit::CONTACT_CELLS[0].1), "{message}");
+    assert!(!out.join("primitives.gds").exists());
 }

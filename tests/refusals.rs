@@ -195,3 +195,32 @@ fn view_size_limit() {
         assert!(error.reason.contains("60000 bytes") && error.reason.contains("51200 bytes"), "{error}");
     }
 }
+
+// ============================================================================
+// Mirrored cells
+// ============================================================================
+
+#[test]
+fn block_name_with_a_space() {
+    refused("refuse_block_name", "cell.block", "not a plain block name", None);
+}
+
+#[test]
+fn mirrored_row_with_a_slot_missing() {
+    refused("refuse_mirror_slots", "row[2]", "left has 4 slots and right has 2", None);
+}
+
+#[test]
+fn split_device_with_an_odd_finger_count() {
+    refused("refuse_mirror_split_odd", "row[0]", "NI is split across the axis and needs an even finger count", None);
+}
+
+#[test]
+fn cross_with_one_finger_per_slot() {
+    refused("refuse_cross_fingers", "group.n_pair.pattern", "a two-row cross gives each slot half of 2 fingers", None);
+}
+
+#[test]
+fn mirrored_cell_with_a_plain_row() {
+    refused("refuse_mirror_items", "row[4]", "a mirrored cell places its devices in centre, left and right", None);
+}

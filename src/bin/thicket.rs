@@ -11,7 +11,7 @@ use thicket::{Error, emit};
 const USAGE: &str = "usage: thicket build DESCRIPTION... --out DIR\n       thicket merge --out DIR";
 
 const MANIFEST: &str = "cells.manifest";
-const MANIFEST_HEADER: &str = "# thicket cells.manifest : cell name and description, in merge order";
+const MANIFEST_HEADER: &str = "# thicket cells.manifest : cell name, block and description, in merge order";
 
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
@@ -56,22 +56,27 @@ fn build(inputs: &[PathBuf], out: &Path) -> Result<(), Error> {
             let reason = format!("cell {} is also built from {}", cell.views.name, first.display());
             return Err(Error::new(input.display().to_string(), "cell.name", reason));
         }
-        built.push(cell);
+        let block = cell.description.cell.block();
+        if !thicket::desc::is_name(&block) {
+            let reason = format!("{block:?} is not a plain name; a block name starts with a letter and holds letters, digits and underscores");
+            return Err(Error::new(input.display().to_string(), "cell.block", reason));
+        }
+        built.push((cell, block));
     }
-    for cell in &built {
+    for (cell, _) in &built {
         thicket::write_views(&cell.views, out)?;
     }
 
     // manifest last, so that merge sees only a batch whose views are all written
     let mut manifest = format!("{MANIFEST_HEADER}\n");
-    for (cell, input) in built.iter().zip(inputs) {
-        manifest.push_str(&format!("{}\t{}\n", cell.views.name, input.display()));
+    for ((cell, block), input) in built.iter().zip(inputs) {
+        manifest.push_str(&format!("{}\t{block}\t{}\n", cell.views.name, input.display()));
     }
     thicket::write_file(&out.join(MANIFEST), manifest.as_bytes())
 }
 
-// Cell names of the manifest, in its order
-fn read_manifest(out: &Path) -> Result<Vec<String>, Error> {
+// Blocks of the manifest in the order of their first cell, each with its cells in manifest order
+fn read_manifest(out: &Path) -> Result<Vec<(String, Vec<String>)>, Error> {
     let path = out.join(MANIFEST);
     let file = path.display().to_string();
     let text = std::fs::read_to_string(&path).map_err(|e| Error::new(&file, "", format!("cannot read: {e}; thicket build writes it")))?;
@@ -79,36 +84,69 @@ fn read_manifest(out: &Path) -> Result<Vec<String>, Error> {
     if lines.next().map(|(_, line)| line) != Some(MANIFEST_HEADER) {
         return Err(Error::new(&file, "", "garbled: the first line is not the manifest header".into()));
     }
-    let mut cells: Vec<String> = Vec::new();
+    let mut blocks: Vec<(String, Vec<String>)> = Vec::new();
     for (index, line) in lines {
         let garbled = |reason: &str| Error::new(&file, "", format!("garbled: line {}: {reason}", index + 1));
-        let (name, description) = line.trim().split_once(char::is_whitespace).ok_or_else(|| garbled("want a cell name and a description"))?;
-        if !thicket::desc::is_name(name) {
-            return Err(garbled(&format!("{name:?} is not a plain cell name")));
+        let mut words = line.trim().splitn(3, char::is_whitespace);
+        let (Some(name), Some(block), Some(description)) = (words.next(), words.next(), words.next()) else {
+            return Err(garbled("want a cell name, a block and a description"));
+        };
+        for (what, word) in [("cell", name), ("block", block)] {
+            if !thicket::desc::is_name(word) {
+                return Err(garbled(&format!("{word:?} is not a plain {what} name")));
+            }
         }
         if description.trim().is_empty() {
             return Err(garbled("no description"));
         }
-        if cells.iter().any(|c| c == name) {
+        if blocks.iter().any(|(_, cells)| cells.iter().any(|c| c == name)) {
             return Err(garbled(&format!("cell {name} listed twice")));
         }
-        cells.push(name.to_string());
+        match blocks.iter_mut().find(|(b, _)| b == block) {
+            Some((_, cells)) => cells.push(name.to_string()),
+            None => blocks.push((block.to_string(), vec![name.to_string()])),
+        }
     }
-    if cells.is_empty() {
+    if blocks.is_empty() {
         return Err(Error::new(&file, "", "garbled: lists no cell".into()));
     }
-    Ok(cells)
+    Ok(blocks)
 }
 
+struct Merged {
+    spice: String,
+    gds: Vec<u8>,
+    lef: String,
+}
+
+// Every block is merged and held to the size limit before any file is written
 fn merge(out: &Path) -> Result<(), Error> {
-    let cells = read_manifest(out)?;
+    let mut merged = Vec::new();
+    for (block, cells) in read_manifest(out)? {
+        let files = merge_block(out, &block, &cells)?;
+        for (kind, bytes) in [("spice", files.spice.len()), ("gds", files.gds.len()), ("lef", files.lef.len())] {
+            let path = out.join(format!("{block}.{kind}"));
+            thicket::check_view_size(&path.display().to_string(), "merged block", bytes)?;
+        }
+        merged.push((block, files));
+    }
+    for (block, files) in &merged {
+        thicket::write_file(&out.join(format!("{block}.spice")), files.spice.as_bytes())?;
+        thicket::write_file(&out.join(format!("{block}.gds")), &files.gds)?;
+        thicket::write_file(&out.join(format!("{block}.lef")), files.lef.as_bytes())?;
+    }
+    Ok(())
+}
+
+fn merge_block(out: &Path, block: &str, cells: &[String]) -> Result<Merged, Error> {
     let view = |cell: &str, kind: &str| out.join(kind).join(format!("{cell}.{kind}"));
     let unreadable = |path: &Path, reason: String| Error::new(path.display().to_string(), "", format!("{reason}; listed in {MANIFEST}"));
 
-    let mut spice = String::from("* thicket library : merged by thicket merge\n");
-    let mut structs = Vec::new();
+    let mut spice = format!("* {block} : cells of block {block}, merged by thicket merge\n");
+    let mut structs: Vec<gds21::GdsStruct> = Vec::new();
+    let mut shared: BTreeMap<String, gds21::GdsStruct> = BTreeMap::new();
     let mut macros = Vec::new();
-    for cell in &cells {
+    for cell in cells {
         // a missing view is named before the readers run, as lef21 buries the reason
         for kind in ["spice", "gds", "lef"] {
             let path = view(cell, kind);
@@ -120,12 +158,25 @@ fn merge(out: &Path) -> Result<(), Error> {
         spice.push('\n');
         spice.push_str(&text);
 
+        // The cell's own struct is kept in manifest order. Contact cells come
+        // in every library and are kept once, after the cells, provided that
+        // every copy is the same.
         let path = view(cell, "gds");
         let library = gds21::GdsLibrary::open(&path).map_err(|e| unreadable(&path, format!("cannot read as GDS: {e:?}")))?;
         if !library.structs.iter().any(|s| s.name == *cell) {
             return Err(unreadable(&path, format!("holds no struct {cell}")));
         }
-        structs.extend(library.structs);
+        for item in library.structs {
+            if item.name == *cell {
+                structs.push(item);
+            } else if let Some(first) = shared.get(&item.name) {
+                if *first != item {
+                    return Err(unreadable(&path, format!("holds a struct {} that differs from the one of an earlier cell", item.name)));
+                }
+            } else {
+                shared.insert(item.name.clone(), item);
+            }
+        }
 
         let path = view(cell, "lef");
         let library = lef21::LefLibrary::open(&path).map_err(|e| unreadable(&path, format!("cannot read as LEF: {e:?}")))?;
@@ -134,12 +185,14 @@ fn merge(out: &Path) -> Result<(), Error> {
         }
         macros.extend(library.macros);
     }
+    if let Some(clash) = structs.iter().find(|s| shared.contains_key(&s.name)) {
+        return Err(Error::new(out.join(format!("{block}.gds")).display().to_string(), "", format!("cell {} is also a struct of another cell's library", clash.name)));
+    }
+    structs.extend(shared.into_values());
 
     let mut gds = Vec::new();
-    emit::gds_library("thicket", structs).write(&mut gds).map_err(|e| Error::new("thicket.gds", "", format!("cannot write: {e:?}")))?;
-    let lef = emit::lef_text(emit::lef_library(macros)).map_err(|reason| Error::new("thicket.lef", "", reason))?;
-
-    thicket::write_file(&out.join("thicket.spice"), spice.as_bytes())?;
-    thicket::write_file(&out.join("thicket.gds"), &gds)?;
-    thicket::write_file(&out.join("thicket.lef"), lef.as_bytes())
+    let file = format!("{block}.gds");
+    emit::gds_library(block, structs).write(&mut gds).map_err(|e| Error::new(&file, "", format!("cannot write: {e:?}")))?;
+    let lef = emit::lef_text(emit::lef_library(macros)).map_err(|reason| Error::new(format!("{block}.lef"), "", reason))?;
+    Ok(Merged { spice, gds, lef })
 }

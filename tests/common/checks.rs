@@ -101,17 +101,48 @@ pub fn check_matched_groups(desc: &Description, spice: &str, gds: &[u8], tech: &
     Ok(())
 }
 
+// A group is drawn in as many rows as its pattern has parts (AB/BA is a
+// two-row cross, read top row first); each row is checked on its own
 fn check_group(desc: &Description, group: &Group, extraction: &Extraction, circuit: &Subcircuit, names: &BTreeMap<String, usize>) -> Result<(), String> {
     let is_member = |g: &Gate| g.device.as_deref().is_some_and(|n| group.devices.iter().any(|d| d == n));
-    let is_dummy = |g: &Gate| g.device.as_deref().is_some_and(|n| desc.device(n).is_none());
     let members: Vec<&Gate> = extraction.gates.iter().filter(|g| is_member(g)).collect();
-    let Some(first) = members.first() else { return Err("no gate in the GDS".into()) };
-    if members.iter().any(|g| (g.rect.y0, g.rect.y1) != (first.rect.y0, first.rect.y1)) {
-        return Err("its gates do not share one row".into());
+    if members.is_empty() {
+        return Err("no gate in the GDS".into());
+    }
+    let mut heights: Vec<(i64, i64)> = members.iter().map(|g| (g.rect.y0, g.rect.y1)).collect();
+    heights.sort();
+    heights.dedup();
+    heights.reverse();
+    let parts: Vec<&str> = group.pattern.split('/').collect();
+    if heights.len() != parts.len() {
+        return Err(format!("its gates lie in {} rows and its pattern {} has {}", heights.len(), group.pattern, parts.len()));
+    }
+    for (height, part) in heights.iter().zip(&parts) {
+        check_group_row(desc, group, extraction, *height, part).map_err(|e| format!("row at {:.3} um: {e}", height.0 as f64 / 1000.0))?;
     }
 
+    // drains alike in area, perimeter and neighbours
+    let mut profiles = Vec::new();
+    for name in &group.devices {
+        let device = spice_device(circuit, name).ok_or(format!("{name} is not in the SPICE view"))?;
+        profiles.push(drain_profile(desc, group, extraction, names, device)?);
+    }
+    if profiles[0] != profiles[1] {
+        return Err(format!(
+            "drains differ, {} {:?} against {} {:?} (area nm^2, perimeter nm, neighbours)",
+            group.devices[0], profiles[0], group.devices[1], profiles[1]
+        ));
+    }
+    Ok(())
+}
+
+fn check_group_row(desc: &Description, group: &Group, extraction: &Extraction, (y0, y1): (i64, i64), part: &str) -> Result<(), String> {
+    let is_member = |g: &Gate| g.device.as_deref().is_some_and(|n| group.devices.iter().any(|d| d == n));
+    let is_dummy = |g: &Gate| g.device.as_deref().is_some_and(|n| desc.device(n).is_none());
+    let members: Vec<&Gate> = extraction.gates.iter().filter(|g| is_member(g) && (g.rect.y0, g.rect.y1) == (y0, y1)).collect();
+
     // the row, left to right
-    let mut row: Vec<&Gate> = extraction.gates.iter().filter(|g| g.rect.y0 < first.rect.y1 && first.rect.y0 < g.rect.y1).collect();
+    let mut row: Vec<&Gate> = extraction.gates.iter().filter(|g| g.rect.y0 < y1 && y0 < g.rect.y1).collect();
     row.sort_by_key(|g| g.rect.x0);
     let start = row.iter().position(|g| is_member(g)).unwrap();
     let end = row.iter().rposition(|g| is_member(g)).unwrap();
@@ -134,24 +165,11 @@ fn check_group(desc: &Description, group: &Group, extraction: &Extraction, circu
 
     // slots against the pattern
     let (letters, runs) = slots(&row[start..=end], &group.devices[0]);
-    let slots_a = group.pattern.chars().filter(|&c| c == 'A').count().max(1);
+    let slots_a = part.chars().filter(|&c| c == 'A').count().max(1);
     let per_slot = members.iter().filter(|g| g.device.as_deref() == Some(group.devices[0].as_str())).count() / slots_a;
-    let (want_letters, want_runs) = pattern_runs(&group.pattern, per_slot);
+    let (want_letters, want_runs) = pattern_runs(part, per_slot);
     if letters != want_letters || runs != want_runs {
-        return Err(format!("slots {letters} {runs:?} against pattern {} ({want_runs:?})", group.pattern));
-    }
-
-    // drains alike in area, perimeter and neighbours
-    let mut profiles = Vec::new();
-    for name in &group.devices {
-        let device = spice_device(circuit, name).ok_or(format!("{name} is not in the SPICE view"))?;
-        profiles.push(drain_profile(desc, group, extraction, names, device)?);
-    }
-    if profiles[0] != profiles[1] {
-        return Err(format!(
-            "drains differ, {} {:?} against {} {:?} (area nm^2, perimeter nm, neighbours)",
-            group.devices[0], profiles[0], group.devices[1], profiles[1]
-        ));
+        return Err(format!("slots {letters} {runs:?} against pattern {part} ({want_runs:?})"));
     }
     Ok(())
 }

@@ -12,7 +12,7 @@ use thicket::tech::{Layer, Purpose, Tech};
 const METALS: [Layer; 3] = [Layer::Metal1, Layer::Metal2, Layer::Metal3];
 
 // ============================================================================
-// Shapes of one flat cell
+// Shapes of one cell
 // ============================================================================
 
 pub struct Label {
@@ -31,10 +31,7 @@ pub struct Drawn {
 
 impl Drawn {
     pub fn read(gds: &[u8], tech: &Tech) -> Result<Drawn, String> {
-        let library = gds21::GdsLibrary::from_bytes(gds).map_err(|e| format!("GDS not readable: {e:?}"))?;
-        if library.structs.len() != 1 {
-            return Err(format!("GDS holds {} cells; a cell view holds one", library.structs.len()));
-        }
+        let library = flatten(gds)?;
         let mut drawing = BTreeMap::new();
         for layer in Layer::ALL {
             drawing.insert(tech.gds_layer(layer, Purpose::Drawing).map_err(|e| e.to_string())?, layer);
@@ -63,7 +60,7 @@ impl Drawn {
                         drawn.labels.push(Label { text: t.string.clone(), layer, x: t.xy.x as i64, y: t.xy.y as i64 });
                     }
                 }
-                other => return Err(format!("element {other:?} is not read; the reader takes flat cells of boundaries and labels")),
+                other => return Err(format!("element {other:?} is not read; the reader takes boundaries, labels and references")),
             }
         }
         Ok(drawn)
@@ -83,6 +80,136 @@ pub fn read_rectangle(points: &[gds21::GdsPoint]) -> Option<Rect> {
     let rect = Rect::new(*xs.iter().min()?, *ys.iter().min()?, *xs.iter().max()?, *ys.iter().max()?);
     let twice: i64 = points.windows(2).map(|w| w[0].x as i64 * w[1].y as i64 - w[1].x as i64 * w[0].y as i64).sum();
     (rect.area() > 0 && rect.area() * 2 == twice.abs()).then_some(rect)
+}
+
+// ============================================================================
+// References
+// ============================================================================
+
+// The one top cell of a library, with each reference replaced by the
+// boundaries of the cell it places. A referenced cell may hold boundaries
+// only, and a placement may mirror and turn by multiples of 90 degrees but
+// not magnify; anything else is refused.
+pub fn flatten(gds: &[u8]) -> Result<gds21::GdsLibrary, String> {
+    let mut library = gds21::GdsLibrary::from_bytes(gds).map_err(|e| format!("GDS not readable: {e:?}"))?;
+    let mut cells: BTreeMap<String, &gds21::GdsStruct> = BTreeMap::new();
+    for cell in &library.structs {
+        if cells.insert(cell.name.clone(), cell).is_some() {
+            return Err(format!("GDS holds two cells named {}", cell.name));
+        }
+    }
+    let referenced: BTreeSet<&str> = library
+        .structs
+        .iter()
+        .flat_map(|c| &c.elems)
+        .filter_map(|e| match e {
+            gds21::GdsElement::GdsStructRef(r) => Some(r.name.as_str()),
+            gds21::GdsElement::GdsArrayRef(r) => Some(r.name.as_str()),
+            _ => None,
+        })
+        .collect();
+    let tops: Vec<&gds21::GdsStruct> = library.structs.iter().filter(|c| !referenced.contains(c.name.as_str())).collect();
+    if tops.len() != 1 {
+        return Err(format!("GDS holds {} top cells; a cell view holds one", tops.len()));
+    }
+    let top = tops[0];
+
+    let mut elems = Vec::new();
+    for element in &top.elems {
+        let (name, strans, origins) = match element {
+            gds21::GdsElement::GdsBoundary(_) | gds21::GdsElement::GdsTextElem(_) => {
+                elems.push(element.clone());
+                continue;
+            }
+            gds21::GdsElement::GdsStructRef(r) => (&r.name, &r.strans, vec![(r.xy.x as i64, r.xy.y as i64)]),
+            gds21::GdsElement::GdsArrayRef(r) => (&r.name, &r.strans, lattice(r)?),
+            other => return Err(format!("element {other:?} is not read; the reader takes boundaries, labels and references")),
+        };
+        let cell = cells.get(name).ok_or(format!("reference to cell {name}, which the GDS does not hold"))?;
+        let turn = Turn::read(strans.as_ref()).map_err(|e| format!("reference to {name}: {e}"))?;
+        for child in &cell.elems {
+            let gds21::GdsElement::GdsBoundary(b) = child else {
+                return Err(format!("cell {name} holds {child:?}; a referenced cell may hold boundaries only"));
+            };
+            for &(x, y) in &origins {
+                let mut placed = b.clone();
+                placed.xy = b.xy.iter().map(|p| turn.place(p, x, y)).collect::<Result<_, _>>()?;
+                elems.push(gds21::GdsElement::GdsBoundary(placed));
+            }
+        }
+    }
+
+    let mut flat = top.clone();
+    flat.elems = elems;
+    library.structs = vec![flat];
+    Ok(library)
+}
+
+// Origins of every instance of an array reference
+fn lattice(array: &gds21::GdsArrayRef) -> Result<Vec<(i64, i64)>, String> {
+    let (columns, rows) = (array.cols as i64, array.rows as i64);
+    if columns < 1 || rows < 1 {
+        return Err(format!("array of {} has {columns} columns and {rows} rows", array.name));
+    }
+    let [origin, column_end, row_end] = &array.xy;
+    let (x0, y0) = (origin.x as i64, origin.y as i64);
+    let column = (column_end.x as i64 - x0, column_end.y as i64 - y0);
+    let row = (row_end.x as i64 - x0, row_end.y as i64 - y0);
+    if column.0 % columns != 0 || column.1 % columns != 0 || row.0 % rows != 0 || row.1 % rows != 0 {
+        return Err(format!("array of {} has steps off the database grid", array.name));
+    }
+    let (column, row) = ((column.0 / columns, column.1 / columns), (row.0 / rows, row.1 / rows));
+    let mut origins = Vec::new();
+    for j in 0..rows {
+        for i in 0..columns {
+            origins.push((x0 + i * column.0 + j * row.0, y0 + i * column.1 + j * row.1));
+        }
+    }
+    Ok(origins)
+}
+
+// Mirror about x, then a counter-clockwise turn of quarter turns
+struct Turn {
+    mirrored: bool,
+    quarters: u8,
+}
+
+impl Turn {
+    fn read(strans: Option<&gds21::GdsStrans>) -> Result<Turn, String> {
+        let Some(s) = strans else { return Ok(Turn { mirrored: false, quarters: 0 }) };
+        if s.abs_mag || s.abs_angle {
+            return Err("absolute magnification or angle is not read".into());
+        }
+        if s.mag.is_some_and(|m| m != 1.0) {
+            return Err(format!("magnification {} is not read", s.mag.unwrap()));
+        }
+        let angle = s.angle.unwrap_or(0.0);
+        let quarters = match angle {
+            a if a == 0.0 => 0,
+            a if a == 90.0 => 1,
+            a if a == 180.0 => 2,
+            a if a == 270.0 => 3,
+            _ => return Err(format!("angle {angle} is not a multiple of 90 degrees from 0 to 270")),
+        };
+        Ok(Turn { mirrored: s.reflected, quarters })
+    }
+
+    fn place(&self, point: &gds21::GdsPoint, dx: i64, dy: i64) -> Result<gds21::GdsPoint, String> {
+        let (x, mut y) = (point.x as i64, point.y as i64);
+        if self.mirrored {
+            y = -y;
+        }
+        let (x, y) = match self.quarters {
+            0 => (x, y),
+            1 => (-y, x),
+            2 => (-x, -y),
+            _ => (y, -x),
+        };
+        match (i32::try_from(x + dx), i32::try_from(y + dy)) {
+            (Ok(x), Ok(y)) => Ok(gds21::GdsPoint::new(x, y)),
+            _ => Err(format!("placed point ({}, {}) is off the GDS range", x + dx, y + dy)),
+        }
+    }
 }
 
 // ============================================================================

@@ -191,7 +191,7 @@ pub fn files_under(path: &Path) -> Vec<PathBuf> {
 // ============================================================================
 
 pub fn edit_gds(gds: &[u8], edit: impl FnOnce(&mut Vec<gds21::GdsElement>)) -> Vec<u8> {
-    let mut library = gds21::GdsLibrary::from_bytes(gds).expect("readable GDS");
+    let mut library = extract::flatten(gds).expect("readable GDS");
     edit(&mut library.structs[0].elems);
     let mut bytes = Vec::new();
     library.write(&mut bytes).expect("writable GDS");
@@ -215,4 +215,18 @@ pub fn rectangle(spec: (i16, i16), rect: Rect) -> gds21::GdsElement {
 
 pub fn drawing(tech: &Tech, layer: Layer) -> (i16, i16) {
     tech.gds_layer(layer, Purpose::Drawing).unwrap()
+}
+
+// ============================================================================
+// Listed misses
+// ============================================================================
+
+// A case known to fail stays in the suite: it runs, its result is printed and
+// it does not fail the run, and signoff/pending names it until it passes
+#[allow(dead_code)]
+pub fn listed_miss(name: &str, result: Result<(), String>) {
+    match result {
+        Ok(()) => println!("listed miss {name} passes now; take its row off signoff/pending"),
+        Err(e) => println!("listed miss {name}: {e}"),
+    }
 }

@@ -1,0 +1,165 @@
+// ----------------------------------------------------------------------------
+// row.rs : one row of islands, its tracks and its clearances
+// ----------------------------------------------------------------------------
+
+use super::route::channel_nets;
+use crate::desc::MosType;
+use crate::geom::Rect;
+use crate::layout::Layout;
+use crate::primitive::mos::{Mos, Terminal, contact_rows};
+use crate::primitive::{Island, Pitch, snap_down, snap_up};
+use crate::tech::{Layer, Rules};
+
+// Extent of each layer above or below the active, as an offset from its bottom edge
+#[derive(Clone, Copy, Debug)]
+pub struct Reach {
+    pub poly: i64,
+    pub metal1: i64,
+    pub metal2: i64,
+}
+
+// A row as routing sees it. Source and drain tracks run on Metal2 over the
+// active and then below it; gate tracks run over the gate pads and then above.
+pub struct RowGeometry {
+    pub bottom: Vec<Terminal>,
+    pub top: Vec<Terminal>,
+    pub bottom_tracks: Vec<(String, i64)>,
+    pub top_tracks: Vec<(String, i64)>,
+    // supply net whose straps run down to the ring instead of to a track
+    pub tied: Option<String>,
+    // net of the ring around the row's section
+    pub ring: Option<String>,
+    // gate net of the end dummy that is tied to the ring side
+    pub end_gate: Option<String>,
+    pub active_y: i64,
+    pub low: Reach,
+    pub high: Reach,
+}
+
+impl RowGeometry {
+    pub fn shift(&mut self, dy: i64) {
+        for tap in self.bottom.iter_mut().chain(self.top.iter_mut()) {
+            tap.strap = tap.strap.shift(0, dy);
+        }
+        for (_, y) in self.bottom_tracks.iter_mut().chain(self.top_tracks.iter_mut()) {
+            *y += dy;
+        }
+        self.active_y += dy;
+    }
+
+    pub fn span(&self) -> (i64, i64) {
+        let low = self.low.poly.min(self.low.metal1).min(self.low.metal2);
+        let high = self.high.poly.max(self.high.metal1).max(self.high.metal2);
+        (self.active_y + low, self.active_y + high)
+    }
+}
+
+pub struct RowPlan<'a> {
+    pub islands: &'a [Island],
+    pub bottom_nets: Vec<String>,
+    pub top_nets: Vec<String>,
+    pub tied: Option<String>,
+    pub end_gate: Option<String>,
+    pub low: Reach,
+    pub high: Reach,
+    first_bottom: i64,
+    first_top: i64,
+    pad_y: i64,
+}
+
+fn diffusion_nets(islands: &[Island], trunk_nets: &[String], tied: Option<&str>) -> Vec<String> {
+    let mut nets: Vec<String> = Vec::new();
+    let all: Vec<String> = islands.iter().flat_map(|i| i.nets()).collect();
+    for net in &all {
+        let routed = trunk_nets.contains(net) || all.iter().filter(|n| *n == net).count() > 1;
+        if routed && !nets.contains(net) && Some(net.as_str()) != tied {
+            nets.push(net.clone());
+        }
+    }
+    nets
+}
+
+fn gate_nets(islands: &[Island], trunk_nets: &[String]) -> Vec<String> {
+    let taps: Vec<Terminal> = islands
+        .iter()
+        .flat_map(|i| i.units.iter().flat_map(|u| std::iter::repeat_n(u.gate.clone(), u.gates())))
+        .map(|net| Terminal { net, x: 0, strap: Rect::new(0, 0, 0, 0) })
+        .collect();
+    channel_nets(&taps, trunk_nets)
+}
+
+// Plan a row with its active at y = 0
+// An end dummy whose gate is the ring's net, and the only gate on that net,
+// is tied to the ring side beside it
+fn end_gate(islands: &[Island], ring: Option<&str>) -> Option<String> {
+    let ring = ring?;
+    let first = &islands[0].units[0];
+    let alone = islands.iter().flat_map(|i| i.units.iter()).filter(|u| u.gate == ring).count() == 1;
+    (first.dummy && first.gate == ring && alone).then(|| ring.to_string())
+}
+
+pub fn plan<'a>(r: &Rules, p: &Pitch, islands: &'a [Island], trunk_nets: &[String], (tied, ring): (Option<&str>, Option<&str>)) -> RowPlan<'a> {
+    let bottom_nets = diffusion_nets(islands, trunk_nets, tied);
+    let end_gate = end_gate(islands, ring);
+    let top_nets: Vec<String> = gate_nets(islands, trunk_nets).into_iter().filter(|n| Some(n) != end_gate.as_ref()).collect();
+    let narrowest = islands.iter().map(|i| i.finger_width()).min().unwrap();
+    let tallest = islands.iter().map(|i| i.finger_width()).max().unwrap();
+    let first_bottom = snap_down(narrowest / 2, r.grid);
+    // gate pads clear the tallest strap by the Metal1 space
+    let strap_top = islands.iter().map(|i| contact_rows(r, i.finger_width()).last().unwrap() + r.cont_size + r.metal1_endcap).max().unwrap();
+    let via_top = if bottom_nets.is_empty() { strap_top } else { first_bottom + p.via1_pad_y };
+    let pad_y = snap_up((tallest + p.pad_gap).max(strap_top.max(via_top) + r.metal1_space), r.grid);
+    let first_top = pad_y + r.poly_over_cont + r.cont_size / 2;
+
+    // straps reach their area rule downwards
+    let strap_low = islands
+        .iter()
+        .map(|i| {
+            let rows = contact_rows(r, i.finger_width());
+            let top = rows.last().unwrap() + r.cont_size + r.metal1_endcap;
+            (rows[0] - r.metal1_endcap).min(top - p.strap_min)
+        })
+        .min()
+        .unwrap();
+    let deepest = first_bottom - (bottom_nets.len().max(1) as i64 - 1) * p.track;
+    let highest = first_top + (top_nets.len().max(1) as i64 - 1) * p.track;
+    let low = Reach {
+        poly: -r.poly_endcap,
+        metal1: strap_low.min(deepest - p.via1_pad_y),
+        metal2: if bottom_nets.is_empty() { 0 } else { deepest - p.track_half },
+    };
+    let high = Reach {
+        poly: pad_y + p.pad,
+        metal1: (first_top + p.gate_metal / 2).max(highest + p.via1_pad_y),
+        metal2: if top_nets.is_empty() { pad_y } else { highest + p.track_half },
+    };
+    RowPlan { islands, bottom_nets, top_nets, tied: tied.map(|t| t.to_string()), end_gate, low, high, first_bottom, first_top, pad_y }
+}
+
+// Lowest active edge that keeps a row clear of the one below
+pub fn stack_on(r: &Rules, below: &RowGeometry, row: &RowPlan) -> i64 {
+    let poly = below.active_y + below.high.poly + r.poly_space - row.low.poly;
+    let metal1 = below.active_y + below.high.metal1 + r.metal1_space - row.low.metal1;
+    let metal2 = below.active_y + below.high.metal2 + r.metaln_space - row.low.metal2;
+    snap_up(poly.max(metal1).max(metal2), r.grid)
+}
+
+pub fn draw(layout: &mut Layout, r: &Rules, p: &Pitch, row: &RowPlan, base_x: i64, active_y: i64) -> RowGeometry {
+    let mut bottom = Vec::new();
+    let mut top = Vec::new();
+    let mut x = base_x;
+    let mut row_active: Option<Rect> = None;
+    for island in row.islands {
+        let drawn = Mos { island }.draw(layout, r, p, x, active_y, active_y + row.pad_y);
+        row_active = Some(row_active.map_or(drawn.active, |a| a.union(&drawn.active)));
+        bottom.extend(drawn.diffusion);
+        top.extend(drawn.gates);
+        x = drawn.active.x1 + p.island_gap;
+    }
+    if row.islands[0].mos() == MosType::Pmos {
+        layout.add(Layer::PSd, row_active.unwrap().grow_xy(r.psd_over_pactiv, r.psd_over_gate), None);
+    }
+    let bottom_tracks = row.bottom_nets.iter().enumerate().map(|(k, net)| (net.clone(), active_y + row.first_bottom - k as i64 * p.track)).collect();
+    let top_tracks = row.top_nets.iter().enumerate().map(|(k, net)| (net.clone(), active_y + row.first_top + k as i64 * p.track)).collect();
+    RowGeometry { bottom, top, bottom_tracks, top_tracks, tied: row.tied.clone(), ring: None, end_gate: row.end_gate.clone(), active_y, low: row.low, high: row.high }
+}

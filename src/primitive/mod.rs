@@ -1,0 +1,260 @@
+// ----------------------------------------------------------------------------
+// primitive/mod.rs : pitches, finger units and shared-diffusion islands
+// ----------------------------------------------------------------------------
+
+pub mod guard_ring;
+pub mod mos;
+pub mod pair;
+pub mod pass_pair;
+pub mod tap;
+
+use std::fmt;
+
+use crate::desc::{Description, Device, MosType};
+use crate::tech::Rules;
+
+// ============================================================================
+// Nets
+// ============================================================================
+
+// A net of the cell, as the description spells it
+#[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub struct Net(pub String);
+
+impl Net {
+    pub fn new(name: &str) -> Net {
+        Net(name.to_string())
+    }
+
+    pub fn as_str(&self) -> &str {
+        &self.0
+    }
+}
+
+impl fmt::Display for Net {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        f.write_str(&self.0)
+    }
+}
+
+impl PartialEq<str> for Net {
+    fn eq(&self, other: &str) -> bool {
+        self.0 == other
+    }
+}
+
+// ============================================================================
+// Pitches derived from the rule table
+// ============================================================================
+
+pub struct Pitch {
+    pub end_diffusion: i64,
+    pub inner_diffusion: i64,
+    pub pad_gap: i64,
+    pub pad: i64,
+    pub island_gap: i64,
+    pub track: i64,
+    pub track_half: i64,
+    pub via_half: i64,
+    pub via1_pad_x: i64,
+    pub via1_pad_y: i64,
+    pub gate_metal: i64,
+    pub strap_width: i64,
+    pub ring_margin: i64,
+    pub ring_width: i64,
+    pub section_gap: i64,
+    pub stack_pad: i64,
+    pub strap_min: i64,
+    pub metal_min: i64,
+    pub empty_ring: i64,
+}
+
+impl Pitch {
+    pub fn new(r: &Rules) -> Pitch {
+        let via_half = r.via1_size / 2;
+        let track_width = r.metaln_width.max(r.vian_size + 2 * r.metaln_over_via);
+        let track = snap_up(track_width + r.metaln_space, r.grid);
+        let stack_side = snap_up(((r.metaln_area as f64).sqrt()).ceil() as i64, r.grid).max(r.via1_size + 2 * r.metaln_endcap_via);
+        let via1_pad_y = via_half + r.metal1_endcap_via1;
+        let ring_width = r.cont_size + 2 * r.activ_over_cont;
+        // A ring's inner edge keeps the active, select and Metal1 spacings to every device inside
+        let ring_margin = snap_up(r.activ_space.max(r.psd_over_pactiv + r.psd_over_ptap).max(r.metal1_space), r.grid);
+        Pitch {
+            end_diffusion: r.activ_over_cont + r.cont_size + r.cont_gate_space,
+            inner_diffusion: 2 * r.cont_gate_space + r.cont_size,
+            // the pad's contact keeps its space to the active; the pad poly itself is the gate's end cap
+            pad_gap: r.poly_activ_space.max(r.poly_cont_activ_space - r.poly_over_cont),
+            pad: r.cont_size + 2 * r.poly_over_cont,
+            island_gap: 2 * r.activ_space,
+            track,
+            track_half: track_width / 2,
+            via_half,
+            via1_pad_x: via_half + r.metal1_over_via1,
+            via1_pad_y,
+            // a square gate pad on Metal1 that meets the area rule and holds a via
+            strap_width: r.metal1_width.max(r.via1_size + 2 * r.metal1_over_via1),
+            gate_metal: snap_up(((r.metal1_area as f64).sqrt()).ceil() as i64, 2 * r.grid).max(r.via1_size + 2 * r.metal1_endcap_via1),
+            ring_margin,
+            ring_width,
+            section_gap: 2 * r.nwell_over_ntap.max(r.nwell_ptap_space) + 2 * r.nwell_width,
+            stack_pad: stack_side / 2 + stack_side % 2,
+            strap_min: {
+                let width = r.metal1_width.max(r.via1_size + 2 * r.metal1_over_via1);
+                snap_up((r.metal1_area + width - 1) / width, r.grid)
+            },
+            metal_min: snap_up((r.metaln_area + r.metaln_width - 1) / r.metaln_width, r.grid),
+            empty_ring: 5 * ring_width,
+        }
+    }
+}
+
+pub fn snap_up(value: i64, grid: i64) -> i64 {
+    (value + grid - 1).div_euclid(grid) * grid
+}
+
+pub fn snap_down(value: i64, grid: i64) -> i64 {
+    value.div_euclid(grid) * grid
+}
+
+// Start positions of as many squares as fit in [start, end], centred, at least one pitch apart
+pub fn spread(start: i64, end: i64, size: i64, pitch: i64, grid: i64) -> Vec<i64> {
+    let span = end - start;
+    if span < size {
+        return Vec::new();
+    }
+    let count = (span - size) / pitch + 1;
+    let used = (count - 1) * pitch + size;
+    let offset = snap_down((span - used) / 2, grid);
+    (0..count).map(|k| start + offset + k * pitch).collect()
+}
+
+// ============================================================================
+// Units and islands
+// ============================================================================
+
+// Consecutive fingers of one device, with the diffusion nets beside them
+#[derive(Clone, Debug)]
+pub struct Unit {
+    pub device: String,
+    pub dummy: bool,
+    pub group: Option<String>,
+    pub mos: MosType,
+    pub finger_width: i64,
+    pub length: i64,
+    pub gate: String,
+    pub nets: Vec<String>,
+    pub flippable: bool,
+    // the last diffusion is shared with the mirrored half across the axis
+    pub axis_end: bool,
+}
+
+impl Unit {
+    pub fn of(desc: &Description, device: &Device, nets: Vec<String>, flippable: bool) -> Unit {
+        Unit {
+            device: device.name.clone(),
+            dummy: false,
+            group: None,
+            mos: device.mos,
+            finger_width: desc.finger_width(device),
+            length: (device.l * 1000.0).round() as i64,
+            gate: device.g.clone(),
+            nets,
+            flippable,
+            axis_end: false,
+        }
+    }
+
+    // An end dummy beside `net`, its gate tied off to the bulk
+    pub fn dummy(desc: &Description, device: &Device, group: &str, index: usize, net: &str) -> Unit {
+        Unit {
+            device: format!("DUM_{group}_{index}"),
+            dummy: true,
+            group: Some(group.to_string()),
+            mos: device.mos,
+            finger_width: desc.finger_width(device),
+            length: (device.l * 1000.0).round() as i64,
+            gate: device.b.clone(),
+            nets: vec![net.to_string(), net.to_string()],
+            flippable: false,
+            axis_end: false,
+        }
+    }
+
+    pub fn first(&self) -> &str {
+        &self.nets[0]
+    }
+
+    pub fn last(&self) -> &str {
+        self.nets.last().unwrap()
+    }
+
+    pub fn gates(&self) -> usize {
+        self.nets.len() - 1
+    }
+}
+
+#[derive(Clone, Debug, Default)]
+pub struct Island {
+    pub units: Vec<Unit>,
+}
+
+impl Island {
+    // Diffusion nets left to right, one more than gates
+    pub fn nets(&self) -> Vec<String> {
+        let mut nets = vec![self.units[0].first().to_string()];
+        for unit in &self.units {
+            nets.extend(unit.nets[1..].iter().cloned());
+        }
+        nets
+    }
+
+    pub fn finger_width(&self) -> i64 {
+        self.units.iter().map(|u| u.finger_width).max().unwrap()
+    }
+
+    pub fn mos(&self) -> MosType {
+        self.units[0].mos
+    }
+
+    pub fn width(&self, p: &Pitch) -> i64 {
+        let gates: i64 = self.units.iter().map(|u| u.gates() as i64 * (u.length + p.inner_diffusion)).sum();
+        gates + 2 * p.end_diffusion - p.inner_diffusion
+    }
+}
+
+pub fn alternate(first: &str, second: &str, fingers: u32) -> Vec<String> {
+    (0..=fingers).map(|i| if i % 2 == 0 { first.to_string() } else { second.to_string() }).collect()
+}
+
+// Chain units into shared-diffusion islands, turning plain devices where that lets them share
+pub fn chain(mut units: Vec<Unit>) -> Vec<Island> {
+    let mut islands: Vec<Island> = Vec::new();
+    for index in 0..units.len() {
+        let next_ends: Vec<String> = units.get(index + 1).map(|n| vec![n.first().to_string(), n.last().to_string()]).unwrap_or_default();
+        let mut unit = units[index].clone();
+        let joined = match islands.last_mut() {
+            Some(island) if island.finger_width() == unit.finger_width => {
+                let tail = island.units.last().unwrap().last().to_string();
+                if unit.first() != tail && unit.flippable && unit.last() == tail {
+                    unit.nets.reverse();
+                }
+                if unit.first() == tail {
+                    island.units.push(unit.clone());
+                    true
+                } else {
+                    false
+                }
+            }
+            _ => false,
+        };
+        if !joined {
+            let turn = unit.flippable && !next_ends.iter().any(|n| n == unit.last()) && next_ends.iter().any(|n| n == unit.first());
+            if turn {
+                unit.nets.reverse();
+            }
+            islands.push(Island { units: vec![unit.clone()] });
+        }
+        units[index] = unit;
+    }
+    islands
+}

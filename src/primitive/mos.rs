@@ -1,0 +1,113 @@
+// ----------------------------------------------------------------------------
+// mos.rs : one island of fingers with contacts and gate pads
+// ----------------------------------------------------------------------------
+
+use super::{Island, Pitch, snap_down};
+use crate::geom::Rect;
+use crate::layout::{Gate, Layout};
+use crate::tech::{Layer, Rules};
+
+// A Metal1 terminal that routing reaches: a diffusion strap or a gate pad
+#[derive(Clone, Debug)]
+pub struct Terminal {
+    pub net: String,
+    pub x: i64,
+    pub strap: Rect,
+}
+
+pub struct DrawnIsland {
+    pub active: Rect,
+    pub diffusion: Vec<Terminal>,
+    pub gates: Vec<Terminal>,
+}
+
+// Contact offsets from the active edge, spread as the kit's MOS cell spreads them
+pub fn contact_rows(r: &Rules, width: i64) -> Vec<i64> {
+    let pitch = r.cont_size + r.cont_space;
+    let count = ((width - 2 * r.activ_over_cont + r.cont_space) / pitch).max(1);
+    if count == 1 {
+        return vec![snap_down((width - r.cont_size) / 2, r.grid)];
+    }
+    let spread = (width - 2 * r.activ_over_cont - count * r.cont_size) as f64 / (count - 1) as f64;
+    (0..count)
+        .map(|k| r.activ_over_cont + snap_down((k as f64 * (r.cont_size as f64 + spread)).floor() as i64, r.grid))
+        .collect()
+}
+
+// Gate rectangles of an island whose active starts at x_start
+pub fn gate_rects(p: &Pitch, island: &Island, x_start: i64, active_y: i64) -> Vec<(usize, Rect)> {
+    let mut cursor = x_start + p.end_diffusion;
+    let mut rects = Vec::new();
+    for (index, unit) in island.units.iter().enumerate() {
+        for _ in 0..unit.gates() {
+            rects.push((index, Rect::new(cursor, active_y, cursor + unit.length, active_y + unit.finger_width)));
+            cursor += unit.length + p.inner_diffusion;
+        }
+    }
+    rects
+}
+
+// Fingers of one or more devices on one active, sharing diffusion
+pub struct Mos<'a> {
+    pub island: &'a Island,
+}
+
+impl Mos<'_> {
+    pub fn devices(&self) -> Vec<String> {
+        let mut names: Vec<String> = self.island.units.iter().map(|u| u.device.clone()).collect();
+        names.dedup();
+        names
+    }
+
+    // Left active edge at x_start; gate pads sit at pad_y
+    pub fn draw(&self, layout: &mut Layout, r: &Rules, p: &Pitch, x_start: i64, active_y: i64, pad_y: i64) -> DrawnIsland {
+        draw_island(layout, r, p, self.island, x_start, active_y, pad_y)
+    }
+}
+
+fn draw_island(layout: &mut Layout, r: &Rules, p: &Pitch, island: &Island, x_start: i64, active_y: i64, pad_y: i64) -> DrawnIsland {
+    let width = island.finger_width();
+    let nets = island.nets();
+    let gates = gate_rects(p, island, x_start, active_y);
+    let x_end = x_start + island.width(p);
+    let active = Rect::new(x_start, active_y, x_end, active_y + width);
+    layout.add(Layer::Activ, active, None);
+
+    // gates, poly pads and gate contacts
+    let mut gate_taps = Vec::new();
+    for (index, rect) in &gates {
+        let unit = &island.units[*index];
+        let rect = Rect::new(rect.x0, active_y, rect.x1, active_y + width);
+        let centre = rect.center_x();
+        let pad_half = (p.pad / 2).max(rect.width() / 2);
+        layout.add(Layer::GatPoly, Rect::new(rect.x0, active_y - r.poly_endcap, rect.x1, pad_y), Some(&unit.gate));
+        layout.add(Layer::GatPoly, Rect::new(centre - pad_half, pad_y, centre + pad_half, pad_y + p.pad), Some(&unit.gate));
+        let cont = Rect::new(centre - r.cont_size / 2, pad_y + r.poly_over_cont, centre + r.cont_size / 2, pad_y + r.poly_over_cont + r.cont_size);
+        layout.add(Layer::Cont, cont, Some(&unit.gate));
+        let metal = Rect::new(centre - p.gate_metal / 2, cont.center_y() - p.gate_metal / 2, centre + p.gate_metal / 2, cont.center_y() + p.gate_metal / 2);
+        layout.add(Layer::Metal1, metal, Some(&unit.gate));
+        gate_taps.push(Terminal { net: unit.gate.clone(), x: centre, strap: metal });
+        layout.gates.push(Gate { device: unit.device.clone(), dummy: unit.dummy, mos: unit.mos, rect, net: unit.gate.clone() });
+    }
+
+    // source and drain columns
+    let contacts = contact_rows(r, width);
+    let mut diffusion = Vec::new();
+    for (index, net) in nets.iter().enumerate() {
+        let left = if index == 0 { x_start } else { gates[index - 1].1.x1 };
+        let cont_x0 = if index == 0 { x_start + r.activ_over_cont } else { left + r.cont_gate_space };
+        for y in &contacts {
+            layout.add(Layer::Cont, Rect::new(cont_x0, active_y + y, cont_x0 + r.cont_size, active_y + y + r.cont_size), Some(net));
+        }
+        // the strap stops short of the active's top edge, to keep its space to the gate pads
+        let low = contacts[0] - r.metal1_endcap;
+        let high = contacts.last().unwrap() + r.cont_size + r.metal1_endcap;
+        // as wide as a Via1 pad, so that strap, link and pad merge into one shape
+        let half = p.strap_width / 2;
+        let centre = cont_x0 + r.cont_size / 2;
+        let strap = Rect::new(centre - half, active_y + low, centre + half, active_y + high);
+        layout.add(Layer::Metal1, strap, Some(net));
+        diffusion.push(Terminal { net: net.clone(), x: strap.center_x(), strap });
+    }
+    DrawnIsland { active, diffusion, gates: gate_taps }
+}

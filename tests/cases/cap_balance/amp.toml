@@ -1,0 +1,12 @@
+# ----------------------------------------------------------------------------
+# amp.toml : partner map for the capacitance balance tests
+# ----------------------------------------------------------------------------
+
+[cell]
+name = "amp"
+kit  = "ihp-sg13g2"
+kind = "analog"
+
+[mirror]
+pairs = [["BL", "BLB"], ["SA0", "SAB0"], ["X", "XB"]]
+own   = ["SAEN", "SAENB", "VDD", "VSS"]

@@ -1,0 +1,500 @@
+// ----------------------------------------------------------------------------
+// symmetry.rs : net exchange and GDS mirror tests
+// ----------------------------------------------------------------------------
+
+mod common;
+#[path = "common/mirror.rs"]
+mod mirror;
+
+use std::path::PathBuf;
+
+use common::*;
+use mirror::*;
+use thicket::Built;
+use thicket::desc::{Description, Mirror, MosType};
+use thicket::geom::{Rect, bounding_box};
+use thicket::layout::Crossing;
+use thicket::tech::{KIT, Layer, Tech};
+
+fn case(name: &str) -> PathBuf {
+    root().join("tests/cases/symmetry").join(format!("{name}.toml"))
+}
+
+fn amplifier_path() -> PathBuf {
+    root().join("cells/sense_amp.toml")
+}
+
+fn exchange_of(path: &PathBuf) -> Result<(), String> {
+    let desc = Description::read(path).map_err(|e| e.to_string())?;
+    check_exchange(&Netlist::of_description(&desc), desc.mirror.as_ref())
+}
+
+// ============================================================================
+// Netlist of every cell
+// ============================================================================
+
+#[test]
+fn every_description_maps_onto_itself() {
+    let failures: Vec<String> = descriptions()
+        .iter()
+        .filter_map(|path| exchange_of(path).err().map(|e| format!("{}: {e}", path.display())))
+        .collect();
+    assert!(failures.is_empty(), "{}", failures.join("\n"));
+}
+
+// The emitted view, end dummies included
+#[test]
+fn every_spice_view_maps_onto_itself() {
+    let mut failures = Vec::new();
+    for path in descriptions() {
+        let result = thicket::build(&path).map_err(|e| e.to_string()).and_then(|built| {
+            let circuit = read_spice(&built.views.spice)?;
+            check_exchange(&Netlist::of_spice(&circuit), built.description.mirror.as_ref())
+        });
+        if let Err(e) = result {
+            failures.push(format!("{}: {e}", path.display()));
+        }
+    }
+    assert!(failures.is_empty(), "{}", failures.join("\n"));
+}
+
+// ============================================================================
+// Netlist cases
+// ============================================================================
+
+#[test]
+fn n2_at_half_width_is_named() {
+    let desc = Description::read(&case("sense_amp_n2_half_width")).unwrap();
+    assert_eq!(desc.device("N2").unwrap().w, 1.0);
+    let error = exchange_of(&case("sense_amp_n2_half_width")).unwrap_err();
+    assert!(error.contains("N2 (nmos W 1000"), "{error}");
+}
+
+// A refusal would stop the fault copy before the offset bench could see it
+// Listed miss, on signoff/pending as review:dr12_n2_half_width: at the present
+// sizes half of N2 gives 0.25 um fingers, which the kit cannot contact
+#[test]
+fn n2_at_half_width_still_builds() {
+    let result = thicket::build(&case("sense_amp_n2_half_width")).map(|_| ()).map_err(|e| e.to_string());
+    common::listed_miss("n2_at_half_width_still_builds", result);
+}
+
+#[test]
+fn undeclared_net_is_named_with_its_devices() {
+    let error = exchange_of(&case("sense_amp_undeclared_net")).unwrap_err();
+    assert!(error.contains("net Y (on PL3, PE2) is declared neither"), "{error}");
+    assert!(error.contains("net YB (on PL1, PE1) is declared neither"), "{error}");
+}
+
+#[test]
+fn pair_declared_twice_is_named() {
+    let error = exchange_of(&case("sense_amp_pair_twice")).unwrap_err();
+    assert!(error.contains("net SA0 is declared 2 times"), "{error}");
+    assert!(error.contains("net SAB0 is declared 2 times"), "{error}");
+}
+
+// Each copy keeps the amplifier line for line, its banner and one planted line aside
+#[test]
+fn case_copies_track_the_amplifier() {
+    let original = std::fs::read_to_string(amplifier_path()).unwrap();
+    let planted = [
+        ("sense_amp_n2_half_width",  "w = 1.0"),
+        ("sense_amp_undeclared_net", r#"["X", "XB"]]"#),
+        ("sense_amp_pair_twice",     r#"["SAB0", "SA0"]"#),
+    ];
+    for (name, line) in planted {
+        let copy = std::fs::read_to_string(case(name)).unwrap();
+        let (a, b): (Vec<&str>, Vec<&str>) = (original.lines().collect(), copy.lines().collect());
+        assert_eq!(a.len(), b.len(), "{name}: line count differs from cells/sense_amp.toml");
+        let differing: Vec<usize> = (2..a.len()).filter(|&i| a[i] != b[i]).collect();
+        assert!(differing.len() == 1 && b[differing[0]].contains(line), "{name}: lines {differing:?} differ from cells/sense_amp.toml");
+    }
+}
+
+// ============================================================================
+// Exchange rules on small netlists
+// ============================================================================
+
+fn transistor(name: &str, mos: MosType, w: i64, fingers: i64, nets: [&str; 4]) -> Transistor {
+    Transistor { name: name.into(), mos, w, l: 130, fingers, multiplier: 1, nets: nets.map(String::from) }
+}
+
+fn exchange(pairs: &[[&str; 2]], own: &[&str]) -> Mirror {
+    Mirror { pairs: pairs.iter().map(|p| p.map(String::from)).collect(), own: own.iter().map(|s| s.to_string()).collect() }
+}
+
+fn pins(names: &[&str]) -> Vec<(String, String)> {
+    names.iter().map(|n| (n.to_string(), "pin inout".to_string())).collect()
+}
+
+fn latch() -> Netlist {
+    Netlist {
+        terminals: pins(&["A", "B", "G"]),
+        transistors: vec![
+            transistor("M1", MosType::Nmos, 500, 1, ["A", "B", "G", "G"]),
+            transistor("M2", MosType::Nmos, 500, 1, ["B", "A", "G", "G"]),
+        ],
+    }
+}
+
+#[test]
+fn a_cross_coupled_pair_maps_onto_itself() {
+    assert_eq!(check_exchange(&latch(), Some(&exchange(&[["A", "B"]], &["G"]))), Ok(()));
+}
+
+#[test]
+fn drain_and_source_may_swap() {
+    let netlist = Netlist { terminals: pins(&["A", "B", "G"]), transistors: vec![transistor("T", MosType::Pmos, 600, 1, ["A", "G", "B", "G"])] };
+    assert_eq!(check_exchange(&netlist, Some(&exchange(&[["A", "B"]], &["G"]))), Ok(()));
+}
+
+#[test]
+fn unequal_widths_break_the_map_in_both_orders() {
+    for (first, second) in [(500, 250), (250, 500)] {
+        let mut netlist = latch();
+        netlist.transistors[0].w = first;
+        netlist.transistors[1].w = second;
+        let error = check_exchange(&netlist, Some(&exchange(&[["A", "B"]], &["G"]))).unwrap_err();
+        assert!(error.contains("M1 (") && error.contains("M2 ("), "{error}");
+    }
+}
+
+#[test]
+fn unequal_fingers_break_the_map() {
+    let mut netlist = latch();
+    netlist.transistors[1].fingers = 2;
+    let error = check_exchange(&netlist, Some(&exchange(&[["A", "B"]], &["G"]))).unwrap_err();
+    assert!(error.contains("M2 (") && error.contains("has no partner"), "{error}");
+}
+
+#[test]
+fn two_devices_cannot_share_one_partner() {
+    let mut netlist = latch();
+    netlist.transistors.push(transistor("M3", MosType::Nmos, 500, 1, ["A", "B", "G", "G"]));
+    let error = check_exchange(&netlist, Some(&exchange(&[["A", "B"]], &["G"]))).unwrap_err();
+    assert!(error.contains("M1, M3") && error.contains("not one-to-one"), "{error}");
+}
+
+#[test]
+fn without_a_mirror_the_identity_holds() {
+    let mut netlist = latch();
+    netlist.transistors[1].w = 250;
+    assert_eq!(check_exchange(&netlist, None), Ok(()));
+}
+
+#[test]
+fn an_empty_netlist_fails() {
+    let netlist = Netlist { terminals: pins(&["A"]), transistors: Vec::new() };
+    assert!(check_exchange(&netlist, None).is_err());
+}
+
+#[test]
+fn a_net_in_a_pair_and_in_own_fails() {
+    let error = check_exchange(&latch(), Some(&exchange(&[["A", "B"]], &["G", "A"]))).unwrap_err();
+    assert!(error.contains("net A is declared 2 times"), "{error}");
+}
+
+#[test]
+fn a_declared_net_missing_from_the_cell_fails() {
+    let error = check_exchange(&latch(), Some(&exchange(&[["A", "B"]], &["G", "H"]))).unwrap_err();
+    assert!(error.contains("net H is declared in [mirror] but is not a net of the cell"), "{error}");
+}
+
+#[test]
+fn a_pin_paired_with_an_inner_net_fails() {
+    let mut netlist = latch();
+    netlist.terminals.retain(|(net, _)| net != "B");
+    let error = check_exchange(&netlist, Some(&exchange(&[["A", "B"]], &["G"]))).unwrap_err();
+    assert!(error.contains("pin inout A has partner B, which is no pin inout"), "{error}");
+}
+
+// ============================================================================
+// Region arithmetic
+// ============================================================================
+
+fn is_empty(sides: &(Vec<Rect>, Vec<Rect>)) -> bool {
+    sides.0.is_empty() && sides.1.is_empty()
+}
+
+#[test]
+fn xor_of_equal_sets_is_empty() {
+    let set = [Rect::new(0, 0, 100, 50), Rect::new(200, 0, 300, 400)];
+    assert!(is_empty(&xor(&set, &set)));
+    assert!(is_empty(&xor(&[], &[])));
+}
+
+#[test]
+fn xor_finds_an_extra_rectangle_on_either_side() {
+    let set = vec![Rect::new(0, 0, 100, 50)];
+    let extra = Rect::new(500, 500, 600, 700);
+    let more = [set.clone(), vec![extra]].concat();
+    assert_eq!(xor(&more, &set), (vec![extra], vec![]));
+    assert_eq!(xor(&set, &more), (vec![], vec![extra]));
+}
+
+#[test]
+fn xor_finds_a_one_nanometre_sliver() {
+    let set = [Rect::new(0, 0, 100, 50)];
+    let grown = [Rect::new(0, 0, 101, 50)];
+    assert_eq!(xor(&grown, &set), (vec![Rect::new(100, 0, 101, 50)], vec![]));
+}
+
+#[test]
+fn one_area_drawn_two_ways_is_equal() {
+    let whole = [Rect::new(0, 0, 150, 50)];
+    let overlapping = [Rect::new(0, 0, 100, 50), Rect::new(50, 0, 150, 50)];
+    let abutting = [Rect::new(0, 0, 150, 20), Rect::new(0, 20, 150, 50)];
+    assert!(is_empty(&xor(&whole, &overlapping)));
+    assert!(is_empty(&xor(&overlapping, &abutting)));
+    let ell = [Rect::new(0, 0, 100, 20), Rect::new(0, 0, 20, 100)];
+    let ell_split = [Rect::new(0, 0, 20, 100), Rect::new(20, 0, 100, 20), Rect::new(0, 0, 20, 20)];
+    assert!(is_empty(&xor(&ell, &ell_split)));
+}
+
+#[test]
+fn clip_keeps_only_the_part_inside() {
+    let window = Rect::new(0, 0, 100, 100);
+    let rects = [Rect::new(-50, 40, 50, 60), Rect::new(200, 0, 300, 100), Rect::new(100, 0, 200, 100)];
+    assert_eq!(clip(&rects, &window), vec![Rect::new(0, 40, 50, 60)]);
+}
+
+#[test]
+fn outside_removes_the_windows() {
+    let rects = [Rect::new(0, 0, 300, 100)];
+    let windows = [Rect::new(100, -10, 200, 110)];
+    assert_eq!(outside(&rects, &windows), vec![Rect::new(0, 0, 100, 100), Rect::new(200, 0, 300, 100)]);
+    assert!(outside(&rects, &[Rect::new(-1, -1, 301, 101)]).is_empty());
+}
+
+#[test]
+fn mirror_and_turn_are_exact_on_odd_coordinates() {
+    let rect = Rect::new(3, 7, 11, 13);
+    assert_eq!(mirror_about(&[rect], 20), vec![Rect::new(29, 7, 37, 13)]);
+    assert_eq!(turn_within(&[rect], &Rect::new(0, 0, 21, 31)), vec![Rect::new(10, 18, 18, 24)]);
+}
+
+// ============================================================================
+// Mirror check on a small drawn cell
+// ============================================================================
+
+const AXIS: i64 = 1000;
+
+fn tech() -> Tech {
+    Tech::load(&thicket::pdk_root().unwrap(), KIT).unwrap()
+}
+
+fn unit() -> Crossing {
+    Crossing { nets: ["A".into(), "B".into()], rect: Rect::new(700, 1500, 1300, 2100) }
+}
+
+// Symmetric outside the unit. Inside, a Metal1 bar with its via stub turns into a Metal2 bar with its own.
+fn small_cell() -> Vec<(Layer, Rect)> {
+    vec![
+        (Layer::NWell, Rect::new(0, 0, 2000, 1000)),
+        (Layer::Activ, Rect::new(200, 200, 600, 600)),
+        (Layer::Activ, Rect::new(1400, 200, 1800, 600)),
+        (Layer::GatPoly, Rect::new(950, 100, 1050, 700)),
+        (Layer::Cont, Rect::new(300, 300, 460, 460)),
+        (Layer::Cont, Rect::new(1540, 300, 1700, 460)),
+        (Layer::Metal1, Rect::new(100, 1200, 700, 1400)),
+        (Layer::Metal1, Rect::new(1300, 1200, 1900, 1400)),
+        (Layer::Metal1, Rect::new(750, 1550, 1250, 1650)),
+        (Layer::Metal2, Rect::new(1150, 1550, 1250, 1650)),
+        (Layer::Via1, Rect::new(1160, 1560, 1240, 1640)),
+        (Layer::Metal2, Rect::new(750, 1950, 1250, 2050)),
+        (Layer::Metal1, Rect::new(750, 1950, 850, 2050)),
+        (Layer::Via1, Rect::new(760, 1960, 840, 2040)),
+    ]
+}
+
+fn gds_of(tech: &Tech, shapes: &[(Layer, Rect)]) -> Vec<u8> {
+    let mut cell = gds21::GdsStruct::new("small");
+    cell.elems = shapes.iter().map(|(layer, rect)| rectangle(drawing(tech, *layer), *rect)).collect();
+    let mut bytes = Vec::new();
+    thicket::emit::gds_library("small", vec![cell]).write(&mut bytes).unwrap();
+    bytes
+}
+
+fn check_small(extra: &[(Layer, Rect)], crossings: &[Crossing]) -> Result<(), String> {
+    let tech = tech();
+    let shapes = [small_cell(), extra.to_vec()].concat();
+    check_mirror(&gds_of(&tech, &shapes), &tech, AXIS, crossings)
+}
+
+#[test]
+fn small_symmetric_cell_passes() {
+    assert_eq!(check_small(&[], &[unit()]), Ok(()));
+}
+
+#[test]
+fn small_cell_with_a_shape_on_either_side_fails() {
+    for square in [Rect::new(100, 1600, 300, 1800), Rect::new(1700, 1600, 1900, 1800)] {
+        let error = check_small(&[(Layer::Metal2, square)], &[unit()]).unwrap_err();
+        assert!(error.contains(&format!("Metal2 at {square} has no mirror image")), "{error}");
+    }
+}
+
+#[test]
+fn small_cell_with_a_shape_in_the_unit_fails() {
+    let square = Rect::new(900, 1800, 950, 1850);
+    let error = check_small(&[(Layer::Metal1, square)], &[unit()]).unwrap_err();
+    assert!(error.contains(&format!("crossing A/B: Metal1 at {square} has no Metal2")), "{error}");
+}
+
+#[test]
+fn small_cell_with_a_sliver_past_the_axis_fails() {
+    let error = check_small(&[(Layer::GatPoly, Rect::new(1050, 100, 1051, 700))], &[unit()]).unwrap_err();
+    assert!(error.contains("GatPoly"), "{error}");
+}
+
+// Two Metal1 bars are each other's mirror image but not each other's turn
+#[test]
+fn unit_drawn_as_a_plain_mirror_fails() {
+    let tech = tech();
+    let mut shapes = small_cell();
+    shapes.retain(|(_, rect)| !unit().rect.contains(rect));
+    shapes.push((Layer::Metal1, Rect::new(750, 1550, 1250, 1650)));
+    shapes.push((Layer::Metal1, Rect::new(750, 1950, 1250, 2050)));
+    let error = check_mirror(&gds_of(&tech, &shapes), &tech, AXIS, &[unit()]).unwrap_err();
+    assert!(error.contains("crossing A/B"), "{error}");
+}
+
+#[test]
+fn unit_left_undeclared_fails() {
+    let error = check_small(&[], &[]).unwrap_err();
+    assert!(error.contains("Via1") && error.contains("no mirror image"), "{error}");
+}
+
+#[test]
+fn unit_off_the_axis_fails() {
+    let shifted = Crossing { rect: unit().rect.shift(10, 0), ..unit() };
+    let error = check_small(&[], &[shifted]).unwrap_err();
+    assert!(error.contains("not centred on the axis"), "{error}");
+}
+
+#[test]
+fn unit_without_metal_fails() {
+    let empty = Crossing { rect: Rect::new(900, 2300, 1100, 2500), ..unit() };
+    let error = check_small(&[], &[unit(), empty]).unwrap_err();
+    assert!(error.contains("holds no Metal1 or Metal2"), "{error}");
+}
+
+#[test]
+fn garbled_or_missing_gds_fails() {
+    let tech = tech();
+    let bytes = gds_of(&tech, &small_cell());
+    for broken in [Vec::new(), bytes[..bytes.len() / 2].to_vec(), b"not a GDS file".to_vec()] {
+        assert!(check_mirror(&broken, &tech, AXIS, &[unit()]).is_err());
+    }
+}
+
+#[test]
+fn cell_without_shapes_fails() {
+    let tech = tech();
+    let error = check_mirror(&gds_of(&tech, &[]), &tech, AXIS, &[]).unwrap_err();
+    assert!(error.contains("no drawn shape"), "{error}");
+}
+
+#[test]
+fn non_rectangular_shape_fails() {
+    let tech = tech();
+    let mut bytes = gds_of(&tech, &small_cell());
+    bytes = edit_gds(&bytes, |elements| {
+        if let gds21::GdsElement::GdsBoundary(b) = &mut elements[0] {
+            b.xy[2].x += 50;
+        }
+    });
+    assert!(check_mirror(&bytes, &tech, AXIS, &[unit()]).is_err());
+}
+
+// ============================================================================
+// Every mirrored cell
+// ============================================================================
+
+#[test]
+fn every_mirrored_layout_matches_its_mirror_image() {
+    let (mut checked, mut failures) = (0, Vec::new());
+    for path in descriptions() {
+        let built = match thicket::build(&path) {
+            Ok(built) => built,
+            Err(e) => {
+                failures.push(e.to_string());
+                continue;
+            }
+        };
+        let name = &built.views.name;
+        match (built.layout.axis, &built.description.mirror) {
+            (Some(axis), mirror) => {
+                checked += 1;
+                for crossing in &built.layout.crossings {
+                    let [first, second] = &crossing.nets;
+                    if mirror.as_ref().and_then(|m| m.partner(first)) != Some(second.as_str()) {
+                        failures.push(format!("{name}: crossing {first}/{second} joins nets that are not partners"));
+                    }
+                }
+                if let Err(e) = check_mirror(&built.views.gds, &built.tech, axis, &built.layout.crossings) {
+                    failures.push(format!("{name}: {e}"));
+                }
+            }
+            (None, Some(_)) => failures.push(format!("{name}: the description has [mirror] but the layout has no axis")),
+            (None, None) => {}
+        }
+    }
+    assert!(failures.is_empty(), "{}", failures.join("\n"));
+    assert!(checked > 0, "no layout under cells/ has a mirror axis");
+}
+
+// ============================================================================
+// Shapes planted in the amplifier
+// ============================================================================
+
+// The amplifier as built must pass first, so that a planted failure is the plant's own
+fn mirrored_amplifier() -> (Built, i64) {
+    let built = thicket::build(&amplifier_path()).unwrap_or_else(|e| panic!("{e}"));
+    let Some(axis) = built.layout.axis else { panic!("sense_amp: the description has [mirror] but the layout has no axis") };
+    if let Err(e) = check_mirror(&built.views.gds, &built.tech, axis, &built.layout.crossings) {
+        panic!("sense_amp as built: {e}");
+    }
+    (built, axis)
+}
+
+// A square of the given side inside the window, clear of every rect and every avoided box
+fn free_square(rects: &[Rect], window: &Rect, side: i64, avoid: &[Rect]) -> Option<Rect> {
+    let step = (side / 2).max(1);
+    let columns = (window.x0..=window.x1 - side).step_by(step as usize);
+    columns.flat_map(|x| (window.y0..=window.y1 - side).step_by(step as usize).map(move |y| Rect::new(x, y, x + side, y + side))).find(|square| {
+        !rects.iter().chain(avoid).any(|r| r.overlaps(square))
+    })
+}
+
+fn planted(built: &Built, layer: Layer, square: Rect) -> Vec<u8> {
+    edit_gds(&built.views.gds, |elements| elements.push(rectangle(drawing(&built.tech, layer), square)))
+}
+
+#[test]
+fn amplifier_with_a_shape_added_on_one_side_fails() {
+    let (built, axis) = mirrored_amplifier();
+    let drawn = extract::Drawn::read(&built.views.gds, &built.tech).unwrap();
+    let all: Vec<Rect> = drawn.shapes.values().flatten().copied().collect();
+    let cell = bounding_box(&all).unwrap();
+    let left = Rect::new(cell.x0, cell.y0, axis, cell.y1);
+    let units: Vec<Rect> = built.layout.crossings.iter().map(|c| c.rect).collect();
+    let square = free_square(drawn.rects(Layer::Metal2), &left, 200, &units).expect("a free Metal2 place left of the axis");
+
+    let gds = planted(&built, Layer::Metal2, square);
+    let error = check_mirror(&gds, &built.tech, axis, &built.layout.crossings).unwrap_err();
+    assert!(error.contains(&format!("Metal2 at {square} has no mirror image")), "{error}");
+}
+
+#[test]
+fn amplifier_with_a_shape_added_in_a_crossing_fails() {
+    let (built, axis) = mirrored_amplifier();
+    let crossing = built.layout.crossings.first().expect("sense_amp: the layout has no crossing unit");
+    let drawn = extract::Drawn::read(&built.views.gds, &built.tech).unwrap();
+    let square = free_square(drawn.rects(Layer::Metal1), &crossing.rect, 20, &[]).expect("a free Metal1 place in the crossing unit");
+
+    let gds = planted(&built, Layer::Metal1, square);
+    let error = check_mirror(&gds, &built.tech, axis, &built.layout.crossings).unwrap_err();
+    let name = format!("crossing {}/{}: Metal1 at {square} has no Metal2", crossing.nets[0], crossing.nets[1]);
+    assert!(error.contains(&name), "{error}");
+}

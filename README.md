@@ -17,10 +17,12 @@ Two commands do all the work on a fresh machine.
 
 | Command | Does |
 |---|---|
-| `make` | builds every cell into `build/spice`, `build/gds` and `build/lef`, and merges the cells of that build into `build/thicket.spice`, `.gds` and `.lef` |
+| `make` | builds every cell into `build/spice`, `build/gds` and `build/lef`, and merges the cells of each block into `build/BLOCK.spice`, `.gds` and `.lef` (`build/primitives.gds`, `build/sense_amp.gds`) |
 | `make check` | runs the Rust tests and then `signoff run signoff/thicket.toml` |
 
-`thicket build cells/NAME.toml --out build` builds single cells. A description that cannot be built is refused with its file, key and reason, and nothing is written. Each build writes `build/cells.manifest`, and `thicket merge --out build` merges exactly the cells listed there, so a single-cell build followed by a merge gives a library of that cell alone until the next `make`.
+`thicket build cells/NAME.toml --out build` builds single cells. A description that cannot be built is refused with its file, key and reason, and nothing is written. Each build writes `build/cells.manifest`, which lists every cell of the build with its block, and `thicket merge --out build` writes one library for each block listed there, so a single-cell build followed by a merge gives a block of that cell alone until the next `make`. A cell belongs to the block named by `block` under `[cell]`. Without that key, test cells go to `primitives` and any other cell to a block of its own name. The merge refuses a block file of 50 KB or more and then writes nothing.
+
+Cuts (Cont, Via1 and Via2) are written as references to the contact cells `_thicket_cont`, `_thicket_via1` and `_thicket_via2`, which are alike in every library, so a merged block holds each once. Their names begin with an underscore, which no cell name may.
 
 ## 2. Sign-off
 
