@@ -17,6 +17,9 @@ use crate::layout::Layout;
 use crate::tech::{Layer, Purpose, Tech};
 
 mod contact;
+mod half;
+
+pub use half::name as half_cell_name;
 
 use contact::{ContactCell, arrays};
 pub use contact::CONTACT_CELLS;
@@ -72,29 +75,25 @@ pub fn gds(layout: &Layout, tech: &Tech) -> Result<Vec<u8>, Error> {
     let mut cell = GdsStruct::new(layout.name.as_str());
     cell.dates = stamp();
 
-    // Flat shapes
+    // A mirrored cell draws its left half once and places it twice
     let mut cuts: Vec<ContactCell> = CONTACT_CELLS.iter().map(|&(layer, name)| ContactCell::new(layer, name, &tech.rules)).collect();
-    for shape in &layout.shapes {
-        if let Some(contact) = cuts.iter_mut().find(|c| c.layer == shape.layer && c.fits(&shape.rect)) {
-            contact.corners.insert((shape.rect.y0, shape.rect.x0));
-            continue;
-        }
-        let (layer, datatype) = tech.gds_layer(shape.layer, Purpose::Drawing)?;
-        let mut element = boundary(layer, datatype, &shape.rect);
-        if shape.layer == Layer::GatPoly {
-            if let (GdsElement::GdsBoundary(b), Some(device)) = (&mut element, gate_device(layout, &shape.rect)?) {
-                b.properties.push(GdsProperty { attr: DEVICE_ATTRIBUTE, value: device.to_string() });
-            }
-        }
-        cell.elems.push(element);
-    }
-
-    // Cuts as references
     let mut structs = Vec::new();
-    for contact in cuts.iter().filter(|c| !c.corners.is_empty()) {
-        for array in arrays(&contact.corners) {
-            cell.elems.push(contact.reference(&array).map_err(refuse)?);
+    let flat: Vec<(Layer, Rect)> = match half::split(layout) {
+        Some(halves) => {
+            let mut half_cell = GdsStruct::new(half::name(&layout.name).as_str());
+            half_cell.dates = stamp();
+            let shapes: Vec<(Layer, Rect)> = halves.half.clone();
+            write_shapes(layout, tech, &mut half_cell, &shapes, &mut cuts)?;
+            write_cuts(&mut half_cell, &mut cuts).map_err(refuse)?;
+            cell.elems.extend(half::references(&layout.name, halves.axis));
+            structs.push(half_cell);
+            halves.flat.iter().map(|s| (s.layer, s.rect)).collect()
         }
+        None => layout.shapes.iter().map(|s| (s.layer, s.rect)).collect(),
+    };
+    write_shapes(layout, tech, &mut cell, &flat, &mut cuts)?;
+    write_cuts(&mut cell, &mut cuts).map_err(refuse)?;
+    for contact in cuts.iter().filter(|c| c.used) {
         structs.push(contact.cell(tech)?);
     }
 
@@ -124,6 +123,37 @@ pub fn gds(layout: &Layout, tech: &Tech) -> Result<Vec<u8>, Error> {
     let mut bytes = Vec::new();
     library.write(&mut bytes).map_err(|e| refuse(format!("cannot write: {e:?}")))?;
     Ok(bytes)
+}
+
+// Boundaries of the shapes, with the cuts held back for the contact cells
+fn write_shapes(layout: &Layout, tech: &Tech, cell: &mut GdsStruct, shapes: &[(Layer, Rect)], cuts: &mut [ContactCell]) -> Result<(), Error> {
+    for (layer_name, rect) in shapes {
+        if let Some(contact) = cuts.iter_mut().find(|c| c.layer == *layer_name && c.fits(rect)) {
+            contact.corners.insert((rect.y0, rect.x0));
+            continue;
+        }
+        let (layer, datatype) = tech.gds_layer(*layer_name, Purpose::Drawing)?;
+        let mut element = boundary(layer, datatype, rect);
+        if *layer_name == Layer::GatPoly {
+            if let (GdsElement::GdsBoundary(b), Some(device)) = (&mut element, gate_device(layout, rect)?) {
+                b.properties.push(GdsProperty { attr: DEVICE_ATTRIBUTE, value: device.to_string() });
+            }
+        }
+        cell.elems.push(element);
+    }
+    Ok(())
+}
+
+// The held-back cuts as references, after which the contact cells start empty again
+fn write_cuts(cell: &mut GdsStruct, cuts: &mut [ContactCell]) -> Result<(), String> {
+    for contact in cuts.iter_mut().filter(|c| !c.corners.is_empty()) {
+        for array in arrays(&contact.corners) {
+            cell.elems.push(contact.reference(&array)?);
+        }
+        contact.corners.clear();
+        contact.used = true;
+    }
+    Ok(())
 }
 
 fn text(string: &str, (layer, texttype): (i16, i16), xy: GdsPoint) -> GdsElement {

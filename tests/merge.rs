@@ -98,7 +98,8 @@ fn assert_blocks(folder: &Path, when: &str) {
         for (file, merged) in lists {
             assert_eq!(&merged, cells, "{file} {when}");
         }
-        assert!(contacts.iter().all(|c| contact_names.contains(&c.as_str())), "{block}.gds {when} holds {contacts:?}");
+        let halves: Vec<String> = cells.iter().map(|c| thicket::emit::half_cell_name(c)).collect();
+        assert!(contacts.iter().all(|c| contact_names.contains(&c.as_str()) || halves.contains(c)), "{block}.gds {when} holds {contacts:?}");
         let once: BTreeSet<&String> = contacts.iter().collect();
         assert_eq!(once.len(), contacts.len(), "{block}.gds {when} holds a contact cell twice: {contacts:?}");
     }

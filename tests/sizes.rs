@@ -47,17 +47,11 @@ fn every_view_is_under_50_kb() {
     }
 }
 
-// Listed miss, on signoff/pending as review:dr16_amplifier_gds
 #[test]
 fn amplifier_gds_is_under_25_kb() {
     let built = thicket::build(&root().join("cells/sense_amp.toml")).unwrap_or_else(|e| panic!("{e}"));
     let bytes = built.views.gds.len();
-    let result = if bytes < AMPLIFIER_GDS_LIMIT {
-        Ok(())
-    } else {
-        Err(format!("sense_amp GDS is {bytes} bytes; it must stay under {AMPLIFIER_GDS_LIMIT} bytes (25 KB)"))
-    };
-    listed_miss("amplifier_gds_is_under_25_kb", result);
+    assert!(bytes < AMPLIFIER_GDS_LIMIT, "sense_amp GDS is {bytes} bytes; it must stay under {AMPLIFIER_GDS_LIMIT} bytes (25 KB)");
 }
 
 // ============================================================================

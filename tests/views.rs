@@ -144,7 +144,8 @@ fn cuts_read_back_as_drawn() {
     }
 }
 
-// The contact cells of every library are the same, so that a merge keeps one
+// The contact cells of every library are the same, so that a merge keeps one;
+// beside them a mirrored cell holds only its own half cell
 #[test]
 fn contact_cells_are_alike_in_every_library() {
     let names: Vec<&str> = thicket::emit::CONTACT_CELLS.iter().map(|(_, name)| *name).collect();
@@ -152,7 +153,8 @@ fn contact_cells_are_alike_in_every_library() {
     let mut arrays = 0;
     for built in build_all() {
         let library = gds21::GdsLibrary::from_bytes(&built.views.gds).unwrap();
-        for item in &library.structs[1..] {
+        let half = thicket::emit::half_cell_name(&built.views.name);
+        for item in library.structs[1..].iter().filter(|s| s.name != half) {
             assert!(names.contains(&item.name.as_str()) && !thicket::desc::is_name(&item.name), "{} holds struct {}", built.views.name, item.name);
             if let Some((first, other)) = seen.get(&item.name) {
                 assert_eq!(item, other, "{} in {} differs from {first}", item.name, built.views.name);
@@ -246,16 +248,22 @@ fn reader_refuses_what_it_does_not_understand() {
     let absolute = Some(gds21::GdsStrans { abs_angle: true, ..Default::default() });
     let mut labelled = one_cut();
     labelled.elems.push(gds21::GdsElement::GdsTextElem(gds21::GdsTextElem { string: "A".into(), layer: 8, texttype: 25, ..Default::default() }));
-    let mut nested = gds21::GdsStruct::new("_outer");
-    nested.elems.push(reference(0, 0, None));
-    let outer = gds21::GdsElement::GdsStructRef(gds21::GdsStructRef { name: "_outer".into(), xy: gds21::GdsPoint::new(0, 0), ..Default::default() });
+    // a cut two references deep is read, three deep is not
+    let wrap = |name: &str, inner: &str| {
+        let mut cell = gds21::GdsStruct::new(name);
+        cell.elems.push(gds21::GdsElement::GdsStructRef(gds21::GdsStructRef { name: inner.into(), xy: gds21::GdsPoint::new(0, 0), ..Default::default() }));
+        cell
+    };
+    let to = |name: &str| gds21::GdsElement::GdsStructRef(gds21::GdsStructRef { name: name.into(), xy: gds21::GdsPoint::new(0, 0), ..Default::default() });
+    let two_deep = placed(vec![to("_outer")], vec![wrap("_outer", &one_cut().name), one_cut()]);
+    assert_eq!(flat_rects(&two_deep).map(|r| r.len()), Ok(1), "a cut two references deep");
     let cases = [
         ("magnified", placed(vec![reference(0, 0, magnified)], vec![one_cut()])),
         ("absolute angle", placed(vec![reference(0, 0, absolute)], vec![one_cut()])),
         ("turned by 45", placed(vec![reference(0, 0, turned(false, 45.0))], vec![one_cut()])),
         ("missing cell", placed(vec![reference(0, 0, None)], vec![])),
         ("label in a referenced cell", placed(vec![reference(0, 0, None)], vec![labelled])),
-        ("nested reference", placed(vec![outer], vec![nested, one_cut()])),
+        ("reference three deep", placed(vec![to("_outermost")], vec![wrap("_outermost", "_outer"), wrap("_outer", &one_cut().name), one_cut()])),
         ("two top cells", placed(vec![], vec![one_cut()])),
     ];
     for (case, gds) in cases {

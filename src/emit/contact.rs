@@ -24,6 +24,8 @@ pub(super) struct ContactCell {
     pitch: i64,
     // lower left corners, as (y, x)
     pub(super) corners: BTreeSet<(i64, i64)>,
+    // referenced from some cell of the library
+    pub(super) used: bool,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -43,7 +45,7 @@ impl ContactCell {
             Layer::Via1 => (rules.via1_size, rules.via1_space),
             _ => (rules.vian_size, rules.vian_space),
         };
-        ContactCell { layer, name, size, pitch: size + space, corners: BTreeSet::new() }
+        ContactCell { layer, name, size, pitch: size + space, corners: BTreeSet::new(), used: false }
     }
 
     pub(super) fn fits(&self, rect: &Rect) -> bool {

@@ -87,9 +87,10 @@ pub fn read_rectangle(points: &[gds21::GdsPoint]) -> Option<Rect> {
 // ============================================================================
 
 // The one top cell of a library, with each reference replaced by the
-// boundaries of the cell it places. A referenced cell may hold boundaries
-// only, and a placement may mirror and turn by multiples of 90 degrees but
-// not magnify; anything else is refused.
+// boundaries of the cell it places. A referenced cell may hold boundaries and
+// references of its own, down to a fixed depth, but no labels; a placement
+// may mirror and turn by multiples of 90 degrees but not magnify; anything
+// else is refused.
 pub fn flatten(gds: &[u8]) -> Result<gds21::GdsLibrary, String> {
     let mut library = gds21::GdsLibrary::from_bytes(gds).map_err(|e| format!("GDS not readable: {e:?}"))?;
     let mut cells: BTreeMap<String, &gds21::GdsStruct> = BTreeMap::new();
@@ -116,26 +117,9 @@ pub fn flatten(gds: &[u8]) -> Result<gds21::GdsLibrary, String> {
 
     let mut elems = Vec::new();
     for element in &top.elems {
-        let (name, strans, origins) = match element {
-            gds21::GdsElement::GdsBoundary(_) | gds21::GdsElement::GdsTextElem(_) => {
-                elems.push(element.clone());
-                continue;
-            }
-            gds21::GdsElement::GdsStructRef(r) => (&r.name, &r.strans, vec![(r.xy.x as i64, r.xy.y as i64)]),
-            gds21::GdsElement::GdsArrayRef(r) => (&r.name, &r.strans, lattice(r)?),
-            other => return Err(format!("element {other:?} is not read; the reader takes boundaries, labels and references")),
-        };
-        let cell = cells.get(name).ok_or(format!("reference to cell {name}, which the GDS does not hold"))?;
-        let turn = Turn::read(strans.as_ref()).map_err(|e| format!("reference to {name}: {e}"))?;
-        for child in &cell.elems {
-            let gds21::GdsElement::GdsBoundary(b) = child else {
-                return Err(format!("cell {name} holds {child:?}; a referenced cell may hold boundaries only"));
-            };
-            for &(x, y) in &origins {
-                let mut placed = b.clone();
-                placed.xy = b.xy.iter().map(|p| turn.place(p, x, y)).collect::<Result<_, _>>()?;
-                elems.push(gds21::GdsElement::GdsBoundary(placed));
-            }
+        match element {
+            gds21::GdsElement::GdsBoundary(_) | gds21::GdsElement::GdsTextElem(_) => elems.push(element.clone()),
+            _ => elems.extend(placed(&cells, element, 1)?.into_iter().map(gds21::GdsElement::GdsBoundary)),
         }
     }
 
@@ -143,6 +127,40 @@ pub fn flatten(gds: &[u8]) -> Result<gds21::GdsLibrary, String> {
     flat.elems = elems;
     library.structs = vec![flat];
     Ok(library)
+}
+
+// References nest at most this deep: a half cell that places contact cells
+const DEPTH: usize = 2;
+
+// Boundaries that one reference places, in the coordinates of the cell that holds it
+fn placed(cells: &BTreeMap<String, &gds21::GdsStruct>, element: &gds21::GdsElement, depth: usize) -> Result<Vec<gds21::GdsBoundary>, String> {
+    let (name, strans, origins) = match element {
+        gds21::GdsElement::GdsStructRef(r) => (&r.name, &r.strans, vec![(r.xy.x as i64, r.xy.y as i64)]),
+        gds21::GdsElement::GdsArrayRef(r) => (&r.name, &r.strans, lattice(r)?),
+        other => return Err(format!("element {other:?} is not read; the reader takes boundaries, labels and references")),
+    };
+    if depth > DEPTH {
+        return Err(format!("reference to {name} nests deeper than {DEPTH} levels"));
+    }
+    let cell = cells.get(name).ok_or(format!("reference to cell {name}, which the GDS does not hold"))?;
+    let turn = Turn::read(strans.as_ref()).map_err(|e| format!("reference to {name}: {e}"))?;
+    let mut inside = Vec::new();
+    for child in &cell.elems {
+        match child {
+            gds21::GdsElement::GdsBoundary(b) => inside.push(b.clone()),
+            gds21::GdsElement::GdsStructRef(_) | gds21::GdsElement::GdsArrayRef(_) => inside.extend(placed(cells, child, depth + 1)?),
+            _ => return Err(format!("cell {name} holds {child:?}; a referenced cell may hold boundaries and references only")),
+        }
+    }
+    let mut boundaries = Vec::new();
+    for b in &inside {
+        for &(x, y) in &origins {
+            let mut moved = b.clone();
+            moved.xy = b.xy.iter().map(|p| turn.place(p, x, y)).collect::<Result<_, _>>()?;
+            boundaries.push(moved);
+        }
+    }
+    Ok(boundaries)
 }
 
 // Origins of every instance of an array reference

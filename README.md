@@ -12,6 +12,7 @@ The following tools must be on the machine. The kit is read from `$PDK_ROOT/ihp-
 | `signoff` | the sign-off: DRC, LVS, extraction, LEF and the specification rows |
 | KLayout, Magic, netgen, ngspice | called by `signoff`; ngspice also by the bench tests |
 | GNU make, patch | the build, and the planted faults |
+| Python 3.11 or later | the capacitance balance check, `checks/cap_balance.py` |
 
 Two commands do all the work on a fresh machine.
 
@@ -22,15 +23,27 @@ Two commands do all the work on a fresh machine.
 
 `thicket build cells/NAME.toml --out build` builds single cells. A description that cannot be built is refused with its file, key and reason, and nothing is written. Each build writes `build/cells.manifest`, which lists every cell of the build with its block, and `thicket merge --out build` writes one library for each block listed there, so a single-cell build followed by a merge gives a block of that cell alone until the next `make`. A cell belongs to the block named by `block` under `[cell]`. Without that key, test cells go to `primitives` and any other cell to a block of its own name. The merge refuses a block file of 50 KB or more and then writes nothing.
 
-Cuts (Cont, Via1 and Via2) are written as references to the contact cells `_thicket_cont`, `_thicket_via1` and `_thicket_via2`, which are alike in every library, so a merged block holds each once. Their names begin with an underscore, which no cell name may.
+Cuts (Cont, Via1 and Via2) are written as references to the contact cells `_thicket_cont`, `_thicket_via1` and `_thicket_via2`, which are alike in every library, so a merged block holds each once. A mirrored cell writes its left half once, as `_thicket_half_CELL`, and places it twice, the second time mirrored about the axis. Gate poly, shapes under a pin or a label and shapes without a mirror image stay in the top cell. These names begin with an underscore, which no cell name may.
 
 ## 2. Sign-off
 
 `signoff` is the project's sign-off and a required tool. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list `signoff/pending`, which CI prints at the end of every run. The configuration is `signoff/thicket.toml`, and it includes the locked limits `signoff/thicket.limits.toml`.
 
-Besides the rows of the specification, the configuration holds the project's own row `hold`. Its bench `benches/hold.sp` reads a result, drives the opposite bitline to 0 V with SAEN low, as a write would, and counts the outputs that leave their rail.
+Besides the rows of the specification, the configuration holds the project's own rows, listed in the following table.
+
+| Row | Bench | Limit |
+|---|---|---|
+| `hold` | `benches/hold.sp` reads a result, drives the opposite bitline to 0 V with SAEN low, as a write would, and counts the outputs that leave their rail | 0 |
+| `cap_balance_net` | `checks/cap_balance.py` reads the capacitors of the extracted amplifier and takes, over every other net, the largest difference between the capacitance from SA0 to that net and from SAB0 to its partner | 0.01 fF |
+| `cap_balance_total` | the same command, difference of the total capacitance of SA0 and SAB0 | 0.01 fF |
+
+The partners come from the `[mirror]` table of the description, and the command refuses any extracted net that has no declared partner. Magic extracts one netlist for every corner, so `signoff` runs the command once (`no_corners`). The planted faults are `sa0_sab0_short` (LVS), `poly_spacing_cut` (DRC), `latch_set_ungated` (`hold`) and `cap_stub_sab0` (`cap_balance_net`).
+
+The sense amplifier is drawn mirror-symmetric about a vertical axis. Its description declares the net pairs that the mirror exchanges, each row lists the slots of each half from the axis outward, and the right half is built from its own devices with their nets exchanged. Partner nets cross the axis in one channel between the two sections, where each pair's second track is the first turned about the channel centre with Metal1 and Metal2 exchanged. Tests hold the netlist of every description to its exchange, and the emitted GDS to its mirror image outside the channel and to its turn inside it.
 
 The Rust tests hold the views of every cell to four invariants, read back from the emitted files as another tool would read them. Devices are compared one by one between the SPICE view and the gates of the GDS view, matched groups are measured in the GDS (pattern, end dummies, drain area, drain perimeter and neighbouring gates), and every gate must have a tie on its bulk net and, in an analog cell, lie inside a closed and contacted ring on that net. Each gate poly carries its device's name as GDS property 1, which DRC and LVS ignore. The test `swapped_widths_fault_is_caught` applies `tests/faults/spice_widths_swapped.patch` to a copy of the crate, builds it in `target/fault-copies` and requires the device comparison to fail.
+
+A test whose case is known to fail runs as a listed miss: it prints its result, does not fail the run, and has its row in `signoff/pending` until it passes. The one listed miss at present is `n2_at_half_width_still_builds`.
 
 `.ci/run` installs what it uses, runs `make check` and exits non-zero when the tests or `signoff` fail.
 
@@ -58,7 +71,8 @@ The fault copies keep `target/`, so only the thicket crate is compiled again. Ru
 
 | Folder | Contents |
 |---|---|
-| `src/` | the library (technology, description, layout, emitters) and `src/bin/thicket.rs` |
+| `src/` | the library: technology, description (`src/desc/`), primitives (`src/primitive/`), floorplans (`src/floorplan/`), layout data and emitters, and `src/bin/thicket.rs` |
+| `checks/` | the capacitance balance check that `signoff` runs as a command bench |
 | `cells/` | cell descriptions |
 | `benches/` | ngspice decks that `signoff` runs on the extracted cells |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
