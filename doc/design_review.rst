@@ -27,7 +27,7 @@ The findings of the design review are listed below in its order.
      - The drain of N1 on the outer diffusions gave SA0 about 0.2 um^2 more junction than SAB0, and 0.3 fF of imbalance moved the offset by about 20 mV. The pattern and dummy check passed that layout.
      - high
      - Common-source pairs use finger groups with the drain inside, and the generator refuses the one-finger slot. Invariant 2 compares drain area, drain perimeter and neighbouring gates in the emitted GDS.
-     - ``one_finger_abba_slot`` with case ``refuse_abba_one_finger.toml``, and ``matched_groups_refuse_a_wider_drain_in_both_orders``. The balance and systematic offset checks are not built, pending ``plan:check:capacitance_balance`` and ``plan:check:systematic_offset``.
+     - ``one_finger_abba_slot`` with case ``refuse_abba_one_finger.toml``, and ``matched_groups_refuse_a_wider_drain_in_both_orders``. The rows ``cap_balance_net`` and ``cap_balance_total`` hold SA0 against SAB0 after extraction (Section 4). The systematic offset check is not built, pending ``plan:check:systematic_offset``.
    * - DR3, Monte Carlo rows ran at the typical corner only
      - An amplifier inside the offset limit at tt and outside it at ss_hot would have signed off.
      - high
@@ -76,8 +76,8 @@ The findings of the design review are listed below in its order.
    * - DR12, the symmetry refusal stops the fault ``n2_half_width``
      - A generator that refuses any asymmetric description also refuses the copy of the fault, and the offset row is not reached.
      - medium
-     - Each device is drawn from its own entry in a mirrored slot. Symmetry is held by a Rust test on the descriptions and an XOR test on the GDS, not by a refusal.
-     - The mirror-symmetric amplifier is not built. Its fault is pending ``plan:fault:n2_half_width`` and its offset rows ``thicket:spec:offset_prior_*``.
+     - Each device is drawn from its own entry in a mirrored slot, the right half from its own devices with their nets exchanged. Symmetry is held by tests on the descriptions and the GDS, not by a refusal.
+     - ``every_description_maps_onto_itself``, ``every_spice_view_maps_onto_itself`` and ``every_mirrored_layout_matches_its_mirror_image`` in ``tests/symmetry.rs``, with ``n2_at_half_width_is_named``. At the present sizes N2 at half width has fingers of 0.25 um, which the kit cannot contact, so the copy is refused before any layout is drawn. That case runs as the listed miss ``n2_at_half_width_still_builds`` and stands in ``signoff/pending`` as ``review:dr12_n2_half_width``. The fault itself is pending ``plan:fault:n2_half_width`` and its offset rows ``thicket:spec:offset_prior_*``.
    * - DR13, a fixed schematic margin cannot hold delay and energy after extraction
      - Extraction about doubled the energy at tt. A schematic sized 15 % under its limits would then miss both rows once extracted.
      - high
@@ -91,13 +91,13 @@ The findings of the design review are listed below in its order.
    * - DR15, a mirrored layout can still fail the balance rows
      - Unlabelled inner nets get coordinate names and no partner. Two crossings at different heights on the axis see different neighbours, several times the 0.01 fF limit.
      - medium
-     - Each net of the description is labelled in the top cell on the text layer, and the check fails on a net without a declared partner. Both crossings are drawn as one unit, held by the XOR test.
-     - The capacitance balance check is not built, pending ``plan:check:capacitance_balance``.
+     - Each net of the description is labelled in the top cell on the text layer, and the check fails on a net without a declared partner. The crossings of each pair are drawn as one unit, the pairs nest in one channel between the two sections, and the XOR test holds the channel to its turn.
+     - The rows ``cap_balance_net`` and ``cap_balance_total`` in the run at each corner, figures in Section 4. The fault ``cap_stub_sab0`` adds a Metal3 stub to SAB0 and must fail ``cap_balance_net``. ``tests/cap_balance.rs`` holds the command to its refusals and to cases just past the limit, and ``amplifier_with_a_shape_added_in_a_crossing_fails`` and ``inner_net_label_is_written_on_the_text_layer_only`` hold the channel and the labels.
    * - DR16, the merged GDS outgrows the view limit
      - One merged library grows past the limit while each cell keeps its budget. At commit ``beaadab``, ``make`` wrote a ``build/thicket.gds`` of 103,456 bytes and a ``build/gds/sense_amp.gds`` of 46,712 bytes, the latter above the 25 KB allowance of the amplifier (thicket architecture, Section 9). With the device names on the gate polys, ``make`` at the commit that brought this table here writes 47,272 bytes for the amplifier and 104,448 bytes for the merged library.
      - medium
-     - ``make`` merges per block and each block file is held under the limit. Per-block merging comes with the compact amplifier.
-     - Pending ``review:dr16_merged_size``.
+     - ``make`` merges per block and each block file is held under the limit. Cuts are references to one contact cell per cut layer, and a mirrored cell writes its left half once and places it twice.
+     - ``every_merged_block_is_under_50_kb`` and ``amplifier_gds_is_under_25_kb`` in ``tests/sizes.rs``. ``contact_cells_extract_like_flat_contacts`` extracts ``pair_n`` and ``sense_amp`` with ``signoff extract`` as written and flattened and requires the same netlist (Section 4).
 
 2. Second review
 ================
@@ -132,7 +132,7 @@ The second review of the plan raised three cases by reading it, and the extracte
      - The extracted amplifier could not read a 1 at the pattern threshold. A bisection probe without mismatch placed its offset far outside the 60 mV limit, from unequal wiring capacitance on SA0 and SAB0.
      - high
      - The amplifier is redrawn mirror-symmetric (thicket architecture, Section 3.4), with systematic offset and capacitance balance rows.
-     - Pending ``thicket:spec:offset_prior_*``, ``plan:check:systematic_offset`` and ``plan:check:capacitance_balance``.
+     - The balance rows pass in the run (Section 4). The offset rows are pending ``thicket:spec:offset_prior_*`` and the systematic offset ``plan:check:systematic_offset``.
 
 3. Review of the first landing
 ==============================
@@ -196,5 +196,125 @@ The review of the first landing was recorded as issue 9, and each of its items w
    * - 9, unbalancing edits from the draw
      - A Metal3 stub on SAB0, a Metal1 pad on SA0 and a grown diffusion on the latch node X each passed the run while adding capacitance to one side only.
      - medium
-     - None yet. The two edits on SA0 and SAB0 are expected to fail ``cap_balance_net`` and ``cap_balance_total`` once the mirror-symmetric amplifier has them. Those rows compare SA0 with SAB0 only, so the diffusion on X stays open until a check compares X with XB.
-     - Pending ``review:mutation_metal3_stub_sab0``, ``review:mutation_metal1_pad_sa0`` and ``review:mutation_diffusion_x``.
+     - The rows ``cap_balance_net`` and ``cap_balance_total`` compare SA0 with SAB0 after extraction, within 0.01 fF. They compare SA0 with SAB0 only, so the diffusion on X stays open until a check compares X with XB.
+     - The Metal3 stub is planted as the fault ``cap_stub_sab0`` on the mirrored amplifier and is caught (Section 4). The Metal1 pad of the draw has not been planted on the mirrored amplifier, pending ``review:mutation_metal1_pad_sa0``. The diffusion on X is pending ``review:mutation_diffusion_x``.
+
+4. Mirror-symmetric amplifier
+=============================
+
+The amplifier is drawn as two halves about a vertical axis, the BL side on the left. Its description lists, row by row, the slots of each half from the axis outward and the items centred on it, and declares the net pairs that the mirror exchanges. The left half is built from its own devices and the right half from its own devices with their nets exchanged, so both halves read alike to the floorplan and are drawn alike, and the right half is then mirrored. N1 and N2, and P1 and P2, each form a two-row cross (A B over B A). N3 and PI are centred on the axis, and NI is split into one finger on each side. Supplies reach their own ring on Metal2, and the other nets run on Metal2 tracks over their rows to Metal3 trunks. SA0 and SAB0, and OUT and OUTB, cross the axis in one channel between the two sections. Each pair runs on two tracks, the lower the upper turned about the channel centre with Metal1 and Metal2 exchanged, every track is drawn on both metals, and a VSS line on both metals bounds the channel above and below. The GDS holds the left half once as ``_thicket_half_sense_amp`` and places it twice, the second time mirrored. Gate poly, shapes under a pin or label and the crossing channel stay in the top cell.
+
+4.1 Figures after extraction
+----------------------------
+
+The figures below come from ``.ci/run`` on a clean clone of commit ``b63c98e``, with an empty HOME and two cores, on 2026-12-25. The verdict was SIGNOFF OPEN with DRC, LVS, PEX, LEF and the faults (4 of 4) passing and only pending rows open. The balance command runs once, because Magic extracts one netlist for every corner, and ``signoff`` judges its figures at tt, ss_hot and ff_cold alike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Bounding box
+     - 7.17 x 19.975 um, 143.2 um^2
+   * - ``cap_balance_net``
+     - 0.000072 fF, at OUT (SA0 to OUT 0.878720 fF, SAB0 to OUTB 0.878792 fF)
+   * - ``cap_balance_total``
+     - 0.000000 fF
+   * - Extracted total of SA0 and of SAB0
+     - 17.803742 fF each
+   * - Wiring capacitance of the cell (``sense_amp.wiring_fF``)
+     - 65.5 fF
+   * - ``hold``
+     - 0 at each corner
+   * - Fault ``cap_stub_sab0``
+     - caught, ``cap_balance_net`` 0.038268 fF
+   * - ``build/gds/sense_amp.gds`` and ``build/sense_amp.gds``
+     - 21,514 bytes
+   * - ``build/primitives.gds``
+     - 34,080 bytes
+
+The first layout of commit ``beaadab`` measured 9.34 x 32.01 um, with 17.5 fF on SA0 and 19.5 fF on SAB0.
+
+4.2 Balance figure against a hand sum
+-------------------------------------
+
+The balance figure was compared once with a hand sum of the capacitors of SA0 in the extracted file of the same run. The subcircuit ``sense_amp`` was cut from ``build/signoff/thicket/spec/cap_balance/tt/cells.spice`` into ``sa_ext.spice``, and each capacitor was summed when exactly one of its two nodes belongs to the net, a node being taken as the net before ``__``, compared case-blind:
+
+.. code-block:: sh
+
+   awk -v net=SA0 'toupper(substr($1,1,1)) == "C" {
+       a = toupper($2); sub(/__.*/, "", a); b = toupper($3); sub(/__.*/, "", b)
+       if ((a == net) != (b == net)) { sum += $4; count++ } }
+       END { printf "%d capacitors, %.6f fF\n", count, sum * 1e15 }' sa_ext.spice
+
+The sum gives 52 capacitors and 17.803742 fF for SA0, and the same for SAB0, equal to the command's ``sa0_total`` and ``sab0_total``. The same comparison on the first, asymmetric layout of commit ``0b99868`` gave 56 capacitors and 17.476212 fF for SA0 and 52 capacitors and 19.457750 fF for SAB0, again equal to the command's totals, with ``net = 2.420868`` (SA0 couples 2.509932 fF to VDD against 4.930800 fF for SAB0) and ``total = 1.981538``.
+
+4.3 Contact cells and the half cell against flat shapes
+-------------------------------------------------------
+
+Magic forms contact types from the layers inside one cell, so a cut in a contact cell could extract otherwise than the same cut drawn flat (DR16). Before the contact cells were adopted, ``pair_n`` and ``sense_amp`` were built from one tree (commit ``0b99868`` with the working changes of the mirrored amplifier) once with flat cuts and once with the contact cells, and ``signoff extract signoff/thicket.toml pair_n sense_amp`` gave byte-identical netlists for both. The figures of that run are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Resistors
+     - Capacitors
+     - Sum of capacitors (fF)
+     - GDS, flat (bytes)
+     - GDS, contact cells (bytes)
+   * - ``pair_n``
+     - 10
+     - 56
+     - 52
+     - 7.872
+     - 12,072
+     - 7,726
+   * - ``sense_amp``
+     - 40
+     - 190
+     - 238
+     - 59.073
+     - 47,272
+     - 28,434
+
+As a control, the Via1 references were deleted from the ``pair_n`` GDS with contact cells, and ``signoff extract`` then refused the cell because its layout no longer matched the schematic. The test ``contact_cells_extract_like_flat_contacts`` repeats the comparison on every ``cargo test`` for ``pair_n`` and ``sense_amp``, between the GDS as written and the same GDS flattened by the test reader. It requires the same ports, the same devices and sizes on the same nets, capacitance within 0.01 fF for every pair of nets and every resistor within 0.1 %. The first draft of the half cell failed it, because Magic splits a net's resistance at a label only where label and shape lie in one cell, and the trunk under the BLB pin extracted as one resistor of 22.6252 Ohm instead of 9.0005 and 13.6252 Ohm. Shapes under a pin or a label therefore stay in the top cell, and the test passes.
+
+4.4 Area
+--------
+
+The area stays above the 100 um^2 that the compact amplifier was to reach, and ``review:amplifier_area`` holds it. The attempts are listed below, each measured by ``signoff run signoff/thicket.toml --only drc,lvs`` on a working tree that was not committed, with DRC and LVS clean at each step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Bounding box (um)
+     - Area (um^2)
+   * - First mirrored draft, rows routed as in the first layout (a channel below and above every row)
+     - 9.55 x 35.70
+     - 340.9
+   * - Tracks over the active and on the gate pads, rows stacked by their layer clearances
+     - 9.55 x 24.22
+     - 231.3
+   * - Supplies reach their ring without trunks, trunks of disjoint heights share a slot
+     - 8.10 x 24.21
+     - 196.1
+   * - End dummies tied to the ring side, PL2 and PL4 beside the pass pair, N rows reordered
+     - 7.59 x 23.46
+     - 178.1
+   * - Ring margin from the active, select and Metal1 spaces alone, trunks over the rings
+     - 7.17 x 22.45
+     - 161.0
+   * - Gate pads as close to the active as the straps allow, strap length from the strap's own width
+     - 7.17 x 20.96
+     - 150.3
+   * - Both partner pairs in one channel between the sections
+     - 7.17 x 20.28
+     - 145.4
+   * - P rows reordered, the best of the 36 orders of the N and P rows
+     - 7.17 x 19.975
+     - 143.2
+
+The cell holds eight rows of devices. With this routing a row needs its active, its gate pads and about 1 um of clearance before any extra track, so the rows take about 12 um. The two rings with their margins take about 2 um, the crossing channel 2.8 um and the well's overhang at the top 0.24 um, about 17 um in all at the present 7.17 um width, or some 120 um^2 with no extra track at all. The width is set by the pass row, which holds PL2 and PL4 beside R1 and R2. Reaching 100 um^2 needs fewer rows, for example the latch beside the core, or the sizes that the sizing will choose.
