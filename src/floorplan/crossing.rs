@@ -30,7 +30,7 @@ impl CrossingPlan {
         let lower = section(MosType::Nmos).grow(ring_width);
         let upper = section(MosType::Pmos).grow(ring_width);
         CrossingPlan {
-            pairs: pairs.iter().map(|[a, b]| ([a.clone(), b.clone()], [drawn.trunks[a], drawn.trunks[b]])).collect(),
+            pairs: pairs.iter().map(|[a, b]| ([a.clone(), b.clone()], [drawn.trunks[a.as_str()], drawn.trunks[b.as_str()]])).collect(),
             gap: (lower.y1, upper.y0),
             supply: supply.to_string(),
         }

@@ -10,7 +10,7 @@ use crate::geom::Rect;
 use crate::layout::{Label, Layout, PinShape};
 use crate::primitive::pair::Pair;
 use crate::primitive::pass_pair::PassPair;
-use crate::primitive::{Island, Pitch, Unit, alternate, chain};
+use crate::primitive::{Island, Net, Pitch, Unit, alternate, chain};
 use crate::tech::{Layer, Tech};
 
 use crate::desc::CROSS;
@@ -23,8 +23,8 @@ pub fn build(desc: &Description, tech: &Tech) -> Result<Layout, Error> {
     let crossings = crossing_pairs(mirror, &left_rows);
     let stack = Stack {
         half: true,
-        self_nets: mirror.own.clone(),
-        inner_trunks: crossings.iter().flat_map(|[a, b]| [a.clone(), b.clone()]).collect(),
+        self_nets: mirror.own.iter().map(Net::from).collect(),
+        inner_trunks: crossings.iter().flat_map(|[a, b]| [Net::from(a), Net::from(b)]).collect(),
         section_gap: Some(crossing::gap(tech, &p, crossings.len())),
     };
 
@@ -93,8 +93,8 @@ fn half_rows(desc: &Description, mirror: &Mirror, left: bool) -> Result<Vec<Vec<
     if !left {
         for units in &mut rows {
             for unit in units.iter_mut() {
-                unit.gate = partner(mirror, &unit.gate);
-                unit.nets = unit.nets.iter().map(|n| partner(mirror, n)).collect();
+                unit.gate = partner_net(mirror, &unit.gate);
+                unit.nets = unit.nets.iter().map(|n| partner_net(mirror, n)).collect();
             }
         }
     }
@@ -103,6 +103,10 @@ fn half_rows(desc: &Description, mirror: &Mirror, left: bool) -> Result<Vec<Vec<
 
 fn partner(mirror: &Mirror, net: &str) -> String {
     mirror.partner(net).unwrap_or(net).to_string()
+}
+
+fn partner_net(mirror: &Mirror, net: &Net) -> Net {
+    Net::from(mirror.partner(net).unwrap_or(net))
 }
 
 // Devices of one side, listed from the axis outward. A device named on both

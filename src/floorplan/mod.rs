@@ -15,7 +15,7 @@ use crate::primitive::guard_ring::GuardRing;
 use crate::primitive::tap::Tap;
 use crate::primitive::pair::Pair;
 use crate::primitive::pass_pair::PassPair;
-use crate::primitive::{Island, Pitch, Unit, chain, snap_down};
+use crate::primitive::{Island, Net, Pitch, Unit, chain, snap_down};
 use crate::tech::{Layer, Tech};
 use row::RowGeometry;
 
@@ -73,9 +73,9 @@ pub fn dummy_instances(desc: &Description, rows: &[Vec<Island>]) -> Vec<Instance
         instances.push(Instance {
             name: unit.device.clone(),
             mos: unit.mos,
-            d: unit.nets[1].clone(),
-            g: unit.gate.clone(),
-            s: unit.nets[0].clone(),
+            d: unit.nets[1].to_string(),
+            g: unit.gate.to_string(),
+            s: unit.nets[0].to_string(),
             b: bulk,
             w: unit.finger_width,
             l: unit.length,
@@ -95,14 +95,14 @@ pub fn dummy_instances(desc: &Description, rows: &[Vec<Island>]) -> Vec<Instance
 // the axis, and `inner_trunks` take the trunk slots nearest it, in that order.
 pub struct Stack {
     pub half: bool,
-    pub self_nets: Vec<String>,
-    pub inner_trunks: Vec<String>,
+    pub self_nets: Vec<Net>,
+    pub inner_trunks: Vec<Net>,
     pub section_gap: Option<i64>,
 }
 
 pub struct Drawn {
     pub rows: Vec<RowGeometry>,
-    pub trunks: std::collections::BTreeMap<String, i64>,
+    pub trunks: std::collections::BTreeMap<Net, i64>,
     pub sections: Vec<(MosType, Rect)>,
 }
 
@@ -113,14 +113,14 @@ impl Stack {
         let sections = self.sections(desc, rows.clone());
         let trunk_nets = route::trunk_nets(desc, &sections);
         // in a half, a supply used only inside its own ring reaches it on Metal2 and needs no trunk
-        let local = |net: &String| {
+        let local = |net: &Net| {
             let ring = desc.guards.iter().find(|g| g.kind == GuardKind::Ring && &g.net == net);
             ring.is_some_and(|g| {
                 let elsewhere = sections.iter().filter(|(mos, _)| *mos != g.diffusion.biases()).flat_map(|(_, rows)| rows.iter().flatten());
                 !elsewhere.flat_map(|i| i.units.iter()).any(|u| &u.gate == net || u.nets.contains(net))
             })
         };
-        let trunks: Vec<String> = trunk_nets.iter().filter(|n| !(self.half && local(n))).cloned().collect();
+        let trunks: Vec<Net> = trunk_nets.iter().filter(|n| !(self.half && local(n))).cloned().collect();
         let (geometry, boxes) = self.place_sections(desc, layout, tech, &p, &sections, &trunk_nets);
         let stubs = self.draw_guards(desc, tech, &p, layout, &boxes);
         let trunks = route::route(self, desc, tech, &p, layout, &trunks, &geometry, &stubs)?;
@@ -163,9 +163,9 @@ impl Stack {
     }
 
     // Net of the ring around a section, when that ring is closed and so has a side below the first row
-    fn ring_net(&self, desc: &Description, sections: &[(MosType, Vec<Vec<Island>>)], index: usize) -> Option<String> {
+    fn ring_net(&self, desc: &Description, sections: &[(MosType, Vec<Vec<Island>>)], index: usize) -> Option<Net> {
         let mos = sections[index].0;
-        desc.guards.iter().find(|g| g.kind == GuardKind::Ring && g.diffusion.biases() == mos).map(|g| g.net.clone())
+        desc.guards.iter().find(|g| g.kind == GuardKind::Ring && g.diffusion.biases() == mos).map(|g| Net::from(&g.net))
     }
 
     fn place_sections(
@@ -175,7 +175,7 @@ impl Stack {
         tech: &Tech,
         p: &Pitch,
         sections: &[(MosType, Vec<Vec<Island>>)],
-        trunk_nets: &[String],
+        trunk_nets: &[Net],
     ) -> (Vec<RowGeometry>, Vec<(MosType, Rect)>) {
         let r = &tech.rules;
         let mut geometry: Vec<RowGeometry> = Vec::new();
@@ -224,7 +224,7 @@ impl Stack {
     }
 
     // Rings and taps, with the side that feeds each supply trunk
-    fn draw_guards(&self, desc: &Description, tech: &Tech, p: &Pitch, layout: &mut Layout, boxes: &[(MosType, Rect)]) -> Vec<(String, Rect)> {
+    fn draw_guards(&self, desc: &Description, tech: &Tech, p: &Pitch, layout: &mut Layout, boxes: &[(MosType, Rect)]) -> Vec<(Net, Rect)> {
         let r = &tech.rules;
         let mut stubs = Vec::new();
         for guard in &desc.guards {
@@ -239,7 +239,7 @@ impl Stack {
                         Diffusion::P => Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
                         Diffusion::N => Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
                     };
-                    stubs.push((guard.net.clone(), side));
+                    stubs.push((Net::from(&guard.net), side));
                 }
                 GuardKind::Tap => {
                     let active = match guard.diffusion {
@@ -248,7 +248,7 @@ impl Stack {
                     };
                     Tap { diffusion: guard.diffusion, net: &guard.net, active }.draw(layout, r);
                     layout.rings.push(Ring { diffusion: guard.diffusion, kind: GuardKind::Tap, net: guard.net.clone(), outer: active, inner });
-                    stubs.push((guard.net.clone(), active));
+                    stubs.push((Net::from(&guard.net), active));
                 }
             }
         }

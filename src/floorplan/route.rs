@@ -10,28 +10,28 @@ use crate::desc::{Description, MosType};
 use crate::geom::{Rect, bounding_box};
 use crate::layout::{Layout, PinShape};
 use crate::primitive::mos::Terminal;
-use crate::primitive::{Island, Pitch, snap_down};
+use crate::primitive::{Island, Net, Pitch, snap_down};
 use crate::tech::{Layer, Tech};
 
 // Nets that need a trunk: pins, guard nets and nets seen in more than one channel
-pub fn trunk_nets(desc: &Description, sections: &[(MosType, Vec<Vec<Island>>)]) -> Vec<String> {
-    let mut channel_count: BTreeMap<String, usize> = BTreeMap::new();
+pub fn trunk_nets(desc: &Description, sections: &[(MosType, Vec<Vec<Island>>)]) -> Vec<Net> {
+    let mut channel_count: BTreeMap<Net, usize> = BTreeMap::new();
     for (_, rows) in sections {
         for islands in rows {
-            let bottom: BTreeSet<String> = islands.iter().flat_map(|i| i.nets()).collect();
-            let top: BTreeSet<String> = islands.iter().flat_map(|i| i.units.iter().map(|u| u.gate.clone())).collect();
+            let bottom: BTreeSet<Net> = islands.iter().flat_map(|i| i.nets()).collect();
+            let top: BTreeSet<Net> = islands.iter().flat_map(|i| i.units.iter().map(|u| u.gate.clone())).collect();
             for net in bottom.into_iter().chain(top) {
                 *channel_count.entry(net).or_default() += 1;
             }
         }
     }
-    let present: BTreeSet<&String> = channel_count.keys().collect();
-    let mut nets: Vec<String> = Vec::new();
+    let present: BTreeSet<&str> = channel_count.keys().map(|n| n.as_str()).collect();
+    let mut nets: Vec<Net> = Vec::new();
     let candidates = desc.pins.iter().map(|p| &p.name).chain(desc.guards.iter().map(|g| &g.net));
     for net in candidates {
         // a half stack only routes the pins it holds
-        if !nets.contains(net) && (present.contains(net) || desc.mirror.is_none() || desc.guards.iter().any(|g| &g.net == net)) {
-            nets.push(net.clone());
+        if !nets.iter().any(|n| n == net) && (present.contains(net.as_str()) || desc.mirror.is_none() || desc.guards.iter().any(|g| &g.net == net)) {
+            nets.push(Net::from(net));
         }
     }
     for (net, count) in &channel_count {
@@ -42,8 +42,8 @@ pub fn trunk_nets(desc: &Description, sections: &[(MosType, Vec<Vec<Island>>)]) 
     nets
 }
 
-pub fn channel_nets(taps: &[Terminal], trunk_nets: &[String]) -> Vec<String> {
-    let mut order: Vec<String> = Vec::new();
+pub fn channel_nets(taps: &[Terminal], trunk_nets: &[Net]) -> Vec<Net> {
+    let mut order: Vec<Net> = Vec::new();
     for tap in taps {
         if !order.contains(&tap.net) {
             order.push(tap.net.clone());
@@ -81,12 +81,12 @@ pub fn route(
     tech: &Tech,
     p: &Pitch,
     layout: &mut Layout,
-    trunk_nets: &[String],
+    trunk_nets: &[Net],
     rows: &[RowGeometry],
-    stubs: &[(String, Rect)],
-) -> Result<BTreeMap<String, i64>, Error> {
+    stubs: &[(Net, Rect)],
+) -> Result<BTreeMap<Net, i64>, Error> {
     let trunk_x = place_trunks(stack, layout, p, trunk_nets, rows, stubs);
-    let mut spans: BTreeMap<String, (i64, i64)> = BTreeMap::new();
+    let mut spans: BTreeMap<Net, (i64, i64)> = BTreeMap::new();
     for row in rows {
         let side = ring_side(stack, layout, row);
         for (taps, tracks, strap) in [(&row.bottom, &row.bottom_tracks, true), (&row.top, &row.top_tracks, false)] {
@@ -110,8 +110,8 @@ pub fn route(
     Ok(trunk_x)
 }
 
-fn note(spans: &mut BTreeMap<String, (i64, i64)>, net: &str, y: i64) {
-    let span = spans.entry(net.to_string()).or_insert((y, y));
+fn note(spans: &mut BTreeMap<Net, (i64, i64)>, net: &Net, y: i64) {
+    let span = spans.entry(net.clone()).or_insert((y, y));
     span.0 = span.0.min(y);
     span.1 = span.1.max(y);
 }
@@ -123,9 +123,9 @@ fn draw_channel(
     p: &Pitch,
     layout: &mut Layout,
     (taps, strap): (&[Terminal], bool),
-    tracks: &[(String, i64)],
-    (trunk_x, side): (&BTreeMap<String, i64>, Option<&(String, i64)>),
-    spans: &mut BTreeMap<String, (i64, i64)>,
+    tracks: &[(Net, i64)],
+    (trunk_x, side): (&BTreeMap<Net, i64>, Option<&(Net, i64)>),
+    spans: &mut BTreeMap<Net, (i64, i64)>,
 ) {
     let r = &tech.rules;
     for (net, y) in tracks {
@@ -174,7 +174,7 @@ fn draw_channel(
 }
 
 // In a half, the supply tracks of a row end on the outer side of its ring
-fn ring_side(stack: &Stack, layout: &Layout, row: &super::RowGeometry) -> Option<(String, i64)> {
+fn ring_side(stack: &Stack, layout: &Layout, row: &super::RowGeometry) -> Option<(Net, i64)> {
     let net = row.ring.as_ref().filter(|_| stack.half)?;
     let ring = layout.rings.iter().find(|ring| &ring.net == net && ring.inner.y0 <= row.active_y && row.active_y <= ring.inner.y1)?;
     Some((net.clone(), (ring.outer.x0 + ring.inner.x0) / 2))
@@ -203,9 +203,9 @@ fn draw_trunks(
     tech: &Tech,
     p: &Pitch,
     layout: &mut Layout,
-    trunk_nets: &[String],
-    trunk_x: &BTreeMap<String, i64>,
-    spans: &BTreeMap<String, (i64, i64)>,
+    trunk_nets: &[Net],
+    trunk_x: &BTreeMap<Net, i64>,
+    spans: &BTreeMap<Net, (i64, i64)>,
 ) -> Result<(), Error> {
     let r = &tech.rules;
     for net in trunk_nets {
@@ -223,7 +223,7 @@ fn draw_trunks(
         let rect = Rect::new(x - r.metaln_width / 2, y0, x + r.metaln_width / 2, y1);
         layout.add(Layer::Metal3, rect, Some(net));
         if let Some(pin) = desc.pins.iter().find(|p| &p.name == net) {
-            layout.pins.push(PinShape { name: net.clone(), direction: pin.direction, layer: Layer::Metal3, rect });
+            layout.pins.push(PinShape { name: net.to_string(), direction: pin.direction, layer: Layer::Metal3, rect });
         }
     }
     Ok(())
@@ -233,7 +233,7 @@ fn draw_trunks(
 // hold no trunk over the same heights; ties count at the middle of their
 // side. In a half stack the slots stop short of the axis, and the inner nets
 // take the slots nearest it alone.
-fn place_trunks(stack: &Stack, layout: &Layout, p: &Pitch, nets: &[String], rows: &[RowGeometry], stubs: &[(String, Rect)]) -> BTreeMap<String, i64> {
+fn place_trunks(stack: &Stack, layout: &Layout, p: &Pitch, nets: &[Net], rows: &[RowGeometry], stubs: &[(Net, Rect)]) -> BTreeMap<Net, i64> {
     let span = bounding_box(layout.rings.iter().map(|r| &r.outer)).unwrap_or_else(|| layout.bbox());
     // trunks on Metal3 may run over the rings, which carry Metal1 only
     let first = span.x0 + p.track / 2;
@@ -272,7 +272,7 @@ fn place_trunks(stack: &Stack, layout: &Layout, p: &Pitch, nets: &[String], rows
         slots[index].1.push((i64::MIN / 4, i64::MAX / 4));
         placed.insert(net.clone(), slots[index].0);
     }
-    let mut order: Vec<&String> = nets.iter().filter(|n| !placed.contains_key(*n)).collect();
+    let mut order: Vec<&Net> = nets.iter().filter(|n| !placed.contains_key(*n)).collect();
     order.sort_by_key(|n| (std::cmp::Reverse(taps.get(n.as_str()).map_or(0, |t| t.len())), n.to_string()));
     for net in order {
         let (low, high) = band(net);

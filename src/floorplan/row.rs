@@ -7,7 +7,7 @@ use crate::desc::MosType;
 use crate::geom::Rect;
 use crate::layout::Layout;
 use crate::primitive::mos::{Mos, Terminal, contact_rows};
-use crate::primitive::{Island, Pitch, snap_down, snap_up};
+use crate::primitive::{Island, Net, Pitch, snap_down, snap_up};
 use crate::tech::{Layer, Rules};
 
 // Extent of each layer above or below the active, as an offset from its bottom edge
@@ -23,14 +23,14 @@ pub struct Reach {
 pub struct RowGeometry {
     pub bottom: Vec<Terminal>,
     pub top: Vec<Terminal>,
-    pub bottom_tracks: Vec<(String, i64)>,
-    pub top_tracks: Vec<(String, i64)>,
+    pub bottom_tracks: Vec<(Net, i64)>,
+    pub top_tracks: Vec<(Net, i64)>,
     // supply net whose straps run down to the ring instead of to a track
-    pub tied: Option<String>,
+    pub tied: Option<Net>,
     // net of the ring around the row's section
-    pub ring: Option<String>,
+    pub ring: Option<Net>,
     // gate net of the end dummy that is tied to the ring side
-    pub end_gate: Option<String>,
+    pub end_gate: Option<Net>,
     pub active_y: i64,
     pub low: Reach,
     pub high: Reach,
@@ -56,10 +56,10 @@ impl RowGeometry {
 
 pub struct RowPlan<'a> {
     pub islands: &'a [Island],
-    pub bottom_nets: Vec<String>,
-    pub top_nets: Vec<String>,
-    pub tied: Option<String>,
-    pub end_gate: Option<String>,
+    pub bottom_nets: Vec<Net>,
+    pub top_nets: Vec<Net>,
+    pub tied: Option<Net>,
+    pub end_gate: Option<Net>,
     pub low: Reach,
     pub high: Reach,
     first_bottom: i64,
@@ -67,9 +67,9 @@ pub struct RowPlan<'a> {
     pad_y: i64,
 }
 
-fn diffusion_nets(islands: &[Island], trunk_nets: &[String], tied: Option<&str>) -> Vec<String> {
-    let mut nets: Vec<String> = Vec::new();
-    let all: Vec<String> = islands.iter().flat_map(|i| i.nets()).collect();
+fn diffusion_nets(islands: &[Island], trunk_nets: &[Net], tied: Option<&str>) -> Vec<Net> {
+    let mut nets: Vec<Net> = Vec::new();
+    let all: Vec<Net> = islands.iter().flat_map(|i| i.nets()).collect();
     for net in &all {
         let routed = trunk_nets.contains(net) || all.iter().filter(|n| *n == net).count() > 1;
         if routed && !nets.contains(net) && Some(net.as_str()) != tied {
@@ -79,7 +79,7 @@ fn diffusion_nets(islands: &[Island], trunk_nets: &[String], tied: Option<&str>)
     nets
 }
 
-fn gate_nets(islands: &[Island], trunk_nets: &[String]) -> Vec<String> {
+fn gate_nets(islands: &[Island], trunk_nets: &[Net]) -> Vec<Net> {
     let taps: Vec<Terminal> = islands
         .iter()
         .flat_map(|i| i.units.iter().flat_map(|u| std::iter::repeat_n(u.gate.clone(), u.gates())))
@@ -91,17 +91,17 @@ fn gate_nets(islands: &[Island], trunk_nets: &[String]) -> Vec<String> {
 // Plan a row with its active at y = 0
 // An end dummy whose gate is the ring's net, and the only gate on that net,
 // is tied to the ring side beside it
-fn end_gate(islands: &[Island], ring: Option<&str>) -> Option<String> {
+fn end_gate(islands: &[Island], ring: Option<&str>) -> Option<Net> {
     let ring = ring?;
     let first = &islands[0].units[0];
     let alone = islands.iter().flat_map(|i| i.units.iter()).filter(|u| u.gate == ring).count() == 1;
-    (first.dummy && first.gate == ring && alone).then(|| ring.to_string())
+    (first.dummy && first.gate == ring && alone).then(|| Net::from(ring))
 }
 
-pub fn plan<'a>(r: &Rules, p: &Pitch, islands: &'a [Island], trunk_nets: &[String], (tied, ring): (Option<&str>, Option<&str>)) -> RowPlan<'a> {
+pub fn plan<'a>(r: &Rules, p: &Pitch, islands: &'a [Island], trunk_nets: &[Net], (tied, ring): (Option<&str>, Option<&str>)) -> RowPlan<'a> {
     let bottom_nets = diffusion_nets(islands, trunk_nets, tied);
     let end_gate = end_gate(islands, ring);
-    let top_nets: Vec<String> = gate_nets(islands, trunk_nets).into_iter().filter(|n| Some(n) != end_gate.as_ref()).collect();
+    let top_nets: Vec<Net> = gate_nets(islands, trunk_nets).into_iter().filter(|n| Some(n) != end_gate.as_ref()).collect();
     let narrowest = islands.iter().map(|i| i.finger_width()).min().unwrap();
     let tallest = islands.iter().map(|i| i.finger_width()).max().unwrap();
     let first_bottom = snap_down(narrowest / 2, r.grid);
@@ -133,7 +133,7 @@ pub fn plan<'a>(r: &Rules, p: &Pitch, islands: &'a [Island], trunk_nets: &[Strin
         metal1: (first_top + p.gate_metal / 2).max(highest + p.via1_pad_y),
         metal2: if top_nets.is_empty() { pad_y } else { highest + p.track_half },
     };
-    RowPlan { islands, bottom_nets, top_nets, tied: tied.map(|t| t.to_string()), end_gate, low, high, first_bottom, first_top, pad_y }
+    RowPlan { islands, bottom_nets, top_nets, tied: tied.map(Net::from), end_gate, low, high, first_bottom, first_top, pad_y }
 }
 
 // Lowest active edge that keeps a row clear of the one below

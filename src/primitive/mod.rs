@@ -17,17 +17,39 @@ use crate::tech::Rules;
 // Nets
 // ============================================================================
 
-// A net of the cell, as the description spells it
-#[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
-pub struct Net(pub String);
+// A net of the cell, as the description spells it. Primitives and the
+// floorplan pass nets as this type, and the layout data keeps their names.
+#[derive(Clone, Debug, Default, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub struct Net(String);
 
 impl Net {
-    pub fn new(name: &str) -> Net {
-        Net(name.to_string())
-    }
-
     pub fn as_str(&self) -> &str {
         &self.0
+    }
+}
+
+impl std::ops::Deref for Net {
+    type Target = str;
+    fn deref(&self) -> &str {
+        &self.0
+    }
+}
+
+impl std::borrow::Borrow<str> for Net {
+    fn borrow(&self) -> &str {
+        &self.0
+    }
+}
+
+impl From<&str> for Net {
+    fn from(name: &str) -> Net {
+        Net(name.to_string())
+    }
+}
+
+impl From<&String> for Net {
+    fn from(name: &String) -> Net {
+        Net(name.clone())
     }
 }
 
@@ -40,6 +62,30 @@ impl fmt::Display for Net {
 impl PartialEq<str> for Net {
     fn eq(&self, other: &str) -> bool {
         self.0 == other
+    }
+}
+
+impl PartialEq<&str> for Net {
+    fn eq(&self, other: &&str) -> bool {
+        self.0 == *other
+    }
+}
+
+impl PartialEq<String> for Net {
+    fn eq(&self, other: &String) -> bool {
+        &self.0 == other
+    }
+}
+
+impl PartialEq<Net> for String {
+    fn eq(&self, other: &Net) -> bool {
+        self == &other.0
+    }
+}
+
+impl PartialEq<Net> for str {
+    fn eq(&self, other: &Net) -> bool {
+        self == other.0
     }
 }
 
@@ -141,15 +187,15 @@ pub struct Unit {
     pub mos: MosType,
     pub finger_width: i64,
     pub length: i64,
-    pub gate: String,
-    pub nets: Vec<String>,
+    pub gate: Net,
+    pub nets: Vec<Net>,
     pub flippable: bool,
     // the last diffusion is shared with the mirrored half across the axis
     pub axis_end: bool,
 }
 
 impl Unit {
-    pub fn of(desc: &Description, device: &Device, nets: Vec<String>, flippable: bool) -> Unit {
+    pub fn of(desc: &Description, device: &Device, nets: Vec<Net>, flippable: bool) -> Unit {
         Unit {
             device: device.name.clone(),
             dummy: false,
@@ -157,7 +203,7 @@ impl Unit {
             mos: device.mos,
             finger_width: desc.finger_width(device),
             length: (device.l * 1000.0).round() as i64,
-            gate: device.g.clone(),
+            gate: Net::from(&device.g),
             nets,
             flippable,
             axis_end: false,
@@ -173,8 +219,8 @@ impl Unit {
             mos: device.mos,
             finger_width: desc.finger_width(device),
             length: (device.l * 1000.0).round() as i64,
-            gate: device.b.clone(),
-            nets: vec![net.to_string(), net.to_string()],
+            gate: Net::from(&device.b),
+            nets: vec![Net::from(net), Net::from(net)],
             flippable: false,
             axis_end: false,
         }
@@ -200,8 +246,8 @@ pub struct Island {
 
 impl Island {
     // Diffusion nets left to right, one more than gates
-    pub fn nets(&self) -> Vec<String> {
-        let mut nets = vec![self.units[0].first().to_string()];
+    pub fn nets(&self) -> Vec<Net> {
+        let mut nets = vec![self.units[0].nets[0].clone()];
         for unit in &self.units {
             nets.extend(unit.nets[1..].iter().cloned());
         }
@@ -222,15 +268,15 @@ impl Island {
     }
 }
 
-pub fn alternate(first: &str, second: &str, fingers: u32) -> Vec<String> {
-    (0..=fingers).map(|i| if i % 2 == 0 { first.to_string() } else { second.to_string() }).collect()
+pub fn alternate(first: &str, second: &str, fingers: u32) -> Vec<Net> {
+    (0..=fingers).map(|i| Net::from(if i % 2 == 0 { first } else { second })).collect()
 }
 
 // Chain units into shared-diffusion islands, turning plain devices where that lets them share
 pub fn chain(mut units: Vec<Unit>) -> Vec<Island> {
     let mut islands: Vec<Island> = Vec::new();
     for index in 0..units.len() {
-        let next_ends: Vec<String> = units.get(index + 1).map(|n| vec![n.first().to_string(), n.last().to_string()]).unwrap_or_default();
+        let next_ends: Vec<&str> = units.get(index + 1).map(|n| vec![n.first(), n.last()]).unwrap_or_default();
         let mut unit = units[index].clone();
         let joined = match islands.last_mut() {
             Some(island) if island.finger_width() == unit.finger_width => {
@@ -248,7 +294,7 @@ pub fn chain(mut units: Vec<Unit>) -> Vec<Island> {
             _ => false,
         };
         if !joined {
-            let turn = unit.flippable && !next_ends.iter().any(|n| n == unit.last()) && next_ends.iter().any(|n| n == unit.first());
+            let turn = unit.flippable && !next_ends.iter().any(|n| *n == unit.last()) && next_ends.iter().any(|n| *n == unit.first());
             if turn {
                 unit.nets.reverse();
             }

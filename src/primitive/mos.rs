@@ -2,7 +2,7 @@
 // mos.rs : one island of fingers with contacts and gate pads
 // ----------------------------------------------------------------------------
 
-use super::{Island, Pitch, snap_down};
+use super::{Island, Net, Pitch, snap_down};
 use crate::geom::Rect;
 use crate::layout::{Gate, Layout};
 use crate::tech::{Layer, Rules};
@@ -10,7 +10,7 @@ use crate::tech::{Layer, Rules};
 // A Metal1 terminal that routing reaches: a diffusion strap or a gate pad
 #[derive(Clone, Debug)]
 pub struct Terminal {
-    pub net: String,
+    pub net: Net,
     pub x: i64,
     pub strap: Rect,
 }
@@ -87,7 +87,7 @@ fn draw_island(layout: &mut Layout, r: &Rules, p: &Pitch, island: &Island, x_sta
         let metal = Rect::new(centre - p.gate_metal / 2, cont.center_y() - p.gate_metal / 2, centre + p.gate_metal / 2, cont.center_y() + p.gate_metal / 2);
         layout.add(Layer::Metal1, metal, Some(&unit.gate));
         gate_taps.push(Terminal { net: unit.gate.clone(), x: centre, strap: metal });
-        layout.gates.push(Gate { device: unit.device.clone(), dummy: unit.dummy, mos: unit.mos, rect, net: unit.gate.clone() });
+        layout.gates.push(Gate { device: unit.device.clone(), dummy: unit.dummy, mos: unit.mos, rect, net: unit.gate.to_string() });
     }
 
     // source and drain columns
