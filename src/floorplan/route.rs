@@ -85,7 +85,7 @@ pub fn route(
     rows: &[RowGeometry],
     stubs: &[(Net, Rect)],
 ) -> Result<BTreeMap<Net, i64>, Error> {
-    let trunk_x = place_trunks(stack, layout, p, trunk_nets, rows, stubs);
+    let trunk_x = place_trunks(stack, layout, (p, tech.rules.nwell_over_ntap), trunk_nets, rows, stubs);
     let mut spans: BTreeMap<Net, (i64, i64)> = BTreeMap::new();
     for row in rows {
         let side = ring_side(stack, layout, row);
@@ -233,9 +233,11 @@ fn draw_trunks(
 // hold no trunk over the same heights; ties count at the middle of their
 // side. In a half stack the slots stop short of the axis, and the inner nets
 // take the slots nearest it alone.
-fn place_trunks(stack: &Stack, layout: &Layout, p: &Pitch, nets: &[Net], rows: &[RowGeometry], stubs: &[(Net, Rect)]) -> BTreeMap<Net, i64> {
-    let span = bounding_box(layout.rings.iter().map(|r| &r.outer)).unwrap_or_else(|| layout.bbox());
-    // trunks on Metal3 may run over the rings, which carry Metal1 only
+fn place_trunks(stack: &Stack, layout: &Layout, (p, well): (&Pitch, i64), nets: &[Net], rows: &[RowGeometry], stubs: &[(Net, Rect)]) -> BTreeMap<Net, i64> {
+    // trunks on Metal3 may run over the rings, which carry Metal1 only, and over the
+    // well that reaches beyond an n+ ring
+    let reach = |ring: &crate::layout::Ring| if ring.diffusion == crate::desc::Diffusion::N { ring.outer.grow(well) } else { ring.outer };
+    let span = bounding_box(layout.rings.iter().map(reach).collect::<Vec<_>>().iter()).unwrap_or_else(|| layout.bbox());
     let first = span.x0 + p.track / 2;
     // the axis keeps one track free on each side for the pins of the nets that map onto themselves
     let last = if stack.half { -p.track } else { span.x1 - p.track / 2 };

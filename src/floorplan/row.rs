@@ -102,7 +102,8 @@ pub fn plan<'a>(r: &Rules, p: &Pitch, islands: &'a [Island], trunk_nets: &[Net],
     let bottom_nets = diffusion_nets(islands, trunk_nets, tied);
     let end_gate = end_gate(islands, ring);
     let top_nets: Vec<Net> = gate_nets(islands, trunk_nets).into_iter().filter(|n| Some(n) != end_gate.as_ref()).collect();
-    let narrowest = islands.iter().map(|i| i.finger_width()).min().unwrap();
+    let widths: Vec<i64> = islands.iter().flat_map(|i| i.units.iter().map(|u| u.finger_width)).collect();
+    let narrowest = *widths.iter().min().unwrap();
     let tallest = islands.iter().map(|i| i.finger_width()).max().unwrap();
     let first_bottom = snap_down(narrowest / 2, r.grid);
     // gate pads clear the tallest strap by the Metal1 space
@@ -112,10 +113,10 @@ pub fn plan<'a>(r: &Rules, p: &Pitch, islands: &'a [Island], trunk_nets: &[Net],
     let first_top = pad_y + r.poly_over_cont + r.cont_size / 2;
 
     // straps reach their area rule downwards
-    let strap_low = islands
+    let strap_low = widths
         .iter()
-        .map(|i| {
-            let rows = contact_rows(r, i.finger_width());
+        .map(|&width| {
+            let rows = contact_rows(r, width);
             let top = rows.last().unwrap() + r.cont_size + r.metal1_endcap;
             (rows[0] - r.metal1_endcap).min(top - p.strap_min)
         })

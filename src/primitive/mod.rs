@@ -278,8 +278,9 @@ pub fn chain(mut units: Vec<Unit>) -> Vec<Island> {
     for index in 0..units.len() {
         let next_ends: Vec<&str> = units.get(index + 1).map(|n| vec![n.first(), n.last()]).unwrap_or_default();
         let mut unit = units[index].clone();
+        // fingers of different widths share an island, whose diffusion steps between them
         let joined = match islands.last_mut() {
-            Some(island) if island.finger_width() == unit.finger_width => {
+            Some(island) => {
                 let tail = island.units.last().unwrap().last().to_string();
                 if unit.first() != tail && unit.flippable && unit.last() == tail {
                     unit.nets.reverse();
@@ -291,7 +292,7 @@ pub fn chain(mut units: Vec<Unit>) -> Vec<Island> {
                     false
                 }
             }
-            _ => false,
+            None => false,
         };
         if !joined {
             let turn = unit.flippable && !next_ends.iter().any(|n| *n == unit.last()) && next_ends.iter().any(|n| *n == unit.first());

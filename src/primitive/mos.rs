@@ -66,18 +66,17 @@ impl Mos<'_> {
 }
 
 fn draw_island(layout: &mut Layout, r: &Rules, p: &Pitch, island: &Island, x_start: i64, active_y: i64, pad_y: i64) -> DrawnIsland {
-    let width = island.finger_width();
     let nets = island.nets();
     let gates = gate_rects(p, island, x_start, active_y);
     let x_end = x_start + island.width(p);
-    let active = Rect::new(x_start, active_y, x_end, active_y + width);
-    layout.add(Layer::Activ, active, None);
+    let active = Rect::new(x_start, active_y, x_end, active_y + island.finger_width());
 
     // gates, poly pads and gate contacts
     let mut gate_taps = Vec::new();
     for (index, rect) in &gates {
         let unit = &island.units[*index];
-        let rect = Rect::new(rect.x0, active_y, rect.x1, active_y + width);
+        let rect = *rect;
+        layout.add(Layer::Activ, rect, None);
         let centre = rect.center_x();
         let pad_half = (p.pad / 2).max(rect.width() / 2);
         layout.add(Layer::GatPoly, Rect::new(rect.x0, active_y - r.poly_endcap, rect.x1, pad_y), Some(&unit.gate));
@@ -91,10 +90,16 @@ fn draw_island(layout: &mut Layout, r: &Rules, p: &Pitch, island: &Island, x_sta
     }
 
     // source and drain columns
-    let contacts = contact_rows(r, width);
     let mut diffusion = Vec::new();
     for (index, net) in nets.iter().enumerate() {
         let left = if index == 0 { x_start } else { gates[index - 1].1.x1 };
+        let right = if index == gates.len() { x_end } else { gates[index].1.x0 };
+        let beside = |k: usize| gates[k.min(gates.len() - 1)].1.height();
+        let (width_left, width_right) = (beside(index.max(1) - 1), beside(index));
+        for part in diffusion_parts(r, (left, right), (width_left, width_right)) {
+            layout.add(Layer::Activ, Rect::new(part.0, active_y, part.1, active_y + part.2), None);
+        }
+        let contacts = contact_rows(r, width_left.min(width_right));
         let cont_x0 = if index == 0 { x_start + r.activ_over_cont } else { left + r.cont_gate_space };
         for y in &contacts {
             layout.add(Layer::Cont, Rect::new(cont_x0, active_y + y, cont_x0 + r.cont_size, active_y + y + r.cont_size), Some(net));
@@ -110,4 +115,17 @@ fn draw_island(layout: &mut Layout, r: &Rules, p: &Pitch, island: &Island, x_sta
         diffusion.push(Terminal { net: net.clone(), x: strap.center_x(), strap });
     }
     DrawnIsland { active, diffusion, gates: gate_taps }
+}
+
+// A diffusion between gates of two widths keeps the wider one's width and
+// steps down to the narrower one the poly-to-active space before its gate,
+// as (x0, x1, width) parts
+fn diffusion_parts(r: &Rules, (left, right): (i64, i64), (width_left, width_right): (i64, i64)) -> Vec<(i64, i64, i64)> {
+    if width_left == width_right {
+        vec![(left, right, width_left)]
+    } else if width_left > width_right {
+        vec![(left, right - r.poly_activ_space, width_left), (right - r.poly_activ_space, right, width_right)]
+    } else {
+        vec![(left, left + r.poly_activ_space, width_left), (left + r.poly_activ_space, right, width_right)]
+    }
 }

@@ -47,6 +47,7 @@ impl Pair<'_> {
         let device = desc.device(&group.devices[if first { 0 } else { 1 }]).unwrap();
         let mut slot = Unit::of(desc, device, alternate(&device.s, &device.d, device.fingers / 2), false);
         slot.group = Some(group.name.clone());
+        slot.axis_end = true;
         let mut units: Vec<Unit> = (0..group.dummies as usize).map(|index| Unit::dummy(desc, device, &group.name, first_dummy + index, slot.first())).collect();
         units.push(slot);
         units

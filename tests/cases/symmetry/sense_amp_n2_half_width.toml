@@ -345,16 +345,14 @@ right = ["NE2", "NL4", "NL3"]
 
 [[row]]
 centre = ["PI"]
-left   = ["PE1", "PL1"]
-right  = ["PE2", "PL3"]
+left   = ["PL2", "PE1", "PL1"]
+right  = ["PL4", "PE2", "PL3"]
 
 [[row]]
 centre = ["p_pair"]
 
 [[row]]
 centre = ["pass"]
-left   = ["PL2"]
-right  = ["PL4"]
 
 [[guard]]
 kind      = "ring"
