@@ -202,12 +202,12 @@ The review of the first landing was recorded as issue 9, and each of its items w
 4. Mirror-symmetric amplifier
 =============================
 
-The amplifier is drawn as two halves about a vertical axis, the BL side on the left. Its description lists, row by row, the slots of each half from the axis outward and the items centred on it, and declares the net pairs that the mirror exchanges. The left half is built from its own devices and the right half from its own devices with their nets exchanged, so both halves read alike to the floorplan and are drawn alike, and the right half is then mirrored. N1 and N2, and P1 and P2, each form a two-row cross (A B over B A). N3 and PI are centred on the axis, and NI is split into one finger on each side. Supplies reach their own ring on Metal2, and the other nets run on Metal2 tracks over their rows to Metal3 trunks. SA0 and SAB0, and OUT and OUTB, cross the axis in one channel between the two sections. Each pair runs on two tracks, the lower the upper turned about the channel centre with Metal1 and Metal2 exchanged, every track is drawn on both metals, and a VSS line on both metals bounds the channel above and below. The GDS holds the left half once as ``_thicket_half_sense_amp`` and places it twice, the second time mirrored. Gate poly, shapes under a pin or label and the crossing channel stay in the top cell.
+The amplifier is drawn as two halves about a vertical axis, the BL side on the left. Its description lists, row by row, the slots of each half from the axis outward and the items centred on it, and declares the net pairs that the mirror exchanges. The left half is built from its own devices and the right half from its own devices with their nets exchanged, so both halves read alike to the floorplan and are drawn alike, and the right half is then mirrored. N1 and N2, and P1 and P2, each form a two-row cross (A B over B A) whose rows share their source on the axis. N3 and PI are centred on the axis, and NI is split into one finger on each side. PL1, PE1, PL2 and PI share one diffusion, which steps from the 1 um fingers of PL1 and PE1 to the 0.5 um fingers of PL2 and PI, the poly-to-active space before the narrower gate. Supplies reach their own ring on Metal2, and the other nets run on Metal2 tracks over their rows to Metal3 trunks. SA0 and SAB0, and OUT and OUTB, cross the axis in one channel between the two sections. Each pair runs on two tracks, the lower the upper turned about the channel centre with Metal1 and Metal2 exchanged, every track is drawn on both metals, and a VSS line on both metals bounds the channel above and below. The GDS holds the left half once as ``_thicket_half_sense_amp`` and places it twice, the second time mirrored. Gate poly, shapes under a pin or label and the crossing channel stay in the top cell.
 
 4.1 Figures after extraction
 ----------------------------
 
-The figures below come from ``.ci/run`` on a clean clone of commit ``b63c98e``, with an empty HOME and two cores, on 2026-12-25. The verdict was SIGNOFF OPEN with DRC, LVS, PEX, LEF and the faults (4 of 4) passing and only pending rows open. The balance command runs once, because Magic extracts one netlist for every corner, and ``signoff`` judges its figures at tt, ss_hot and ff_cold alike.
+The figures below come from ``.ci/run`` on a clean clone of commit ``6b20267``, with an empty HOME and two cores, on 2026-12-25. The verdict was SIGNOFF OPEN with DRC, LVS, PEX, LEF and the faults (4 of 4) passing and only pending rows open. The balance command runs once, because Magic extracts one netlist for every corner, and ``signoff`` judges its figures at tt, ss_hot and ff_cold alike.
 
 .. list-table::
    :header-rows: 1
@@ -215,21 +215,21 @@ The figures below come from ``.ci/run`` on a clean clone of commit ``b63c98e``, 
    * - Figure
      - Value
    * - Bounding box
-     - 7.17 x 19.975 um, 143.2 um^2
+     - 6.24 x 18.70 um, 116.7 um^2
    * - ``cap_balance_net``
-     - 0.000072 fF, at OUT (SA0 to OUT 0.878720 fF, SAB0 to OUTB 0.878792 fF)
+     - 0.000068 fF, at OUT (SA0 to OUT 0.844072 fF, SAB0 to OUTB 0.844140 fF)
    * - ``cap_balance_total``
-     - 0.000000 fF
+     - 0.000004 fF
    * - Extracted total of SA0 and of SAB0
-     - 17.803742 fF each
+     - 17.373268 fF and 17.373272 fF
    * - Wiring capacitance of the cell (``sense_amp.wiring_fF``)
-     - 65.5 fF
+     - 57.2 fF
    * - ``hold``
      - 0 at each corner
    * - Fault ``cap_stub_sab0``
-     - caught, ``cap_balance_net`` 0.038268 fF
+     - caught, ``cap_balance_net`` 0.037240 fF
    * - ``build/gds/sense_amp.gds`` and ``build/sense_amp.gds``
-     - 21,514 bytes
+     - 20,868 bytes
    * - ``build/primitives.gds``
      - 34,080 bytes
 
@@ -247,7 +247,7 @@ The balance figure was compared once with a hand sum of the capacitors of SA0 in
        if ((a == net) != (b == net)) { sum += $4; count++ } }
        END { printf "%d capacitors, %.6f fF\n", count, sum * 1e15 }' sa_ext.spice
 
-The sum gives 52 capacitors and 17.803742 fF for SA0, and the same for SAB0, equal to the command's ``sa0_total`` and ``sab0_total``. The same comparison on the first, asymmetric layout of commit ``0b99868`` gave 56 capacitors and 17.476212 fF for SA0 and 52 capacitors and 19.457750 fF for SAB0, again equal to the command's totals, with ``net = 2.420868`` (SA0 couples 2.509932 fF to VDD against 4.930800 fF for SAB0) and ``total = 1.981538``.
+The sum gives 52 capacitors and 17.373268 fF for SA0, and 52 capacitors and 17.373272 fF for SAB0, equal to the command's ``sa0_total`` and ``sab0_total``. The same comparison on the first, asymmetric layout of commit ``0b99868`` gave 56 capacitors and 17.476212 fF for SA0 and 52 capacitors and 19.457750 fF for SAB0, again equal to the command's totals, with ``net = 2.420868`` (SA0 couples 2.509932 fF to VDD against 4.930800 fF for SAB0) and ``total = 1.981538``.
 
 4.3 Contact cells and the half cell against flat shapes
 -------------------------------------------------------
@@ -316,5 +316,8 @@ The area stays above the 100 um^2 that the compact amplifier was to reach, and `
    * - P rows reordered, the best of the 36 orders of the N and P rows
      - 7.17 x 19.975
      - 143.2
+   * - Islands of mixed finger widths, so PL2 and PL4 join the latch row; the two rows of each cross share their source on the axis, where the earlier steps gave each half its own; trunks over the well
+     - 6.24 x 18.70
+     - 116.7
 
-The cell holds eight rows of devices. With this routing a row needs its active, its gate pads and about 1 um of clearance before any extra track, so the rows take about 12 um. The two rings with their margins take about 2 um, the crossing channel 2.8 um and the well's overhang at the top 0.24 um, about 17 um in all at the present 7.17 um width, or some 120 um^2 with no extra track at all. The width is set by the pass row, which holds PL2 and PL4 beside R1 and R2. Reaching 100 um^2 needs fewer rows, for example the latch beside the core, or the sizes that the sizing will choose.
+The last step is in commit ``6b20267``, whose run gave the figures of Section 4.1. The width is now set by the crosses, 4.38 um of active and dummies in each row. In height, the six rows without extra tracks take 1.18 to 1.23 um each, while the latch rows, with three and four gate nets and up to three source and drain nets, take 2.4 and 3.0 um. The rings with their margins take about 2 um, the crossing channel 2.8 um and the well's overhang at the top 0.24 um. Reaching 100 um^2 at this width needs some 2.7 um less height. Drawing the channel's lower bound on the substrate ring would save about 0.45 um, and the latch rows cannot lose their tracks while each of their gate nets needs its own, so the compact amplifier needs a latch with fewer nets per row or an output stage chosen with the sizing.

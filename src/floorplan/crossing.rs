@@ -25,15 +25,16 @@ pub struct CrossingPlan {
 }
 
 impl CrossingPlan {
-    pub fn new(drawn: &Drawn, pairs: &[[String; 2]], ring_width: i64, supply: &str) -> CrossingPlan {
-        let section = |mos: MosType| drawn.sections.iter().find(|(m, _)| *m == mos).map(|(_, b)| *b).unwrap();
-        let lower = section(MosType::Nmos).grow(ring_width);
-        let upper = section(MosType::Pmos).grow(ring_width);
-        CrossingPlan {
+    // None when the cell lacks one of the two sections that the channel lies between
+    pub fn new(drawn: &Drawn, pairs: &[[String; 2]], ring_width: i64, supply: &str) -> Option<CrossingPlan> {
+        let section = |mos: MosType| drawn.sections.iter().find(|(m, _)| *m == mos).map(|(_, b)| *b);
+        let lower = section(MosType::Nmos)?.grow(ring_width);
+        let upper = section(MosType::Pmos)?.grow(ring_width);
+        Some(CrossingPlan {
             pairs: pairs.iter().map(|[a, b]| ([a.clone(), b.clone()], [drawn.trunks[a.as_str()], drawn.trunks[b.as_str()]])).collect(),
             gap: (lower.y1, upper.y0),
             supply: supply.to_string(),
-        }
+        })
     }
 }
 

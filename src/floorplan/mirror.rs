@@ -5,15 +5,13 @@
 use super::crossing::{self, CrossingPlan};
 use super::{Stack, device_instances};
 use crate::Error;
-use crate::desc::{Description, Mirror, Row};
+use crate::desc::{CROSS, Description, Diffusion, Mirror, Row};
 use crate::geom::Rect;
 use crate::layout::{Label, Layout, PinShape};
 use crate::primitive::pair::Pair;
 use crate::primitive::pass_pair::PassPair;
 use crate::primitive::{Island, Net, Pitch, Unit, alternate, chain};
 use crate::tech::{Layer, Tech};
-
-use crate::desc::CROSS;
 
 pub fn build(desc: &Description, tech: &Tech) -> Result<Layout, Error> {
     let mirror = desc.mirror.as_ref().unwrap();
@@ -41,23 +39,27 @@ pub fn build(desc: &Description, tech: &Tech) -> Result<Layout, Error> {
     layout.instances.splice(0..0, device_instances(desc));
     let mut pins: Vec<PinShape> = layout.pins.drain(..).chain(right.pins.drain(..)).filter(|pin| mirror.partner(&pin.name) != Some(pin.name.as_str())).collect();
     layout.pins.append(&mut pins);
-    axis_pins(desc, tech, &p, &mut layout)?;
 
-    let plan = CrossingPlan::new(&drawn, &crossings, p.ring_width, &supply(desc, crate::desc::Diffusion::P)?);
-    crossing::draw(tech, &p, &mut layout, &plan);
+    if !crossings.is_empty() {
+        let refuse = |reason: &str| Error::new(desc.source.clone(), "mirror.pairs", reason.to_string());
+        let plan = CrossingPlan::new(&drawn, &crossings, p.ring_width, &substrate_net(desc)?)
+            .ok_or_else(|| refuse("partner nets cross the axis between the nmos and pmos sections, and this cell lacks one of them"))?;
+        crossing::draw(tech, &p, &mut layout, &plan);
+    }
+    axis_pins(desc, tech, &p, &mut layout)?;
     label_nets(desc, &mut layout);
     layout.axis = Some(0);
     layout.normalise();
     Ok(layout)
 }
 
-// The net of the ring of one diffusion; the substrate ring's net bounds the crossing channel
-fn supply(desc: &Description, diffusion: crate::desc::Diffusion) -> Result<String, Error> {
+// The substrate ring's net, which bounds the crossing channel
+fn substrate_net(desc: &Description) -> Result<String, Error> {
     desc.guards
         .iter()
-        .find(|g| g.diffusion == diffusion)
+        .find(|g| g.diffusion == Diffusion::P)
         .map(|g| g.net.clone())
-        .ok_or_else(|| Error::new(desc.source.clone(), "guard", "a mirrored cell needs both rings, which bound its crossing units".into()))
+        .ok_or_else(|| Error::new(desc.source.clone(), "guard", "a mirrored cell needs a substrate ring, whose net bounds its crossing channel".into()))
 }
 
 // ============================================================================

@@ -3,7 +3,7 @@
 // ----------------------------------------------------------------------------
 
 use super::{Unit, alternate};
-use crate::desc::{Description, Group};
+use crate::desc::{Description, Device, Group};
 
 // A matched pair with a common source. Every slot runs source, drain, source,
 // so both drains are inner diffusions and the end dummies touch only the source.
@@ -19,22 +19,8 @@ impl Pair<'_> {
 
     // Slot units of one row in pattern order, with dummies at each end
     pub fn plain(&self) -> Vec<Unit> {
-        let (desc, group) = (self.desc, self.group);
-        let a = desc.device(&group.devices[0]).unwrap();
-        let b = desc.device(&group.devices[1]).unwrap();
-        let slots = group.pattern.chars().filter(|&c| c == 'A').count() as u32;
-        let per_slot = a.fingers / slots;
-        let mut units: Vec<Unit> = group
-            .pattern
-            .chars()
-            .map(|letter| {
-                let device = if letter == 'A' { a } else { b };
-                let mut unit = Unit::of(desc, device, alternate(&device.s, &device.d, per_slot), false);
-                unit.group = Some(group.name.clone());
-                unit
-            })
-            .collect();
-        with_dummies(desc, group, &mut units);
+        let mut units = slot_units(self.desc, self.group, false);
+        with_dummies(self.desc, self.group, &mut units);
         units
     }
 
@@ -42,16 +28,45 @@ impl Pair<'_> {
     // first device on the left and the second on the right, the lower row the
     // reverse, and the source on the axis is shared with the mirrored slot.
     pub fn cross_half(&self, upper: bool, left: bool, first_dummy: usize) -> Vec<Unit> {
-        let (desc, group) = (self.desc, self.group);
-        let first = upper == left;
-        let device = desc.device(&group.devices[if first { 0 } else { 1 }]).unwrap();
-        let mut slot = Unit::of(desc, device, alternate(&device.s, &device.d, device.fingers / 2), false);
-        slot.group = Some(group.name.clone());
-        slot.axis_end = true;
-        let mut units: Vec<Unit> = (0..group.dummies as usize).map(|index| Unit::dummy(desc, device, &group.name, first_dummy + index, slot.first())).collect();
-        units.push(slot);
+        let device = self.desc.device(&self.group.devices[if upper == left { 0 } else { 1 }]).unwrap();
+        let mut units = half_slot(self.desc, self.group, device, device.fingers / 2, first_dummy);
+        units.last_mut().unwrap().axis_end = true;
         units
     }
+}
+
+// Slot units in pattern order, each slot from its source; with `turned`, the
+// slots of the second half of the pattern read from their other end
+pub fn slot_units(desc: &Description, group: &Group, turned: bool) -> Vec<Unit> {
+    let a = desc.device(&group.devices[0]).unwrap();
+    let b = desc.device(&group.devices[1]).unwrap();
+    let slots = group.pattern.chars().filter(|&c| c == 'A').count() as u32;
+    let per_slot = a.fingers / slots;
+    let half = group.pattern.len() / 2;
+    group
+        .pattern
+        .chars()
+        .enumerate()
+        .map(|(index, letter)| {
+            let device = if letter == 'A' { a } else { b };
+            let mut nets = alternate(&device.s, &device.d, per_slot);
+            if turned && index >= half {
+                nets.reverse();
+            }
+            let mut unit = Unit::of(desc, device, nets, false);
+            unit.group = Some(group.name.clone());
+            unit
+        })
+        .collect()
+}
+
+// One slot of a device at the outer end of a half row, with its end dummies outside it
+pub fn half_slot(desc: &Description, group: &Group, device: &Device, fingers: u32, first_dummy: usize) -> Vec<Unit> {
+    let mut slot = Unit::of(desc, device, alternate(&device.s, &device.d, fingers), false);
+    slot.group = Some(group.name.clone());
+    let mut units: Vec<Unit> = (0..group.dummies as usize).map(|index| Unit::dummy(desc, device, &group.name, first_dummy + index, slot.first())).collect();
+    units.push(slot);
+    units
 }
 
 // End dummies on both ends of a plain row of slots

@@ -2,7 +2,8 @@
 // pass_pair.rs : two pass gates with a common gate
 // ----------------------------------------------------------------------------
 
-use super::{Unit, alternate, pair};
+use super::Unit;
+use super::pair::{half_slot, slot_units, with_dummies};
 use crate::desc::{Description, Group};
 
 // Two pass gates that share their gate and no diffusion
@@ -19,40 +20,15 @@ impl PassPair<'_> {
     // Slot units in one row; the second half of the pattern is turned, so the
     // pattern reads the same from either end
     pub fn plain(&self) -> Vec<Unit> {
-        let (desc, group) = (self.desc, self.group);
-        let a = desc.device(&group.devices[0]).unwrap();
-        let b = desc.device(&group.devices[1]).unwrap();
-        let slots = group.pattern.chars().filter(|&c| c == 'A').count() as u32;
-        let per_slot = a.fingers / slots;
-        let half = group.pattern.len() / 2;
-        let mut units: Vec<Unit> = group
-            .pattern
-            .chars()
-            .enumerate()
-            .map(|(index, letter)| {
-                let device = if letter == 'A' { a } else { b };
-                let mut nets = alternate(&device.s, &device.d, per_slot);
-                if index >= half {
-                    nets.reverse();
-                }
-                let mut unit = Unit::of(desc, device, nets, false);
-                unit.group = Some(group.name.clone());
-                unit
-            })
-            .collect();
-        pair::with_dummies(desc, group, &mut units);
+        let mut units = slot_units(self.desc, self.group, true);
+        with_dummies(self.desc, self.group, &mut units);
         units
     }
 
     // One half of a mirrored pass pair, outer end first: the dummies on the
     // source side and the drain towards the axis
     pub fn mirrored_half(&self, left: bool, first_dummy: usize) -> Vec<Unit> {
-        let (desc, group) = (self.desc, self.group);
-        let device = desc.device(&group.devices[if left { 0 } else { 1 }]).unwrap();
-        let mut slot = Unit::of(desc, device, alternate(&device.s, &device.d, device.fingers), false);
-        slot.group = Some(group.name.clone());
-        let mut units: Vec<Unit> = (0..group.dummies as usize).map(|index| Unit::dummy(desc, device, &group.name, first_dummy + index, slot.first())).collect();
-        units.push(slot);
-        units
+        let device = self.desc.device(&self.group.devices[if left { 0 } else { 1 }]).unwrap();
+        half_slot(self.desc, self.group, device, device.fingers, first_dummy)
     }
 }

@@ -1,4 +1,4 @@
-* amp, balanced by hand: pieces, letter case, scale suffixes, ground and a
+* amp, balanced: pieces, letter case, scale suffixes, ground and a
 * continuation differ between the halves, the sums do not
 .subckt amp BL BLB SAEN VDD VSS
 X0 SA0__a_10_20t0 SAB0__a_30_20t0 VSS__label4xt0 VSS sg13_lv_nmos w=0.5u l=0.13u

@@ -49,22 +49,22 @@ A test whose case is known to fail runs as a listed miss: it prints its result, 
 
 ## 3. CI time
 
-The times below are from `.ci/run` on a clean clone of commit b63c98e with an empty HOME, held to two cores with `taskset -c 0,1`, on 2026-12-25. The sign-off checks run side by side, so their times add up to more than their share of the run.
+The times below are from `.ci/run` on a clean clone of commit 6b20267 with an empty HOME, held to two cores with `taskset -c 0,1`, on 2026-12-25. The sign-off checks run side by side, so their times add up to more than their share of the run.
 
 | Step | Seconds |
 |---|---|
-| cargo build, release, with the registry fetch | 46 |
+| cargo build, release, with the registry fetch | 47 |
 | cargo test, compile | 21 |
-| cargo test, `swapped_widths_fault_is_caught` (builds a patched copy of the crate) | 55 |
+| cargo test, `swapped_widths_fault_is_caught` (builds a patched copy of the crate) | 50 |
 | cargo test, `contact_cells_extract_like_flat_contacts` and the other tests of `tests/views.rs` | 5 |
 | cargo test, the other 122 tests | 2 |
-| signoff drc (10 cells) | 18 |
+| signoff drc (10 cells) | 13 |
 | signoff lvs | 5 |
-| signoff pex | 5 |
+| signoff pex | 6 |
 | signoff lef | 0 |
-| signoff spec (`hold` at three corners, the balance command once) | 20 |
-| signoff faults (4 faults, each rebuilt with `make`) | 51 |
-| whole `.ci/run` | 201 |
+| signoff spec (`hold` at three corners, the balance command once) | 23 |
+| signoff faults (4 faults, each rebuilt with `make`) | 55 |
+| whole `.ci/run` | 205 |
 
 The fault copies keep `target/`, so only the thicket crate is compiled again. Run `make check` with the same `CARGO_HOME` as the build, because another one makes every fault copy compile all dependencies again, which took the faults from 27 s to 128 s.
 
