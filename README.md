@@ -57,7 +57,7 @@ The times below are from `.ci/run` on a clean clone of commit 6b20267 with an em
 | cargo test, compile | 21 |
 | cargo test, `swapped_widths_fault_is_caught` (builds a patched copy of the crate) | 50 |
 | cargo test, `contact_cells_extract_like_flat_contacts` and the other tests of `tests/views.rs` | 5 |
-| cargo test, the other 122 tests | 2 |
+| cargo test, the other 123 tests | 2 |
 | signoff drc (10 cells) | 13 |
 | signoff lvs | 5 |
 | signoff pex | 6 |
