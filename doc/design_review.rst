@@ -202,7 +202,7 @@ The review of the first landing was recorded as issue 9, and each of its items w
 4. Mirror-symmetric amplifier
 =============================
 
-The amplifier is drawn as two halves about a vertical axis, the BL side on the left. Its description lists, row by row, the slots of each half from the axis outward and the items centred on it, and declares the net pairs that the mirror exchanges. The left half is built from its own devices and the right half from its own devices with their nets exchanged, so both halves read alike to the floorplan and are drawn alike, and the right half is then mirrored. N1 and N2, and P1 and P2, each form a two-row cross (A B over B A) whose rows share their source on the axis. N3 and PI are centred on the axis, and NI is split into one finger on each side. PL1, PE1, PL2 and PI share one diffusion, which steps from the 1 um fingers of PL1 and PE1 to the 0.5 um fingers of PL2 and PI, the poly-to-active space before the narrower gate. Supplies reach their own ring on Metal2, and the other nets run on Metal2 tracks over their rows to Metal3 trunks. SA0 and SAB0, and OUT and OUTB, cross the axis in one channel between the two sections. Each pair runs on two tracks, the lower the upper turned about the channel centre with Metal1 and Metal2 exchanged, every track is drawn on both metals, and a VSS line on both metals bounds the channel above and below. The GDS holds the left half once as ``_thicket_half_sense_amp`` and places it twice, the second time mirrored. Gate poly, shapes under a pin or label and the crossing channel stay in the top cell.
+The amplifier is drawn as two halves about a vertical axis, the BL side on the left. Its description lists, row by row, the slots of each half from the axis outward and the items centred on it, and declares the axis (vertical) and the net pairs that the mirror exchanges. The left half is built from its own devices and the right half from its own devices with their nets exchanged, so both halves read alike to the floorplan and are drawn alike, and the right half is then mirrored. N1 and N2, and P1 and P2, each form a two-row cross (A B over B A) whose rows share their source on the axis. N3 and PI are centred on the axis, and NI is split into one finger on each side. PL1, PE1, PL2 and PI share one diffusion, which steps from the 1 um fingers of PL1 and PE1 to the 0.5 um fingers of PL2 and PI, the poly-to-active space before the narrower gate. Supplies reach their own ring on Metal2, and the other nets run on Metal2 tracks over their rows to Metal3 trunks. SA0 and SAB0, and OUT and OUTB, cross the axis in one channel between the two sections. Each pair runs on two tracks, the lower the upper turned about the channel centre with Metal1 and Metal2 exchanged, every track is drawn on both metals, and a VSS line on both metals bounds the channel above and below. The GDS holds the left half once as ``_thicket_half_sense_amp`` and places it twice, the second time mirrored. Gate poly, shapes under a pin or label and the crossing channel stay in the top cell.
 
 4.1 Figures after extraction
 ----------------------------

@@ -229,3 +229,9 @@ fn mirrored_cell_with_a_plain_row() {
 fn crossing_without_a_pmos_section() {
     refused("refuse_mirror_one_section", "mirror.pairs", "lacks one of them", None);
 }
+
+#[test]
+fn horizontal_mirror_axis() {
+    let message = refused("refuse_mirror_axis", "mirror.axis", "unknown variant `horizontal`", None);
+    assert!(message.contains("(line 43)"), "{message}");
+}

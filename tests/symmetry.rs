@@ -11,7 +11,7 @@ use std::path::PathBuf;
 use common::*;
 use mirror::*;
 use thicket::Built;
-use thicket::desc::{Description, Mirror, MosType};
+use thicket::desc::{Axis, Description, Mirror, MosType};
 use thicket::geom::{Rect, bounding_box};
 use thicket::layout::Crossing;
 use thicket::tech::{KIT, Layer, Tech};
@@ -120,7 +120,7 @@ fn transistor(name: &str, mos: MosType, w: i64, fingers: i64, nets: [&str; 4]) -
 }
 
 fn exchange(pairs: &[[&str; 2]], own: &[&str]) -> Mirror {
-    Mirror { pairs: pairs.iter().map(|p| p.map(String::from)).collect(), own: own.iter().map(|s| s.to_string()).collect() }
+    Mirror { axis: Axis::Vertical, pairs: pairs.iter().map(|p| p.map(String::from)).collect(), own: own.iter().map(|s| s.to_string()).collect() }
 }
 
 fn pins(names: &[&str]) -> Vec<(String, String)> {

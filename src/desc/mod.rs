@@ -137,15 +137,23 @@ pub struct Row {
     pub right: Vec<String>,
 }
 
-// The mirror of a symmetric cell: the axis is vertical, through the middle of
-// the cell. `pairs` are the net pairs that the mirror exchanges; `own` are the
+// The mirror of a symmetric cell, about an axis through the middle of the
+// cell. `pairs` are the net pairs that the mirror exchanges; `own` are the
 // nets that map onto themselves. Every net of the cell is in exactly one.
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Mirror {
+    pub axis: Axis,
     pub pairs: Vec<[String; 2]>,
     #[serde(default)]
     pub own: Vec<String>,
+}
+
+// Mirrored cells are drawn about a vertical axis only, the left half being the BL side
+#[derive(Clone, Copy, Debug, Deserialize, PartialEq, Eq)]
+#[serde(rename_all = "lowercase")]
+pub enum Axis {
+    Vertical,
 }
 
 impl Mirror {

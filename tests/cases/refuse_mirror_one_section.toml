@@ -8,6 +8,7 @@ kit  = "ihp-sg13g2"
 kind = "test"
 
 [mirror]
+axis  = "vertical"
 pairs = [["A", "B"]]
 own   = ["T", "VSS"]
 

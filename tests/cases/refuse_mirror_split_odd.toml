@@ -40,6 +40,7 @@ direction = "ground"
 # ============================================================================
 
 [mirror]
+axis  = "vertical"
 pairs = [["BL", "BLB"], ["SA0", "SAB0"], ["OUT", "OUTB"], ["X", "XB"], ["Y", "YB"]]
 own   = ["SAEN", "SAENB", "TAIL", "VDD", "VSS"]
 

@@ -8,5 +8,6 @@ kit  = "ihp-sg13g2"
 kind = "analog"
 
 [mirror]
+axis  = "vertical"
 pairs = [["BL", "BLB"], ["SA0", "SAB0"], ["X", "XB"]]
 own   = ["SAEN", "SAENB", "VDD", "VSS"]

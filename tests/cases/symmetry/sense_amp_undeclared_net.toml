@@ -60,6 +60,7 @@ direction = "ground"
 # ============================================================================
 
 [mirror]
+axis  = "vertical"
 pairs = [["BL", "BLB"], ["SA0", "SAB0"], ["OUT", "OUTB"], ["X", "XB"]]
 own   = ["SAEN", "SAENB", "TAIL", "VDD", "VSS"]
 

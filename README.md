@@ -39,7 +39,7 @@ Besides the rows of the specification, the configuration holds the project's own
 
 The partners come from the `[mirror]` table of the description, and the command refuses any extracted net that has no declared partner. Magic extracts one netlist for every corner, so `signoff` runs the command once (`no_corners`). The planted faults are `sa0_sab0_short` (LVS), `poly_spacing_cut` (DRC), `latch_set_ungated` (`hold`) and `cap_stub_sab0` (`cap_balance_net`).
 
-The sense amplifier is drawn mirror-symmetric about a vertical axis. Its description declares the net pairs that the mirror exchanges, each row lists the slots of each half from the axis outward, and the right half is built from its own devices with their nets exchanged. Partner nets cross the axis in one channel between the two sections, where each pair's second track is the first turned about the channel centre with Metal1 and Metal2 exchanged. Tests hold the netlist of every description to its exchange, and the emitted GDS to its mirror image outside the channel and to its turn inside it.
+The sense amplifier is drawn mirror-symmetric about a vertical axis. Its description declares the axis (vertical) and the net pairs that the mirror exchanges, each row lists the slots of each half from the axis outward, and the right half is built from its own devices with their nets exchanged. Partner nets cross the axis in one channel between the two sections, where each pair's second track is the first turned about the channel centre with Metal1 and Metal2 exchanged. Tests hold the netlist of every description to its exchange, and the emitted GDS to its mirror image outside the channel and to its turn inside it.
 
 The Rust tests hold the views of every cell to four invariants, read back from the emitted files as another tool would read them. Devices are compared one by one between the SPICE view and the gates of the GDS view, matched groups are measured in the GDS (pattern, end dummies, drain area, drain perimeter and neighbouring gates), and every gate must have a tie on its bulk net and, in an analog cell, lie inside a closed and contacted ring on that net. Each gate poly carries its device's name as GDS property 1, which DRC and LVS ignore. The test `swapped_widths_fault_is_caught` applies `tests/faults/spice_widths_swapped.patch` to a copy of the crate, builds it in `target/fault-copies` and requires the device comparison to fail.
 
@@ -57,7 +57,7 @@ The times below are from `.ci/run` on a clean clone of commit 6b20267 with an em
 | cargo test, compile | 21 |
 | cargo test, `swapped_widths_fault_is_caught` (builds a patched copy of the crate) | 50 |
 | cargo test, `contact_cells_extract_like_flat_contacts` and the other tests of `tests/views.rs` | 5 |
-| cargo test, the other 123 tests | 2 |
+| cargo test, the other 124 tests | 2 |
 | signoff drc (10 cells) | 13 |
 | signoff lvs | 5 |
 | signoff pex | 6 |
