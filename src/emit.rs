@@ -279,27 +279,9 @@ pub fn lef_text(library: LefLibrary) -> Result<String, String> {
     Ok(lines.join("\n") + "\n")
 }
 
-// Union of rectangles as non-overlapping rectangles: overlapping ones join their bounding box
+// Rectangles that continue each other or lie one inside the other, joined
 fn merge(mut rects: Vec<Rect>) -> Vec<Rect> {
-    loop {
-        let mut joined = false;
-        'outer: for i in 0..rects.len() {
-            for j in (i + 1)..rects.len() {
-                let (a, b) = (rects[i], rects[j]);
-                let same_column = a.x0 == b.x0 && a.x1 == b.x1 && a.touches(&b);
-                let same_row = a.y0 == b.y0 && a.y1 == b.y1 && a.touches(&b);
-                if a.contains(&b) || b.contains(&a) || same_column || same_row {
-                    rects[i] = a.union(&b);
-                    rects.remove(j);
-                    joined = true;
-                    break 'outer;
-                }
-            }
-        }
-        if !joined {
-            break;
-        }
-    }
+    crate::layout::join_rects(&mut rects);
     rects.sort();
     rects
 }

@@ -212,7 +212,8 @@ fn merge_shapes(shapes: Vec<Shape>) -> Vec<Shape> {
     merged
 }
 
-fn join_rects(rects: &mut Vec<Rect>) {
+// Join rectangles that continue each other in a row or a column, or lie one inside the other
+pub fn join_rects(rects: &mut Vec<Rect>) {
     loop {
         let mut joined = false;
         'scan: for i in 0..rects.len() {
