@@ -55,6 +55,12 @@ fn width_under_minimum() {
     refused("refuse_w_min", "device.M1.w", "under the kit's minimum", None);
 }
 
+// Two fingers of 0.145 um; mos_n_narrow builds fingers of exactly 0.15 um
+#[test]
+fn finger_under_minimum() {
+    refused("refuse_finger_min", "device.M1.w", "finger width 0.145 um (w 0.29 um over 2 fingers) is under the kit's minimum 0.150 um", None);
+}
+
 #[test]
 fn finger_off_grid() {
     refused("refuse_finger_grid", "device.M1.w", "off the 0.005 um grid", None);

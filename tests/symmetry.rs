@@ -71,12 +71,34 @@ fn n2_at_half_width_is_named() {
 }
 
 // A refusal would stop the fault copy before the offset bench could see it
-// Listed miss, on signoff/pending as review:dr12_n2_half_width: at the present
-// sizes half of N2 gives 0.25 um fingers, which the kit cannot contact
 #[test]
 fn n2_at_half_width_still_builds() {
-    let result = thicket::build(&case("sense_amp_n2_half_width")).map(|_| ()).map_err(|e| e.to_string());
-    common::listed_miss("n2_at_half_width_still_builds", result);
+    thicket::build(&case("sense_amp_n2_half_width")).expect("the amplifier with N2 at half width builds");
+}
+
+// Contacts placed by both halves on the axis must coincide, or they merge into a bar
+fn partly_overlapping_contacts(gds: &[u8], tech: &Tech) -> Vec<(Rect, Rect)> {
+    let drawn = extract::Drawn::read(gds, tech).unwrap();
+    let contacts = drawn.rects(Layer::Cont);
+    let mut found = Vec::new();
+    for (index, a) in contacts.iter().enumerate() {
+        for b in &contacts[index + 1..] {
+            if a.overlaps(b) && a != b {
+                found.push((*a, *b));
+            }
+        }
+    }
+    found
+}
+
+#[test]
+fn halves_of_unequal_width_share_their_axis_contacts() {
+    let tech = Tech::load(&thicket::pdk_root().unwrap(), KIT).unwrap();
+    for path in [amplifier_path(), case("sense_amp_n2_half_width")] {
+        let built = thicket::build(&path).unwrap();
+        let found = partly_overlapping_contacts(&built.views.gds, &tech);
+        assert!(found.is_empty(), "{}: contacts overlap in part: {found:?}", path.display());
+    }
 }
 
 #[test]

@@ -95,14 +95,15 @@ impl Description {
         if l % rules.grid != 0 {
             return Err(self.refuse(format!("{key}.l"), format!("l {} um is off the {} um grid", device.l, rules.grid as f64 / 1000.0)));
         }
-        let contacted = 2 * rules.activ_over_cont + rules.cont_size;
-        if w / fingers < contacted {
+        if w / fingers < rules.activ_width {
             return Err(self.refuse(
                 format!("{key}.w"),
                 format!(
-                    "finger width {:.3} um is under the contacted width {:.3} um (Cnt_a and twice Cnt_c); use fewer fingers",
+                    "finger width {:.3} um (w {} um over {} fingers) is under the kit's minimum {:.3} um (Act_a)",
                     (w / fingers) as f64 / 1000.0,
-                    contacted as f64 / 1000.0
+                    device.w,
+                    device.fingers,
+                    rules.activ_width as f64 / 1000.0
                 ),
             ));
         }
@@ -187,7 +188,11 @@ impl Description {
                 format!("{} has {} fingers and {} has {}; a matched group needs equal devices", a.name, a.fingers, b.name, b.fingers),
             ));
         }
-        if (a.w * 1000.0).round() != (b.w * 1000.0).round() {
+        // A mirrored cross draws each device from its own entry, and the symmetry
+        // test holds its widths equal, so that a copy with one width changed
+        // still builds for the offset bench (design review DR12)
+        let drawn_apart = group.pattern == crate::desc::CROSS && self.mirror.is_some();
+        if !drawn_apart && (a.w * 1000.0).round() != (b.w * 1000.0).round() {
             return Err(self.refuse(key, format!("{} has w {} um and {} has w {} um; a matched group needs equal devices", a.name, a.w, b.name, b.w)));
         }
         if a.mos != b.mos || a.l != b.l || a.b != b.b {

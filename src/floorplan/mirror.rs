@@ -16,8 +16,9 @@ use crate::tech::{Layer, Tech};
 pub fn build(desc: &Description, tech: &Tech) -> Result<Layout, Error> {
     let mirror = desc.mirror.as_ref().unwrap();
     let p = Pitch::new(&tech.rules);
-    let left_rows = half_rows(desc, mirror, true)?;
-    let right_rows = half_rows(desc, mirror, false)?;
+    let mut left_rows = half_rows(desc, mirror, true)?;
+    let mut right_rows = half_rows(desc, mirror, false)?;
+    share_axis_widths(&mut left_rows, &mut right_rows);
     let crossings = crossing_pairs(mirror, &left_rows);
     let stack = Stack {
         half: true,
@@ -27,9 +28,9 @@ pub fn build(desc: &Description, tech: &Tech) -> Result<Layout, Error> {
     };
 
     let mut layout = Layout::new(&desc.cell.name);
-    let drawn = stack.draw(desc, tech, &mut layout, left_rows)?;
+    let drawn = stack.draw(desc, tech, &mut layout, left_rows.clone(), &right_rows)?;
     let mut right = Layout::new(&desc.cell.name);
-    stack.draw(desc, tech, &mut right, right_rows)?;
+    stack.draw(desc, tech, &mut right, right_rows, &left_rows)?;
     exchange(&mut right, mirror);
     right.reflect();
 
@@ -101,6 +102,22 @@ fn half_rows(desc: &Description, mirror: &Mirror, left: bool) -> Result<Vec<Vec<
         }
     }
     Ok(rows.into_iter().map(chain).collect())
+}
+
+// A diffusion shared across the axis takes the contacts of its narrower gate
+// in both halves, so that the two halves draw the same contacts there
+fn share_axis_widths(left: &mut [Vec<Island>], right: &mut [Vec<Island>]) {
+    for (left_row, right_row) in left.iter_mut().zip(right.iter_mut()) {
+        let ends = (left_row.last_mut().and_then(|i| i.units.last_mut()), right_row.last_mut().and_then(|i| i.units.last_mut()));
+        if let (Some(a), Some(b)) = ends
+            && a.axis_end
+            && b.axis_end
+        {
+            let width = a.finger_width.min(b.finger_width);
+            a.axis_width = Some(width);
+            b.axis_width = Some(width);
+        }
+    }
 }
 
 fn partner(mirror: &Mirror, net: &str) -> String {

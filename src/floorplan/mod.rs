@@ -27,7 +27,7 @@ pub fn build(desc: &Description, tech: &Tech) -> Result<Layout, Error> {
     let rows: Vec<Vec<Island>> = desc.rows.iter().map(|row| chain(plain_units(desc, &row.items))).collect();
     let mut layout = Layout::new(&desc.cell.name);
     let stack = Stack { half: false, self_nets: Vec::new(), inner_trunks: Vec::new(), section_gap: None };
-    stack.draw(desc, tech, &mut layout, rows)?;
+    stack.draw(desc, tech, &mut layout, rows, &[])?;
     layout.instances.extend(device_instances(desc));
     layout.normalise();
     Ok(layout)
@@ -107,10 +107,13 @@ pub struct Drawn {
 }
 
 impl Stack {
-    pub fn draw(&self, desc: &Description, tech: &Tech, layout: &mut Layout, rows: Vec<Vec<Island>>) -> Result<Drawn, Error> {
+    // `mirrored` holds the rows of the other half of a mirrored cell, whose
+    // heights each row shares
+    pub fn draw(&self, desc: &Description, tech: &Tech, layout: &mut Layout, rows: Vec<Vec<Island>>, mirrored: &[Vec<Island>]) -> Result<Drawn, Error> {
         let r = &tech.rules;
         let p = Pitch::new(r);
         let sections = self.sections(desc, rows.clone());
+        let mirrored = self.sections(desc, mirrored.to_vec());
         let trunk_nets = route::trunk_nets(desc, &sections);
         // in a half, a supply used only inside its own ring reaches it on Metal2 and needs no trunk
         let local = |net: &Net| {
@@ -121,7 +124,7 @@ impl Stack {
             })
         };
         let trunks: Vec<Net> = trunk_nets.iter().filter(|n| !(self.half && local(n))).cloned().collect();
-        let (geometry, boxes) = self.place_sections(desc, layout, tech, &p, &sections, &trunk_nets);
+        let (geometry, boxes) = self.place_sections(desc, layout, tech, &p, (&sections, &mirrored), &trunk_nets);
         let stubs = self.draw_guards(desc, tech, &p, layout, &boxes);
         let trunks = route::route(self, desc, tech, &p, layout, &trunks, &geometry, &stubs)?;
 
@@ -155,7 +158,7 @@ impl Stack {
         }
         if islands.last().unwrap().units.last().unwrap().axis_end {
             // the last contact column is centred on the axis and the mirror completes the diffusion
-            let beyond = p.end_diffusion - (p.inner_diffusion / 2);
+            let beyond = p.cont_edge + p.cont / 2;
             beyond - width
         } else {
             -(p.island_gap / 4) - width
@@ -174,7 +177,7 @@ impl Stack {
         layout: &mut Layout,
         tech: &Tech,
         p: &Pitch,
-        sections: &[(MosType, Vec<Vec<Island>>)],
+        (sections, mirrored): (&[(MosType, Vec<Vec<Island>>)], &[(MosType, Vec<Vec<Island>>)]),
         trunk_nets: &[Net],
     ) -> (Vec<RowGeometry>, Vec<(MosType, Rect)>) {
         let r = &tech.rules;
@@ -188,7 +191,8 @@ impl Stack {
             let tied = self.ring_net(desc, sections, index);
             for (number, islands) in rows.iter().enumerate() {
                 let ring = tied.as_deref().filter(|_| self.half);
-                let plan = row::plan(r, p, islands, trunk_nets, (if number == 0 { tied.as_deref() } else { None }, ring));
+                let others = mirrored.get(index).and_then(|(_, rows)| rows.get(number)).map_or(&[][..], |islands| islands.as_slice());
+                let plan = row::plan(r, p, islands, others, trunk_nets, (if number == 0 { tied.as_deref() } else { None }, ring));
                 let active_y = match geometry.get(marks.2..).and_then(|placed| placed.last()) {
                     Some(below) => row::stack_on(r, below, &plan),
                     None => cursor - plan.low.poly.min(plan.low.metal1).min(plan.low.metal2),

@@ -98,16 +98,19 @@ fn end_gate(islands: &[Island], ring: Option<&str>) -> Option<Net> {
     (first.dummy && first.gate == ring && alone).then(|| Net::from(ring))
 }
 
-pub fn plan<'a>(r: &Rules, p: &Pitch, islands: &'a [Island], trunk_nets: &[Net], (tied, ring): (Option<&str>, Option<&str>)) -> RowPlan<'a> {
+// Heights come from the row's own islands and those of its mirror row in the
+// other half (`mirrored`), so that both halves line up where they meet.
+pub fn plan<'a>(r: &Rules, p: &Pitch, islands: &'a [Island], mirrored: &[Island], trunk_nets: &[Net], (tied, ring): (Option<&str>, Option<&str>)) -> RowPlan<'a> {
     let bottom_nets = diffusion_nets(islands, trunk_nets, tied);
     let end_gate = end_gate(islands, ring);
     let top_nets: Vec<Net> = gate_nets(islands, trunk_nets).into_iter().filter(|n| Some(n) != end_gate.as_ref()).collect();
-    let widths: Vec<i64> = islands.iter().flat_map(|i| i.units.iter().map(|u| u.finger_width)).collect();
+    let both = || islands.iter().chain(mirrored);
+    let widths: Vec<i64> = both().flat_map(|i| i.units.iter().map(|u| u.finger_width)).collect();
     let narrowest = *widths.iter().min().unwrap();
-    let tallest = islands.iter().map(|i| i.finger_width()).max().unwrap();
+    let tallest = both().map(|i| i.body_width(p)).max().unwrap();
     let first_bottom = snap_down(narrowest / 2, r.grid);
     // gate pads clear the tallest strap by the Metal1 space
-    let strap_top = islands.iter().map(|i| contact_rows(r, i.finger_width()).last().unwrap() + r.cont_size + r.metal1_endcap).max().unwrap();
+    let strap_top = both().map(|i| contact_rows(r, i.body_width(p)).last().unwrap() + r.cont_size + r.metal1_endcap).max().unwrap();
     let via_top = if bottom_nets.is_empty() { strap_top } else { first_bottom + p.via1_pad_y };
     let pad_y = snap_up((tallest + p.pad_gap).max(strap_top.max(via_top) + r.metal1_space), r.grid);
     let first_top = pad_y + r.poly_over_cont + r.cont_size / 2;
@@ -116,7 +119,7 @@ pub fn plan<'a>(r: &Rules, p: &Pitch, islands: &'a [Island], trunk_nets: &[Net],
     let strap_low = widths
         .iter()
         .map(|&width| {
-            let rows = contact_rows(r, width);
+            let rows = contact_rows(r, p.body(width));
             let top = rows.last().unwrap() + r.cont_size + r.metal1_endcap;
             (rows[0] - r.metal1_endcap).min(top - p.strap_min)
         })

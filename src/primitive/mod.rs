@@ -94,8 +94,11 @@ impl PartialEq<Net> for str {
 // ============================================================================
 
 pub struct Pitch {
-    pub end_diffusion: i64,
-    pub inner_diffusion: i64,
+    pub cont: i64,
+    pub cont_edge: i64,
+    pub contacted: i64,
+    cont_gate: i64,
+    cont_narrow_gate: i64,
     pub pad_gap: i64,
     pub pad: i64,
     pub island_gap: i64,
@@ -126,8 +129,12 @@ impl Pitch {
         // A ring's inner edge keeps the active, select and Metal1 spacings to every device inside
         let ring_margin = snap_up(r.activ_space.max(r.psd_over_pactiv + r.psd_over_ptap).max(r.metal1_space), r.grid);
         Pitch {
-            end_diffusion: r.activ_over_cont + r.cont_size + r.cont_gate_space,
-            inner_diffusion: 2 * r.cont_gate_space + r.cont_size,
+            cont: r.cont_size,
+            cont_edge: r.activ_over_cont,
+            contacted: 2 * r.activ_over_cont + r.cont_size,
+            cont_gate: r.cont_gate_space,
+            // the contact clears the step down to a narrow finger as it clears the active edge
+            cont_narrow_gate: r.cont_gate_space.max(r.poly_activ_space + r.activ_over_cont),
             // the pad's contact keeps its space to the active; the pad poly itself is the gate's end cap
             pad_gap: r.poly_activ_space.max(r.poly_cont_activ_space - r.poly_over_cont),
             pad: r.cont_size + 2 * r.poly_over_cont,
@@ -151,6 +158,17 @@ impl Pitch {
             metal_min: snap_up((r.metaln_area + r.metaln_width - 1) / r.metaln_width, r.grid),
             empty_ring: 5 * ring_width,
         }
+    }
+
+    // Space from a gate to its contact column. A finger narrower than a
+    // contact with its enclosure gets a wider diffusion beside it, whose step
+    // sits the poly-to-active space away from the gate.
+    pub fn contact_gap(&self, finger_width: i64) -> i64 {
+        if finger_width < self.contacted { self.cont_narrow_gate } else { self.cont_gate }
+    }
+
+    pub fn body(&self, finger_width: i64) -> i64 {
+        finger_width.max(self.contacted)
     }
 }
 
@@ -192,6 +210,8 @@ pub struct Unit {
     pub flippable: bool,
     // the last diffusion is shared with the mirrored half across the axis
     pub axis_end: bool,
+    // the narrower of the two gates beside that shared diffusion
+    pub axis_width: Option<i64>,
 }
 
 impl Unit {
@@ -207,6 +227,7 @@ impl Unit {
             nets,
             flippable,
             axis_end: false,
+            axis_width: None,
         }
     }
 
@@ -223,6 +244,7 @@ impl Unit {
             nets: vec![Net::from(net), Net::from(net)],
             flippable: false,
             axis_end: false,
+            axis_width: None,
         }
     }
 
@@ -262,9 +284,14 @@ impl Island {
         self.units[0].mos
     }
 
+    // Height of the active, including the contact columns of narrow fingers
+    pub fn body_width(&self, p: &Pitch) -> i64 {
+        self.units.iter().map(|u| p.body(u.finger_width)).max().unwrap()
+    }
+
     pub fn width(&self, p: &Pitch) -> i64 {
-        let gates: i64 = self.units.iter().map(|u| u.gates() as i64 * (u.length + p.inner_diffusion)).sum();
-        gates + 2 * p.end_diffusion - p.inner_diffusion
+        let gates: i64 = self.units.iter().map(|u| u.gates() as i64 * (u.length + 2 * p.contact_gap(u.finger_width) + p.cont)).sum();
+        gates + p.cont + 2 * p.cont_edge
     }
 }
 

@@ -36,12 +36,14 @@ pub fn contact_rows(r: &Rules, width: i64) -> Vec<i64> {
 
 // Gate rectangles of an island whose active starts at x_start
 pub fn gate_rects(p: &Pitch, island: &Island, x_start: i64, active_y: i64) -> Vec<(usize, Rect)> {
-    let mut cursor = x_start + p.end_diffusion;
+    let mut cursor = x_start + p.cont_edge + p.cont;
     let mut rects = Vec::new();
     for (index, unit) in island.units.iter().enumerate() {
+        let gap = p.contact_gap(unit.finger_width);
         for _ in 0..unit.gates() {
+            cursor += gap;
             rects.push((index, Rect::new(cursor, active_y, cursor + unit.length, active_y + unit.finger_width)));
-            cursor += unit.length + p.inner_diffusion;
+            cursor += unit.length + gap + p.cont;
         }
     }
     rects
@@ -69,7 +71,7 @@ fn draw_island(layout: &mut Layout, r: &Rules, p: &Pitch, island: &Island, x_sta
     let nets = island.nets();
     let gates = gate_rects(p, island, x_start, active_y);
     let x_end = x_start + island.width(p);
-    let active = Rect::new(x_start, active_y, x_end, active_y + island.finger_width());
+    let active = Rect::new(x_start, active_y, x_end, active_y + island.body_width(p));
 
     // gates, poly pads and gate contacts
     let mut gate_taps = Vec::new();
@@ -94,13 +96,20 @@ fn draw_island(layout: &mut Layout, r: &Rules, p: &Pitch, island: &Island, x_sta
     for (index, net) in nets.iter().enumerate() {
         let left = if index == 0 { x_start } else { gates[index - 1].1.x1 };
         let right = if index == gates.len() { x_end } else { gates[index].1.x0 };
-        let beside = |k: usize| gates[k.min(gates.len() - 1)].1.height();
-        let (width_left, width_right) = (beside(index.max(1) - 1), beside(index));
-        for part in diffusion_parts(r, (left, right), (width_left, width_right)) {
+        let width_left = (index > 0).then(|| gates[index - 1].1.height());
+        let width_right = gates.get(index).map(|g| g.1.height());
+        for part in diffusion_parts(r, p, (left, right), (width_left, width_right)) {
             layout.add(Layer::Activ, Rect::new(part.0, active_y, part.1, active_y + part.2), None);
         }
-        let contacts = contact_rows(r, width_left.min(width_right));
-        let cont_x0 = if index == 0 { x_start + r.activ_over_cont } else { left + r.cont_gate_space };
+        let mut narrowest = width_left.into_iter().chain(width_right).min().unwrap();
+        if index == gates.len() {
+            narrowest = narrowest.min(island.units.last().unwrap().axis_width.unwrap_or(narrowest));
+        }
+        let contacts = contact_rows(r, p.body(narrowest));
+        let cont_x0 = match width_left {
+            None => x_start + r.activ_over_cont,
+            Some(width) => left + p.contact_gap(width),
+        };
         for y in &contacts {
             layout.add(Layer::Cont, Rect::new(cont_x0, active_y + y, cont_x0 + r.cont_size, active_y + y + r.cont_size), Some(net));
         }
@@ -117,15 +126,23 @@ fn draw_island(layout: &mut Layout, r: &Rules, p: &Pitch, island: &Island, x_sta
     DrawnIsland { active, diffusion, gates: gate_taps }
 }
 
-// A diffusion between gates of two widths keeps the wider one's width and
-// steps down to the narrower one the poly-to-active space before its gate,
-// as (x0, x1, width) parts
-fn diffusion_parts(r: &Rules, (left, right): (i64, i64), (width_left, width_right): (i64, i64)) -> Vec<(i64, i64, i64)> {
-    if width_left == width_right {
-        vec![(left, right, width_left)]
-    } else if width_left > width_right {
-        vec![(left, right - r.poly_activ_space, width_left), (right - r.poly_activ_space, right, width_right)]
-    } else {
-        vec![(left, left + r.poly_activ_space, width_left), (left + r.poly_activ_space, right, width_right)]
+// A contact column takes the width of its wider gate, or of a contact with
+// its enclosure where both are narrower, and steps down to each narrower gate
+// the poly-to-active space before it, as (x0, x1, width) parts
+fn diffusion_parts(r: &Rules, p: &Pitch, (left, right): (i64, i64), (width_left, width_right): (Option<i64>, Option<i64>)) -> Vec<(i64, i64, i64)> {
+    let widths: Vec<i64> = width_left.into_iter().chain(width_right).collect();
+    let narrowest = *widths.iter().min().unwrap();
+    let body = widths.iter().copied().max().unwrap().max(p.body(narrowest));
+    let mut parts = Vec::new();
+    let (mut x0, mut x1) = (left, right);
+    if let Some(width) = width_left.filter(|&w| w < body) {
+        parts.push((left, left + r.poly_activ_space, width));
+        x0 = left + r.poly_activ_space;
     }
+    if let Some(width) = width_right.filter(|&w| w < body) {
+        parts.push((right - r.poly_activ_space, right, width));
+        x1 = right - r.poly_activ_space;
+    }
+    parts.push((x0, x1, body));
+    parts
 }
