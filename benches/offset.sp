@@ -25,34 +25,35 @@ C1 OUT 0 10f
 C2 OUTB 0 10f
 
 * ============================================================================
-* Stimulus: prior sense from 0.1 ns, measured sense from 3.6 ns
+* Stimulus: prior sense from 0.6 ns, measured sense from 4.1 ns
 * ============================================================================
-* prior = 0 sets a low result, prior = 1 a high one. SAEN stays high 1.5 ns
-* in the prior sense, because at ss_hot the NAND2 latch takes up to 1.3 ns
-* to flip both outputs from the opposite state. dv is applied from 1.65 ns
-* and SA0 and SAB0 settle for 1.9 ns through R1 and R2 (the residual was
-* about 0.05 mV at ss_hot after that time in the trials of this bench).
+* prior = 0 sets a low result, prior = 1 a high one. The bitline falls 0.5 ns
+* ahead of SAEN, because R1 and R2 pass a low level slowly, and SAEN then
+* stays high 1.5 ns, because at ss_hot the NAND2 latch takes over 1 ns to
+* flip both outputs. dv is applied from 2.15 ns, and SA0 and SAB0 settle for
+* 1.95 ns through R1 and R2 (about 0.05 mV of residual at ss_hot in the
+* trials of this bench).
 
 .param prior = 0
 .param dv = 0
 .param dvbl = {max(-dv, 0)}
 .param dvblb = {max(dv, 0)}
-VBL  BL  0 PWL(0 {vdd} 0.05n {vdd} 0.1n {vdd*prior}     1.6n {vdd*prior}     1.65n {vdd - dvbl})
-VBLB BLB 0 PWL(0 {vdd} 0.05n {vdd} 0.1n {vdd*(1-prior)} 1.6n {vdd*(1-prior)} 1.65n {vdd - dvblb})
-VSAEN SAEN 0 PWL(0 0 0.1n 0 0.15n {vdd} 1.6n {vdd} 1.65n 0 3.6n 0 3.65n {vdd})
+VBL  BL  0 PWL(0 {vdd} 0.05n {vdd} 0.1n {vdd*prior}     2.1n {vdd*prior}     2.15n {vdd - dvbl})
+VBLB BLB 0 PWL(0 {vdd} 0.05n {vdd} 0.1n {vdd*(1-prior)} 2.1n {vdd*(1-prior)} 2.15n {vdd - dvblb})
+VSAEN SAEN 0 PWL(0 0 0.6n 0 0.65n {vdd} 2.1n {vdd} 2.15n 0 4.1n 0 4.15n {vdd})
 
-* The window runs from SAEN at 50 % (3.625 ns) to the decision. 1.8 ns is
+* The window runs from SAEN at 50 % (4.125 ns) to the decision. 1.8 ns is
 * the time that the amplifier took at ss_hot, without mismatch, to split
 * SA0 and SAB0 by VDD/2 from 1 mV past its trip point (1.42 and 1.70 ns for
 * the two signs, in the trials of this bench).
 .param window = 1.8e-9
-.param tend = {3.625e-9 + window}
+.param tend = {4.125e-9 + window}
 VTEND TEND 0 {tend}
 
 * |SA0 - SAB0| during the measured sense, for the stop at resolution. It is
 * held at zero over the last 30 ps, because a stop met at the last time point
 * stays pending and would halt the next transient at its start.
-BRES RES 0 V = (time > 3.65e-9) * (time < tend - 30e-12) * abs(v(x1.sa0) - v(x1.sab0))
+BRES RES 0 V = (time > 4.15e-9) * (time < tend - 30e-12) * abs(v(x1.sa0) - v(x1.sab0))
 
 .option klu
 
@@ -90,9 +91,9 @@ foreach pr 0 1
     stop when v(res) > $half
     tran 40p $tend
     delete all
-    meas tran vsup find v(VDD) at=3.55n
-    meas tran held find v(OUT) at=3.55n
-    meas tran heldb find v(OUTB) at=3.55n
+    meas tran vsup find v(VDD) at=4.05n
+    meas tran held find v(OUT) at=4.05n
+    meas tran heldb find v(OUTB) at=4.05n
     * a let that fails leaves its vector as set here, which stops the run
     let atrail = 0
     let diff = 1e30
@@ -100,7 +101,7 @@ foreach pr 0 1
     let last = length(time) - 1
     let tlast = time[last]
     let diff = v(x1.sa0)[last] - v(x1.sab0)[last]
-    if tlast lt 3.65e-9
+    if tlast lt 4.15e-9
       echo "error: the transient stopped before the measured sense began"
       quit 1
     end

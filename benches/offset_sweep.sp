@@ -17,7 +17,7 @@ C1 OUT 0 10f
 C2 OUTB 0 10f
 
 * ============================================================================
-* Stimulus: prior sense from 0.1 ns, measured sense from 3.6 ns
+* Stimulus: prior sense from 0.6 ns, measured sense from 4.1 ns
 * ============================================================================
 * Sources and timing are those of benches/offset.sp. SAEN stays high to the
 * end of the transient, so OUT holds the decision of the measured sense.
@@ -26,9 +26,9 @@ C2 OUTB 0 10f
 .param dv = 0
 .param dvbl = {max(-dv, 0)}
 .param dvblb = {max(dv, 0)}
-VBL  BL  0 PWL(0 {vdd} 0.05n {vdd} 0.1n {vdd*prior}     1.6n {vdd*prior}     1.65n {vdd - dvbl})
-VBLB BLB 0 PWL(0 {vdd} 0.05n {vdd} 0.1n {vdd*(1-prior)} 1.6n {vdd*(1-prior)} 1.65n {vdd - dvblb})
-VSAEN SAEN 0 PWL(0 0 0.1n 0 0.15n {vdd} 1.6n {vdd} 1.65n 0 3.6n 0 3.65n {vdd})
+VBL  BL  0 PWL(0 {vdd} 0.05n {vdd} 0.1n {vdd*prior}     2.1n {vdd*prior}     2.15n {vdd - dvbl})
+VBLB BLB 0 PWL(0 {vdd} 0.05n {vdd} 0.1n {vdd*(1-prior)} 2.1n {vdd*(1-prior)} 2.15n {vdd - dvblb})
+VSAEN SAEN 0 PWL(0 0 0.6n 0 0.65n {vdd} 2.1n {vdd} 2.15n 0 4.1n 0 4.15n {vdd})
 
 .option klu
 
@@ -48,9 +48,9 @@ foreach pr 0 1
     alterparam dv = $x
     reset
     tran 20p 8n
-    meas tran vsup find v(VDD) at=3.55n
-    meas tran held find v(OUT) at=3.55n
-    meas tran heldb find v(OUTB) at=3.55n
+    meas tran vsup find v(VDD) at=4.05n
+    meas tran held find v(OUT) at=4.05n
+    meas tran heldb find v(OUTB) at=4.05n
 
     * a let that fails leaves its vector as set here, which stops the run
     let atrail = 0
