@@ -22,17 +22,17 @@ The findings of the design review are listed below in its order.
      - With SA0 and SAB0 on the output-side NMOS of the NAND2 latch, the offset moved by about 23 mV either way with the prior result. Benches left to the operating point could settle in either state or at the metastable point.
      - high
      - SA0 and SAB0 drive the ground-side NMOS of each NAND2 stack (NL2, NL4) and the VDD-side PMOS of each series pull-up (PL1, PL3). Benches set the prior state by an earlier sense, and the offset row is split by prior state.
-     - The topology test builds ``cells/sense_amp.toml`` and compares the emitted netlist with ``tests/cases/sense_amp.topology``. The benches are not built, pending ``thicket:spec:offset_prior_*``, ``thicket:spec:standby*`` and ``thicket:spec:pattern*``.
+     - The topology test builds ``cells/sense_amp.toml`` and compares the emitted netlist with ``tests/cases/sense_amp.topology``. ``benches/offset.sp`` sets the prior state by a full-swing sense in each transient and stops the run when OUT is off its rail before the measured sense. The rows ``offset_prior_low`` and ``offset_prior_high`` and the stretch row ``history`` are judged in the run (Section 5), and ``prior_state_off_its_rail_stops_the_run`` and ``held_state_offset_gives_history_with_its_sign`` in ``tests/offset_bench.rs`` hold the deck. The standby and pattern benches are not built, pending ``thicket:spec:standby*`` and ``thicket:spec:pattern*``.
    * - DR2, a one-finger ABBA slot loads SA0 more than SAB0
      - The drain of N1 on the outer diffusions gave SA0 about 0.2 um^2 more junction than SAB0, and 0.3 fF of imbalance moved the offset by about 20 mV. The pattern and dummy check passed that layout.
      - high
      - Common-source pairs use finger groups with the drain inside, and the generator refuses the one-finger slot. Invariant 2 compares drain area, drain perimeter and neighbouring gates in the emitted GDS.
-     - ``one_finger_abba_slot`` with case ``refuse_abba_one_finger.toml``, and ``matched_groups_refuse_a_wider_drain_in_both_orders``. The rows ``cap_balance_net`` and ``cap_balance_total`` hold SA0 against SAB0 after extraction (Section 4). The systematic offset check is not built, pending ``plan:check:systematic_offset``.
+     - ``one_finger_abba_slot`` with case ``refuse_abba_one_finger.toml``, and ``matched_groups_refuse_a_wider_drain_in_both_orders``. The rows ``cap_balance_net`` and ``cap_balance_total`` hold SA0 against SAB0 after extraction (Section 4), and ``systematic_offset_low`` and ``systematic_offset_high`` hold the offset without mismatch within +-5 mV at each corner (Section 5).
    * - DR3, Monte Carlo rows ran at the typical corner only
      - An amplifier inside the offset limit at tt and outside it at ss_hot would have signed off.
      - high
      - The locked Monte Carlo rows name all three corners.
-     - The run compares the copy of the limits in ``signoff/`` with the locked one. The offset and bounce benches are not built, pending ``thicket:spec:offset_prior_*`` and ``thicket:spec:bounce_*``.
+     - The run compares the copy of the limits in ``signoff/`` with the locked one, and judges ``offset_prior_low`` and ``offset_prior_high`` with 30 samples at each of the three corners (Section 5). The bounce bench is not built, pending ``thicket:spec:bounce_*``.
    * - DR4, a bare bitcell or an untapped test cell fails DRC or LVS
      - Without a tap the latch-up rules of the deck flag the devices, and LVS finds bulks with no tie.
      - medium
@@ -52,12 +52,12 @@ The findings of the design review are listed below in its order.
      - A fixed window voids a sound run near the trip point. With N2 at half width a sample past the bracket would void the run, and the fault would count as missed.
      - medium
      - Each step is decided by the sign of SA0 minus SAB0 at a window sized at ss_hot. A sample that decides alike at both ends prints its bound, which fails the row.
-     - The offset bench is not built, pending ``thicket:spec:offset_prior_*``.
+     - ``benches/offset.sp`` applies these rules, and ``tests/offset_bench.rs`` holds them on a stand-in comparator: ``offsets_past_the_ends_print_the_bound`` (151 mV prints 150 mV, in both signs), ``offsets_inside_the_ends_read_back`` (149 mV), ``unresolved_ends_void_the_run``, ``narrow_bracket_ends_the_bisection_early`` and ``swapped_decision_prints_the_upper_bound``. The fault ``n2_half_width`` is caught in the run (Section 5).
    * - DR8, locked fault rows turn the first CI red
      - A fault row with no fault under it fails the run, and a dropped row could not be listed again.
      - low
      - ``signoff/pending`` holds a subset of the locked rows. The row of a fault is restored from the locked list in the commit that adds the fault while it is not caught.
-     - The fault entries ``sa0_sab0_short`` (lvs), ``poly_spacing_cut`` (drc) and ``latch_set_ungated`` (spec:hold) must fail as stated, and none is listed as a miss. The faults not built are pending ``plan:fault:n2_half_width`` and ``plan:fault:guard_ring_removed``.
+     - The fault entries ``n2_half_width`` (spec:offset_prior_low), ``sa0_sab0_short`` (lvs), ``poly_spacing_cut`` (drc), ``latch_set_ungated`` (spec:hold) and ``cap_stub_sab0`` (spec:cap_balance_net) must fail as stated, and none is listed as a miss. The fault not built is pending ``plan:fault:guard_ring_removed``.
    * - DR9, delay at ss_hot and energy at 1.32 V collide
      - The cheap delay fixes of the trial sizing left under 10 % of the energy limit for parasitics.
      - medium
@@ -77,7 +77,7 @@ The findings of the design review are listed below in its order.
      - A generator that refuses any asymmetric description also refuses the copy of the fault, and the offset row is not reached.
      - medium
      - Each device is drawn from its own entry in a mirrored slot, the right half from its own devices with their nets exchanged. Symmetry is held by tests on the descriptions and the GDS, not by a refusal.
-     - ``every_description_maps_onto_itself``, ``every_spice_view_maps_onto_itself`` and ``every_mirrored_layout_matches_its_mirror_image`` in ``tests/symmetry.rs``, with ``n2_at_half_width_is_named``. At the present sizes N2 at half width has fingers of 0.25 um, which the kit cannot contact, so the copy is refused before any layout is drawn. That case runs as the listed miss ``n2_at_half_width_still_builds`` and stands in ``signoff/pending`` as ``review:dr12_n2_half_width``. The fault itself is pending ``plan:fault:n2_half_width`` and its offset rows ``thicket:spec:offset_prior_*``.
+     - ``every_description_maps_onto_itself``, ``every_spice_view_maps_onto_itself`` and ``every_mirrored_layout_matches_its_mirror_image`` in ``tests/symmetry.rs``, with ``n2_at_half_width_is_named``. N2 at half width has fingers of 0.25 um, and the mos primitive now draws a finger narrower than 0.30 um with a contact column of 0.30 um beside it. The halves of a mirrored cell share the heights of each row and the contacts of a diffusion on the axis, and a mirrored cross may hold devices of unequal width. ``n2_at_half_width_still_builds`` and ``halves_of_unequal_width_share_their_axis_contacts`` hold the copy, and the fault ``n2_half_width`` builds, passes DRC and LVS and fails ``offset_prior_low`` in the run (Section 5).
    * - DR13, a fixed schematic margin cannot hold delay and energy after extraction
      - Extraction about doubled the energy at tt. A schematic sized 15 % under its limits would then miss both rows once extracted.
      - high
@@ -132,7 +132,7 @@ The second review of the plan raised three cases by reading it, and the extracte
      - The extracted amplifier could not read a 1 at the pattern threshold. A bisection probe without mismatch placed its offset far outside the 60 mV limit, from unequal wiring capacitance on SA0 and SAB0.
      - high
      - The amplifier is redrawn mirror-symmetric (thicket architecture, Section 3.4), with systematic offset and capacitance balance rows.
-     - The balance rows pass in the run (Section 4). The offset rows are pending ``thicket:spec:offset_prior_*`` and the systematic offset ``plan:check:systematic_offset``.
+     - The balance rows pass in the run (Section 4), and the offset and systematic offset rows in Section 5.
 
 3. Review of the first landing
 ==============================
@@ -187,7 +187,7 @@ The review of the first landing was recorded as issue 9, and each of its items w
      - ``signoff/pending`` named neither ``n2_half_width`` nor ``guard_ring_removed``.
      - low
      - ``plan:fault:n2_half_width`` and ``plan:fault:guard_ring_removed`` are taken from the locked list.
-     - The rows stand in ``signoff/pending``, which the run checks against the locked list.
+     - The rows stand in ``signoff/pending``, which the run checks against the locked list. ``n2_half_width`` is built and caught, and its row has left the list (Section 5). ``plan:fault:guard_ring_removed`` remains.
    * - 9, ring contacts deleted by the draw
      - Three edits each deleted one contact of a ring, and the run passed them.
      - low
@@ -321,3 +321,119 @@ The area stays above the 100 um^2 that the compact amplifier was to reach, and `
      - 116.7
 
 The last step is in commit ``6b20267``, whose run gave the figures of Section 4.1. The width is now set by the crosses, 4.38 um of active and dummies in each row. In height, the six rows without extra tracks take 1.18 to 1.23 um each, while the latch rows, with three and four gate nets and up to three source and drain nets, take 2.4 and 3.0 um. The rings with their margins take about 2 um, the crossing channel 2.8 um and the well's overhang at the top 0.24 um. Reaching 100 um^2 at this width needs some 2.7 um less height. Drawing the channel's lower bound on the substrate ring would save about 0.45 um, and the latch rows cannot lose their tracks while each of their gate nets needs its own, so the compact amplifier needs a latch with fewer nets per row or an output stage chosen with the sizing.
+
+5. Offset bench
+===============
+
+``benches/offset.sp`` measures the input offset of the extracted amplifier, BL - BLB at which the decision changes, after a low and after a high result. Each transient sets the prior result by a full-swing sense, with the bitline at 0 V 0.5 ns before SAEN rises and SAEN high for 1.5 ns. SA0 and SAB0 then precharge through R1 and R2 for 1.95 ns, OUT and OUTB must sit at their rails, and the measured sense starts with BL - BLB = dv. The step is decided by the sign of SA0 - SAB0 1.8 ns after SAEN crosses 50 %, the time that the amplifier took at ss_hot without mismatch to split SA0 and SAB0 by VDD/2 from 1 mV past its trip point. A transient stops once SA0 and SAB0 are VDD/2 apart. The bisection runs from +-150 mV over 12 steps with the edge rules of DR7, and the deck prints ``prior_low_mv``, ``prior_high_mv`` and ``history_mv``.
+
+5.1 Figures after extraction
+----------------------------
+
+The figures below come from ``.ci/run`` on a clean clone of commit ``d3f9bad``, with an empty HOME and two cores, on 2026-12-25. The verdict was SIGNOFF OPEN, with DRC, LVS, PEX, LEF and the faults (5 of 5) passing and only pending rows open. The mean and the sigma are taken over the 30 samples of each corner in ``build/signoff/thicket/spec/offset/``, sigma being the sample standard deviation, which reproduces the bound that ``signoff`` prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 16 16
+
+   * - Row
+     - Corner
+     - Mean (mV)
+     - Sigma (mV)
+     - Mean - 3 sigma (mV)
+     - Mean + 3 sigma (mV)
+   * - ``offset_prior_low``
+     - tt
+     - -1.18
+     - 6.13
+     - -19.57
+     - 17.21
+   * - ``offset_prior_low``
+     - ss_hot
+     - -1.39
+     - 6.04
+     - -19.50
+     - 16.73
+   * - ``offset_prior_low``
+     - ff_cold
+     - -0.63
+     - 6.20
+     - -19.23
+     - 17.97
+   * - ``offset_prior_high``
+     - tt
+     - -1.14
+     - 6.17
+     - -19.64
+     - 17.37
+   * - ``offset_prior_high``
+     - ss_hot
+     - -1.09
+     - 6.07
+     - -19.29
+     - 17.11
+   * - ``offset_prior_high``
+     - ff_cold
+     - -1.41
+     - 6.27
+     - -20.23
+     - 17.41
+
+Both rows are met at every corner against +-60 mV. The worst bound is -19.57 mV at tt for ``offset_prior_low`` and -20.23 mV at ff_cold for ``offset_prior_high``. Without mismatch the bench gave 0.18 and 0.18 mV at tt, 0.29 and 0.29 mV at ss_hot, and 0.77 and -0.04 mV at ff_cold, after a low and a high result, so ``systematic_offset_low`` and ``systematic_offset_high`` are met within +-5 mV and ``history`` is at most 0.40 mV in size (-0.40 mV at ff_cold) against 2 mV.
+
+5.2 Bisection against a linear sweep
+------------------------------------
+
+The bisected figure was compared once with a second method at tt, on samples 1 and 2 of the mismatch draw (``.option seed=1`` and ``seed=2`` with the same library lines in both runs). ``benches/offset_sweep.sp`` uses the stimulus of the offset bench, steps dv from -30 to +30 mV in 1 mV steps after each prior state, decides each step by OUT after the sense has completed (8 ns), and prints the first dv that reads 1. It reported no step out of order. The commands, run in ``/work/main`` on the views of commit ``d3f9bad``, were:
+
+.. code-block:: sh
+
+   make
+   signoff sim signoff/thicket.toml offset --corner tt --samples 2
+   signoff sim signoff/crosscheck.toml offset_sweep --corner tt --samples 2
+
+The figures of each sample were read from ``tt_sample_1/run.log`` and ``tt_sample_2/run.log`` of each run and are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 16 16
+
+   * - Sample
+     - Figure
+     - Bisection (mV)
+     - Sweep, first 1 (mV)
+   * - 1
+     - after a low result
+     - 4.797
+     - 5
+   * - 1
+     - after a high result
+     - 4.797
+     - 5
+   * - 2
+     - after a low result
+     - 7.178
+     - 8
+   * - 2
+     - after a high result
+     - 7.361
+     - 8
+
+Every sweep figure lies at or above the bisected one and less than 1 mV above it, with the same sign, as a first reading of 1 on a 1 mV grid must.
+
+5.3 Numerical settings
+----------------------
+
+The transient runs with a 40 ps step limit. The comparisons of this section ran ``ngspice -b`` on the model lines, seeds and extracted netlist that ``signoff`` wrote for samples 1 and 2 of each corner (``run.sp`` and ``cells.spice`` of the ``.ci/run`` of commit ``29d6e63``, whose views are those of ``d3f9bad``), with the deck of commit ``d3f9bad``. A 2 ps limit gave figures within 0.15 mV of the 40 ps limit at every corner and sample (at most 0.073 mV at tt, none at ss_hot and 0.147 mV at ff_cold), and took 51 to 60 s per sample with six running at once, against 6 to 9 s one at a time. One sample, both bisections, took 5.7 to 6.9 s on one thread at tt (samples 1 and 2 and the run without mismatch), against the 10 s target.
+
+The precharge was tested by starting the measured sense 1 ns later on the same kind of deck at ss_hot, samples 1 to 3. Five of the six figures were unchanged, and one moved by 0.59 mV, two steps of the bracket at which the last unresolved step ends the bisection at ss_hot.
+
+5.4 Prior sense at ss_hot
+-------------------------
+
+The first draft of the bench dropped the bitline 50 ps before SAEN rose. In the copy of the fault ``n2_half_width``, sample 23 at ss_hot started from the latch's metastable point (OUT and OUTB near 0.53 V), and SAB0 had not fallen far enough through R2 when SAEN rose, so the prior sense of a high result resolved low. The deck stopped on its rail check, and ``signoff`` counted the fault as not caught (``.ci/run`` on a clean clone of commit ``29d6e63``). The bitline now falls 0.5 ns ahead of SAEN, and the same sample, run with ``ngspice -b`` on that run's model lines and extracted netlist and the deck of commit ``d3f9bad``, reads 93.5 mV after a low result and 92.9 mV after a high one.
+
+5.5 Fault ``n2_half_width``
+---------------------------
+
+The patch halves N2's width in ``cells/sense_amp.toml`` (2.0 to 1.0 um over four fingers, so 0.25 um fingers). The copy of commit ``d3f9bad`` with the patch applied builds and passes ``signoff run signoff/thicket.toml --only drc,lvs`` (118.19 um^2, the right half wider by its narrow fingers), and in the run of Section 5.1 it failed ``offset_prior_low`` at 100.49 mV (mean + 3 sigma at ss_hot). The 30 samples gave means of 80.96 mV at tt, 83.36 mV at ss_hot and 81.70 mV at ff_cold, the smallest sample reading 68.81 mV.

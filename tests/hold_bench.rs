@@ -9,8 +9,6 @@
 
 mod common;
 
-use std::process::{Command, ExitStatus};
-
 use common::*;
 
 const VDD: f64 = 1.2;
@@ -34,40 +32,15 @@ fn stand_in(out: &[f64; 6], outb: &[f64; 6]) -> String {
     )
 }
 
-struct Run {
-    status: ExitStatus,
-    stdout: String,
-    stderr: String,
-}
-
-// The deck with its parameter and the given cell
-fn run(case: &str, cell: &str) -> Run {
-    let deck = std::fs::read_to_string(root().join("benches/hold.sp")).expect("benches/hold.sp");
-    let (title, rest) = deck.split_once('\n').expect("title line");
-    let dir = scratch(case);
-    std::fs::create_dir_all(&dir).unwrap();
-    let path = dir.join("run.sp");
-    std::fs::write(&path, format!("{title}\n.param vdd={VDD}\n{cell}{rest}")).unwrap();
-    let output = Command::new("ngspice").arg("-b").arg(&path).current_dir(&dir).output().expect("ngspice runs");
-    Run {
-        status: output.status,
-        stdout: String::from_utf8_lossy(&output.stdout).to_string(),
-        stderr: String::from_utf8_lossy(&output.stderr).to_string(),
-    }
-}
-
-fn printed_count(stdout: &str) -> Option<f64> {
-    stdout
-        .lines()
-        .find_map(|l| l.trim().strip_prefix("wrong = "))
-        .map(|v| v.trim().parse::<f64>().expect("a number after wrong ="))
+fn run(case: &str, cell: &str) -> DeckRun {
+    run_deck("hold.sp", case, cell, VDD)
 }
 
 // None when ngspice succeeds but prints no count
 fn count(case: &str, cell: &str) -> Option<f64> {
     let run = run(case, cell);
     assert!(run.status.success(), "{case}: ngspice exited with {}\n{}", run.status, run.stderr);
-    printed_count(&run.stdout)
+    run.figure("wrong")
 }
 
 fn nominal() -> ([f64; 6], [f64; 6]) {
@@ -124,5 +97,5 @@ fn missing_cell_prints_no_count() {
     let run = run("hold_missing_cell", "");
     assert!(!run.status.success(), "ngspice ran the deck without sense_amp");
     assert!(run.stderr.contains("unknown subckt"), "{}\n{}", run.stdout, run.stderr);
-    assert_eq!(printed_count(&run.stdout), None);
+    assert_eq!(run.figure("wrong"), None);
 }

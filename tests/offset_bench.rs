@@ -10,8 +10,6 @@
 
 mod common;
 
-use std::process::{Command, ExitStatus};
-
 use common::*;
 
 const VDD: f64 = 1.2;
@@ -92,44 +90,13 @@ fn with_history(low_mv: f64, high_mv: f64) -> String {
 // Runs
 // ============================================================================
 
-struct Run {
-    status: ExitStatus,
-    stdout: String,
-    stderr: String,
+fn steps(run: &DeckRun, prior: u32) -> usize {
+    let tag = format!(" prior {prior} dv ");
+    run.stdout.lines().filter(|l| l.starts_with("step ") && l.contains(&tag)).count()
 }
 
-impl Run {
-    fn figure(&self, name: &str) -> Option<f64> {
-        let prefix = format!("{name} = ");
-        self.stdout
-            .lines()
-            .find_map(|l| l.trim().strip_prefix(prefix.as_str()))
-            .map(|v| v.trim().parse::<f64>().unwrap_or_else(|_| panic!("{name} = {v} is no number")))
-    }
-
-    fn steps(&self, prior: u32) -> usize {
-        let tag = format!(" prior {prior} dv ");
-        self.stdout.lines().filter(|l| l.starts_with("step ") && l.contains(&tag)).count()
-    }
-
-    fn show(&self) -> String {
-        format!("exit {}\nstdout:\n{}stderr:\n{}", self.status, self.stdout, self.stderr)
-    }
-}
-
-// The deck with its parameter and the given cell
-fn run(case: &str, cell: &str) -> Run {
-    let deck = std::fs::read_to_string(root().join("benches/offset.sp")).expect("benches/offset.sp");
-    let (title, rest) = deck.split_once('\n').expect("title line");
-    let dir = scratch(case);
-    let path = dir.join("run.sp");
-    std::fs::write(&path, format!("{title}\n.param vdd={VDD}\n{cell}{rest}")).unwrap();
-    let output = Command::new("ngspice").arg("-b").arg(&path).current_dir(&dir).output().expect("ngspice runs");
-    Run {
-        status: output.status,
-        stdout: String::from_utf8_lossy(&output.stdout).to_string(),
-        stderr: String::from_utf8_lossy(&output.stderr).to_string(),
-    }
+fn run(case: &str, cell: &str) -> DeckRun {
+    run_deck("offset.sp", case, cell, VDD)
 }
 
 // Prior low, prior high and history figures of a run that must succeed
@@ -219,7 +186,7 @@ fn narrow_bracket_ends_the_bisection_early() {
     for (name, prior) in [("prior_low_mv", 0), ("prior_high_mv", 1)] {
         let value = run.figure(name).unwrap_or_else(|| panic!("no {name}\n{}", run.show()));
         assert!(near(value, 25.0, 0.5), "{name} {value}\n{}", run.show());
-        let steps = run.steps(prior);
+        let steps = steps(&run, prior);
         assert!(steps > 2 && steps < FULL_STEPS, "prior {prior}: {steps} steps\n{}", run.show());
     }
 }
@@ -228,7 +195,7 @@ fn narrow_bracket_ends_the_bisection_early() {
 // Missing and garbled cells
 // ============================================================================
 
-fn assert_void(run: &Run) {
+fn assert_void(run: &DeckRun) {
     assert!(!run.status.success() || run.figure("prior_low_mv").is_none(), "figures from a broken cell\n{}", run.show());
 }
 

@@ -187,6 +187,46 @@ pub fn files_under(path: &Path) -> Vec<PathBuf> {
 }
 
 // ============================================================================
+// Bench decks on stand-in cells
+// ============================================================================
+
+pub struct DeckRun {
+    pub status: std::process::ExitStatus,
+    pub stdout: String,
+    pub stderr: String,
+}
+
+impl DeckRun {
+    // A figure printed as `name = value`
+    pub fn figure(&self, name: &str) -> Option<f64> {
+        let prefix = format!("{name} = ");
+        self.stdout
+            .lines()
+            .find_map(|l| l.trim().strip_prefix(prefix.as_str()))
+            .map(|v| v.trim().parse::<f64>().unwrap_or_else(|_| panic!("{name} = {v} is no number")))
+    }
+
+    pub fn show(&self) -> String {
+        format!("exit {}\nstdout:\n{}stderr:\n{}", self.status, self.stdout, self.stderr)
+    }
+}
+
+// A deck of benches/ with its supply and the given cell after the title line
+pub fn run_deck(deck: &str, case: &str, cell: &str, vdd: f64) -> DeckRun {
+    let text = std::fs::read_to_string(root().join("benches").join(deck)).unwrap_or_else(|e| panic!("benches/{deck}: {e}"));
+    let (title, rest) = text.split_once('\n').expect("title line");
+    let dir = scratch(case);
+    let path = dir.join("run.sp");
+    std::fs::write(&path, format!("{title}\n.param vdd={vdd}\n{cell}{rest}")).unwrap();
+    let output = std::process::Command::new("ngspice").arg("-b").arg(&path).current_dir(&dir).output().expect("ngspice runs");
+    DeckRun {
+        status: output.status,
+        stdout: String::from_utf8_lossy(&output.stdout).to_string(),
+        stderr: String::from_utf8_lossy(&output.stderr).to_string(),
+    }
+}
+
+// ============================================================================
 // Edited copies of a GDS view
 // ============================================================================
 

@@ -23,6 +23,8 @@ Two commands do all the work on a fresh machine.
 
 `thicket build cells/NAME.toml --out build` builds single cells. A description that cannot be built is refused with its file, key and reason, and nothing is written. Each build writes `build/cells.manifest`, which lists every cell of the build with its block, and `thicket merge --out build` writes one library for each block listed there, so a single-cell build followed by a merge gives a block of that cell alone until the next `make`. A cell belongs to the block named by `block` under `[cell]`. Without that key, test cells go to `primitives` and any other cell to a block of its own name. The merge refuses a block file of 50 KB or more and then writes nothing.
 
+A finger may be as narrow as the kit's narrowest active (0.15 um). A finger narrower than a contact with its enclosure (0.30 um) gets contact columns of that width beside it, stepped down to the finger the poly-to-active space before the gate, with the contact 0.14 um from the gate instead of 0.11 um, as the kit's MOS cell draws it. The test cell `mos_n_narrow` holds fingers of 0.15 um beside a 0.6 um finger.
+
 Cuts (Cont, Via1 and Via2) are written as references to the contact cells `_thicket_cont`, `_thicket_via1` and `_thicket_via2`, which are alike in every library, so a merged block holds each once. A mirrored cell writes its left half once, as `_thicket_half_CELL`, and places it twice, the second time mirrored about the axis. Gate poly, shapes under a pin or a label and shapes without a mirror image stay in the top cell. These names begin with an underscore, which no cell name may.
 
 ## 2. Sign-off
@@ -36,37 +38,45 @@ Besides the rows of the specification, the configuration holds the project's own
 | `hold` | `benches/hold.sp` reads a result, drives the opposite bitline to 0 V with SAEN low, as a write would, and counts the outputs that leave their rail | 0 |
 | `cap_balance_net` | `checks/cap_balance.py` reads the capacitors of the extracted amplifier and takes, over every other net, the largest difference between the capacitance from SA0 to that net and from SAB0 to its partner | 0.01 fF |
 | `cap_balance_total` | the same command, difference of the total capacitance of SA0 and SAB0 | 0.01 fF |
+| `systematic_offset_low` | `benches/offset.sp` without mismatch, offset after a low result, at each corner | within +-5 mV |
+| `systematic_offset_high` | the same, after a high result | within +-5 mV |
+| `history` | the same, half the difference of the two, printed only (stretch) | within +-2 mV |
 
-The partners come from the `[mirror]` table of the description, and the command refuses any extracted net that has no declared partner. Magic extracts one netlist for every corner, so `signoff` runs the command once (`no_corners`). The planted faults are `sa0_sab0_short` (LVS), `poly_spacing_cut` (DRC), `latch_set_ungated` (`hold`) and `cap_stub_sab0` (`cap_balance_net`).
+The offset bench also serves the locked rows `offset_prior_low` and `offset_prior_high`, with 30 samples of mismatch at each corner. Each transient sets the prior result by a full-swing sense, lets SA0 and SAB0 precharge back through R1 and R2 for 1.95 ns, requires OUT and OUTB at their rails, and then senses BL - BLB = dv. The step is decided by the sign of SA0 - SAB0 1.8 ns after SAEN crosses 50 %, and dv is bisected from +-150 mV in 12 steps after each prior state. The edge rules of the deck's header decide what a run prints when an end does not resolve or decides the wrong way. One sample, both bisections of 27 or 28 transients, took 5.7 to 6.9 s on one thread at tt, against a target of 10 s (samples 1 and 2 and the run without mismatch, design review table, Section 5.3). `tests/offset_bench.rs` runs the deck on a stand-in comparator made of ideal sources, with set offsets inside and just past the +-150 mV ends, an offset that moves with the held state, a regeneration too slow to resolve, a latch that stays off its rails and broken or missing cells. The bisected figure was compared once with a linear sweep of dv in 1 mV steps, `benches/offset_sweep.sp`, which `signoff sim signoff/crosscheck.toml offset_sweep` runs outside CI (design review table, Section 5).
 
-The sense amplifier is drawn mirror-symmetric about a vertical axis. Its description declares the axis (vertical) and the net pairs that the mirror exchanges, each row lists the slots of each half from the axis outward, and the right half is built from its own devices with their nets exchanged. Partner nets cross the axis in one channel between the two sections, where each pair's second track is the first turned about the channel centre with Metal1 and Metal2 exchanged. Tests hold the netlist of every description to its exchange, and the emitted GDS to its mirror image outside the channel and to its turn inside it.
+The partners come from the `[mirror]` table of the description, and the command refuses any extracted net that has no declared partner. Magic extracts one netlist for every corner, so `signoff` runs the command once (`no_corners`). The planted faults are `n2_half_width` (`offset_prior_low`), `sa0_sab0_short` (LVS), `poly_spacing_cut` (DRC), `latch_set_ungated` (`hold`) and `cap_stub_sab0` (`cap_balance_net`).
+
+The sense amplifier is drawn mirror-symmetric about a vertical axis. Its description declares the axis (vertical) and the net pairs that the mirror exchanges, each row lists the slots of each half from the axis outward, and the right half is built from its own devices with their nets exchanged. The two halves share the heights of each row and the contacts on the axis, so a description whose halves differ, such as the copy of the fault `n2_half_width`, still builds, passes DRC and LVS and reaches the offset rows. Partner nets cross the axis in one channel between the two sections, where each pair's second track is the first turned about the channel centre with Metal1 and Metal2 exchanged. Tests hold the netlist of every description to its exchange, and the emitted GDS to its mirror image outside the channel and to its turn inside it.
 
 The Rust tests hold the views of every cell to four invariants, read back from the emitted files as another tool would read them. Devices are compared one by one between the SPICE view and the gates of the GDS view, matched groups are measured in the GDS (pattern, end dummies, drain area, drain perimeter and neighbouring gates), and every gate must have a tie on its bulk net and, in an analog cell, lie inside a closed and contacted ring on that net. Each gate poly carries its device's name as GDS property 1, which DRC and LVS ignore. The test `swapped_widths_fault_is_caught` applies `tests/faults/spice_widths_swapped.patch` to a copy of the crate, builds it in `target/fault-copies` and requires the device comparison to fail.
 
-A test whose case is known to fail runs as a listed miss: it prints its result, does not fail the run, and has its row in `signoff/pending` until it passes. The one listed miss at present is `n2_at_half_width_still_builds`.
+A test whose case is known to fail runs as a listed miss: it prints its result, does not fail the run, and has its row in `signoff/pending` until it passes. There is no listed miss at present.
 
 `.ci/run` installs what it uses, runs `make check` and exits non-zero when the tests or `signoff` fail.
 
 ## 3. CI time
 
-The times below are from `.ci/run` on a clean clone of commit 6b20267 with an empty HOME, held to two cores with `taskset -c 0,1`, on 2026-12-25. The sign-off checks run side by side, so their times add up to more than their share of the run.
+The times below are from `.ci/run` on a clean clone of commit `d3f9bad` with an empty HOME, held to two cores with `taskset -c 0,1`, on 2026-12-25. The sign-off checks run side by side, so their times add up to more than their share of the run. The offset times are read from the first and last run files of each bench and fault under `build/signoff/thicket/`.
 
 | Step | Seconds |
 |---|---|
-| cargo build, release, with the registry fetch | 47 |
-| cargo test, compile | 21 |
-| cargo test, `swapped_widths_fault_is_caught` (builds a patched copy of the crate) | 50 |
-| cargo test, `contact_cells_extract_like_flat_contacts` and the other tests of `tests/views.rs` | 5 |
-| cargo test, the other 124 tests | 2 |
-| signoff drc (10 cells) | 13 |
+| cargo build, release | 58 |
+| cargo test, compile | 26 |
+| cargo test, `swapped_widths_fault_is_caught` (builds a patched copy of the crate) | 53 |
+| cargo test, the 14 tests of `tests/views.rs` | 7 |
+| cargo test, the 11 tests of `tests/offset_bench.rs` (15 ngspice runs on stand-ins) | 1 |
+| cargo test, the other 126 tests | 3 |
+| signoff drc (11 cells) | 16 |
 | signoff lvs | 5 |
 | signoff pex | 6 |
 | signoff lef | 0 |
-| signoff spec (`hold` at three corners, the balance command once) | 23 |
-| signoff faults (4 faults, each rebuilt with `make`) | 55 |
-| whole `.ci/run` | 205 |
+| signoff spec | 360 |
+| of which the offset bench (30 samples and one run without mismatch at each of three corners) | 339 |
+| signoff faults (5 faults, each rebuilt with `make`) | 580 |
+| of which `n2_half_width` (the copy's `offset_prior_low`, 90 samples) | 578 |
+| whole `.ci/run` | 1088 |
 
-The fault copies keep `target/`, so only the thicket crate is compiled again. Run `make check` with the same `CARGO_HOME` as the build, because another one makes every fault copy compile all dependencies again, which took the faults from 27 s to 128 s.
+The offset bench and the fault that it guards take 917 s, 84 % of the run. The fault copies keep `target/`, so only the thicket crate is compiled again. Run `make check` with the same `CARGO_HOME` as the build, because another one makes every fault copy compile all dependencies again, which took the faults from 27 s to 128 s before the offset fault was added.
 
 ## 4. Layout
 
