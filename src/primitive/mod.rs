@@ -276,10 +276,6 @@ impl Island {
         nets
     }
 
-    pub fn finger_width(&self) -> i64 {
-        self.units.iter().map(|u| u.finger_width).max().unwrap()
-    }
-
     pub fn mos(&self) -> MosType {
         self.units[0].mos
     }
