@@ -55,6 +55,13 @@ VTEND TEND 0 {tend}
 * stays pending and would halt the next transient at its start.
 BRES RES 0 V = (time > 4.15e-9) * (time < tend - 30e-12) * abs(v(x1.sa0) - v(x1.sab0))
 
+* A name in BRES makes a node of it even when the cell has none, and such a
+* node floats and stops the operating point before any check can run. The
+* 1 TOhm paths hold a missing SA0 or SAB0 at 0 V, where the precharge check
+* below finds it. They draw about 1 pA from the real nodes.
+RSA0  x1.sa0  0 1T
+RSAB0 x1.sab0 0 1T
+
 .option klu
 
 .control
@@ -94,9 +101,10 @@ foreach pr 0 1
     meas tran vsup find v(VDD) at=4.05n
     meas tran held find v(OUT) at=4.05n
     meas tran heldb find v(OUTB) at=4.05n
+    meas tran pre find v(x1.sa0) at=4.05n
+    meas tran preb find v(x1.sab0) at=4.05n
     * a let that fails leaves its vector as set here, which stops the run
     let atrail = 0
-    let diff = 1e30
     let tlast = 0
     let last = length(time) - 1
     let tlast = time[last]
@@ -105,8 +113,9 @@ foreach pr 0 1
       echo "error: the transient stopped before the measured sense began"
       quit 1
     end
-    if abs(diff) gt 1e20
-      echo "error: SA0 or SAB0 of the amplifier cannot be read"
+    * SA0 and SAB0 follow the bitlines, within 150 mV of VDD, before the sense
+    if (pre lt vsup / 2) or (preb lt vsup / 2)
+      echo "error: SA0 or SAB0 of the amplifier cannot be read, or is not precharged before the measured sense"
       quit 1
     end
     * the prior state must sit at a rail before the measured sense

@@ -57,7 +57,7 @@ The findings of the design review are listed below in its order.
      - A fault row with no fault under it fails the run, and a dropped row could not be listed again.
      - low
      - ``signoff/pending`` holds a subset of the locked rows. The row of a fault is restored from the locked list in the commit that adds the fault while it is not caught.
-     - The fault entries ``n2_half_width`` (spec:offset_prior_low), ``sa0_sab0_short`` (lvs), ``poly_spacing_cut`` (drc), ``latch_set_ungated`` (spec:hold) and ``cap_stub_sab0`` (spec:cap_balance_net) must fail as stated, and none is listed as a miss. The fault not built is pending ``plan:fault:guard_ring_removed``.
+     - The fault entries ``n2_half_width`` (spec:offset_prior_low), ``sa0_sab0_short`` (lvs), ``poly_spacing_cut`` (drc), ``latch_set_ungated`` (spec:hold), ``cap_stub_sab0`` (spec:cap_balance_net) and ``metal1_pad_sa0`` (spec:cap_balance_total) must fail as stated, and none is listed as a miss. The fault not built is pending ``plan:fault:guard_ring_removed``.
    * - DR9, delay at ss_hot and energy at 1.32 V collide
      - The cheap delay fixes of the trial sizing left under 10 % of the energy limit for parasitics.
      - medium
@@ -117,7 +117,7 @@ The second review of the plan raised three cases by reading it, and the extracte
      - In the NAND2 latch the falling output follows the rising one by a loaded NAND2 delay. A delay timed to the first output understates the sense time by a wide margin.
      - high
      - ``delay_ps`` runs from SAEN at 50 % to the later of the OUT and OUTB crossings at 50 %, for each data value. The sizing and the Liberty entry use the same definition.
-     - The delay bench is not built, pending ``thicket:spec:delay*``.
+     - ``benches/delay.sp`` times the later output of each read, and ``later_output_is_taken_in_either_order`` and ``slower_read_is_taken_either_way`` in ``tests/delay_bench.rs`` hold the choice. The row ``delay`` is judged in the run and is missed, pending ``thicket:spec:delay*`` (Section 6.4).
    * - 2.2, a write overwrites the held result
      - With SAEN low, R1 and R2 tie SA0 and SAB0 to the bitlines, so a write that drives one bitline low sets the latch.
      - high
@@ -196,8 +196,8 @@ The review of the first landing was recorded as issue 9, and each of its items w
    * - 9, unbalancing edits from the draw
      - A Metal3 stub on SAB0, a Metal1 pad on SA0 and a grown diffusion on the latch node X each passed the run while adding capacitance to one side only.
      - medium
-     - The rows ``cap_balance_net`` and ``cap_balance_total`` compare SA0 with SAB0 after extraction, within 0.01 fF. They compare SA0 with SAB0 only, so the diffusion on X stays open until a check compares X with XB.
-     - The Metal3 stub is planted as the fault ``cap_stub_sab0`` on the mirrored amplifier and is caught (Section 4). The Metal1 pad of the draw has not been planted on the mirrored amplifier, pending ``review:mutation_metal1_pad_sa0``. The diffusion on X is pending ``review:mutation_diffusion_x``.
+     - The rows ``cap_balance_net`` and ``cap_balance_total`` compare SA0 with SAB0 after extraction, within 0.01 fF. They compare SA0 with SAB0 only. The diffusion on X is left to the mirror test, because its junction is extracted into device parameters and not as capacitance.
+     - The Metal3 stub is planted as the fault ``cap_stub_sab0`` on the mirrored amplifier and is caught (Section 4). The Metal1 pad is planted as the fault ``metal1_pad_sa0`` and fails both balance rows. The diffusion on X passes every row and is caught by the mirror test (Section 6.1).
 
 4. Mirror-symmetric amplifier
 =============================
@@ -437,3 +437,220 @@ The first draft of the bench dropped the bitline 50 ps before SAEN rose. In the 
 ---------------------------
 
 The patch halves N2's width in ``cells/sense_amp.toml`` (2.0 to 1.0 um over four fingers, so 0.25 um fingers). The copy of commit ``d3f9bad`` with the patch applied builds and passes ``signoff run signoff/thicket.toml --only drc,lvs`` (118.19 um^2, the right half wider by its narrow fingers), and in the run of Section 5.1 it failed ``offset_prior_low`` at 100.49 mV (mean + 3 sigma at ss_hot). The 30 samples gave means of 80.96 mV at tt, 83.36 mV at ss_hot and 81.70 mV at ff_cold, the smallest sample reading 68.81 mV.
+
+6. Third review
+===============
+
+The third review read the plan's facts on the extracted amplifier, the bitcell's form and the array's placement, and raised DR17 to DR21 of Design review of the thicket architecture. The review of the offset bench's landing added three repairs, recorded as issue 19. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 7 27 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR17, the array's GDS cannot hold the amplifier's size allowance
+     - The array holds the amplifier once beside the bitcell, the strap rows, the column cells and the routing under one 50 KB limit, so an amplifier near its own 25 KB allowance breaks the array's limit first.
+     - medium
+     - The amplifier's GDS stays under 25 KB at every sizing, and a Rust test holds the array's GDS under 50 KB from its first build.
+     - ``amplifier_gds_is_under_25_kb`` and ``every_view_is_under_50_kb`` in ``tests/sizes.rs`` hold every sizing that is built. The array and its test are not built, pending ``plan:cell:array8x4``.
+   * - DR18, an array of tiles puts a strap row after every bitcell
+     - Thirty-two copies of ``bitcell_tile`` share no contact between rows. Placing the bare bitcell instead fails the tie invariant, because the bitcell has no tie by design.
+     - medium
+     - The array places the bare bitcell, mirrored into a two-by-two unit under one array reference, with strap rows above, below and after every fourth row. The bitcell is declared a leaf cell, whose ties are held in the tile and the array.
+     - Not built. The bitcell and its tile are issue 21, pending ``plan:primitive:bitcell``, ``plan:primitive:strap_row`` and ``plan:cell:bitcell_tile``. The array is pending ``plan:cell:array8x4``.
+   * - DR19, the write bench starts from an unset cell
+     - The tile is symmetric, so a sweep of BL may start from either state or the metastable point and print a trip point near VDD or none at all.
+     - medium
+     - The write bench sets Q high by a transient write or a node set, and the run is void unless Q sits at its rail before the sweep.
+     - Not built. The write bench is issue 21, pending ``plan:stretch:write_margin``.
+   * - DR20, the bitcell is drawn on a primitive that the PCell comparison will change
+     - The mos primitive's source and drain Metal1, gate pad reach and narrow finger placement differ from the kit's PCell, so a bitcell compacted around them must be redrawn when the comparison lands.
+     - low
+     - The bitcell follows the PCell comparison, and its finger widths join the comparison's list of sizes.
+     - The comparison is issue 4, pending ``plan:check:pcell_peer``. The bitcell is issue 21, which is to be taken after it.
+   * - DR21, survivors of a layout draw that a project test would catch stay listed
+     - A draw of 33 layout edits (seed 9090) on the flattened amplifier of commit ``36422ef`` left two edits that passed DRC, LVS, extraction, the balance command and the offset bench without mismatch (Figures measured at the reviews, Section 3). The draw did not run the project's tests.
+     - low
+     - Each survivor is written as an edited-GDS case of the mirror test. A survivor that the project's tests also miss stays listed.
+     - ``crossing_track_without_its_metal1_copy_fails`` and ``track_grown_across_the_axis_fails`` in ``tests/symmetry.rs`` (Section 6.2).
+   * - 19.2, the layout data calls the floorplan
+     - ``src/layout.rs`` called ``crate::floorplan::build``, while the floorplan and the mos, tap and guard ring primitives import ``layout.rs``, a circle of nine files.
+     - low
+     - ``thicket::build`` calls ``floorplan::build`` itself, and ``layout.rs`` imports only the geometry, the technology and the description's kinds.
+     - ``every_module_imports_only_modules_below_it`` in ``tests/layering.rs`` reads every source file and fails on a ``crate::`` import of a module above the importer, in the order geometry, technology, description, layout, primitives, floorplan, emitters. Planted imports in the same file must fail.
+   * - 19.3, the offset deck's own message is not reached for a cell without SA0
+     - The stop source names ``v(x1.sa0)``, which makes a floating node when the cell has none. The operating point then fails and the deck stops with "the transient stopped before the measured sense began".
+     - low
+     - A 1 TOhm path from each of ``x1.sa0`` and ``x1.sab0`` to ground holds a missing node at 0 V, and the deck requires both above VDD/2 before the measured sense, or stops with "SA0 or SAB0 of the amplifier cannot be read, or is not precharged before the measured sense".
+     - ``cell_without_sa0_or_sab0_is_refused`` in ``tests/offset_bench.rs``, on stand-ins that lack each node in turn. The figures without mismatch of the extracted amplifier were unchanged at all three corners (Section 6.3).
+
+6.1 Seed 4242 cases planted again
+---------------------------------
+
+The two edits of the seed 4242 draw that the balance rows could not see were planted again on the amplifier of commit ``36422ef``, each as a patch of ``src/floorplan/mirror.rs`` under ``tests/faults/``. ``metal1_pad_sa0.patch`` runs the leftmost SA0 Metal1, the gate pad of PL1, on by 65 nm upward, which adds (1.185, 12.600; 1.485, 12.665) um of Metal1 to SA0. Its height was chosen by extraction, 60, 65 and 70 nm adding 0.0165, 0.0179 and 0.0193 fF to SA0. ``diffusion_x.patch`` grows the active of the X drain between NL4 and NL3 by 0.24 x 0.50 um downward, (4.275, 4.835; 4.515, 5.335) um, clear of both gates. Neither has a counterpart on the other side of the axis.
+
+Each case and an unpatched copy were built in their own folders from commit ``36422ef`` (``rsync`` of the project, ``patch -p1 < tests/faults/NAME.patch``, ``make``) and run with the commands below, the delay with the deck of Section 6.4 added to the copy.
+
+.. code-block:: sh
+
+   signoff run signoff/thicket.toml --only drc,lvs,pex
+   signoff sim signoff/thicket.toml cap_balance
+   signoff sim signoff/thicket.toml offset --corner tt        # and ss_hot, ff_cold
+   signoff sim signoff/thicket.toml delay --corner tt
+   signoff extract signoff/thicket.toml sense_amp            # net totals, summed as in Section 4.2
+   cargo test --release --test symmetry every_mirrored_layout_matches_its_mirror_image
+
+The figures are listed below. The offsets are without mismatch, after a low and after a high result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - As built
+     - Metal1 pad on SA0
+     - Diffusion on X
+   * - DRC and LVS of ``sense_amp``
+     - clean, 31 devices and 7 ports match
+     - clean, the same
+     - clean, the same
+   * - ``cap_balance_net`` (fF)
+     - 0.000068
+     - 0.012512, missed
+     - 0.00045
+   * - ``cap_balance_total`` (fF)
+     - 0.000004
+     - 0.0179, missed
+     - 0.0005
+   * - Total of SA0 and of SAB0 (fF)
+     - 17.373268 and 17.373272
+     - 17.391172 and 17.373272
+     - 17.372722 and 17.372222
+   * - Total of X and of XB (fF)
+     - 0.875651 and 0.875650
+     - 0.875651 and 0.875650
+     - 0.876240 and 0.875650
+   * - Offset at tt (mV)
+     - 0.18 and 0.18
+     - 0.26 and 0.26
+     - 0.18 and 0.18
+   * - Offset at ss_hot (mV)
+     - 0.29 and 0.29
+     - 0.29 and 0.29
+     - -0.29 and 0.29
+   * - Offset at ff_cold (mV)
+     - 0.77 and -0.04
+     - 0.84 and 0.04
+     - 0.77 and -0.04
+   * - Delay at tt, read 1, OUT and OUTB (ps)
+     - 375.92 and 693.35
+     - 375.99 and 693.45
+     - 376.77 and 694.22
+   * - Delay at tt, read 0, OUT and OUTB (ps)
+     - 693.61 and 375.93
+     - 693.59 and 375.91
+     - 693.53 and 375.93
+   * - Mirror test
+     - passes
+     - fails, Metal1 at (1.185, 12.600; 1.485, 12.665) um has no mirror image
+     - fails, Activ at (4.275, 4.835; 4.515, 5.335) um has no mirror image
+
+The pad fails both balance rows and is now the planted fault ``metal1_pad_sa0``, which must fail ``cap_balance_total`` in every run. Most of its added capacitance couples to SAENB (0.0126 fF) and VDD (0.0048 fF). The offset moved by one step of the bisection's bracket (0.073 mV) at tt and ff_cold.
+
+The diffusion on X passes every row. Its extra junction appears in the device parameters of the extracted netlist and not as capacitors (NL4's drain area grows from 0.095 to 0.155 um^2 and its perimeter from 0.88 to 1.38 um, with NL3's source alike), so a balance check of X against XB on capacitor sums would also pass it. It moved the later output at tt by 0.6 ps. The sign of the ss_hot figure after a low result is not a shift, because the step at dv = 0 does not resolve within the window in either copy and the bisection then ends at +-0.29 mV. The mirror test catches the diffusion, and ``diffusion_grown_on_x_fails`` and ``metal1_pad_on_sa0_fails`` in ``tests/symmetry.rs`` plant the shape of each patch on the emitted GDS on every ``cargo test``, so both review rows have left ``signoff/pending``. ``diffusion_x.patch`` is kept for this record and is not a fault entry, because no row fails on it.
+
+6.2 Survivors of the seed 9090 draw
+-----------------------------------
+
+The reviewers' draw of 33 edits was caught 31 times by the run and its checks, without the project's tests. Both survivors were written as edits of the emitted amplifier GDS, flattened by the test reader, and run through the mirror test. Each test finds its shape by kind and nearest place, and on the views of commit ``36422ef`` it finds the shape of the draw. With the project's tests counted, the draw scores 32 of 33. The outcomes are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Edit
+     - Test
+     - Outcome
+   * - Metal1 copy of the channel's lower VSS bound line removed, (3.120, 7.775; 5.345, 7.985) um
+     - ``crossing_track_without_its_metal1_copy_fails``
+     - Caught. The mirror test reports the Metal1 as missing at the mirror image of the left half of the line, and inside the crossing unit as missing at the turned place of the Metal2 of the upper bound line.
+   * - Metal2 track (0.105, 12.760; 3.120, 12.960) um grown 0.245 um across the axis
+     - ``track_grown_across_the_axis_fails``
+     - Missed, and run as a listed miss. The grown part lies on the Metal2 of the same track's right half, (3.120, 12.760; 6.135, 12.960) um, so no drawn layer changes in area and the mask is the one as built. The mirror test compares drawn areas and passes it. Pending ``review:seed9090_grown_metal2``.
+
+6.3 Offset deck with the 1 TOhm paths
+-------------------------------------
+
+The deck of this commit and the deck of commit ``36422ef`` were run side by side without mismatch on the extracted amplifier of commit ``36422ef``, with ``signoff sim`` at each corner in a copy of the project in which the older deck was added as a second bench of ``signoff/crosscheck.toml``. Both gave the same figures after a low and a high result, 0.18 and 0.18 mV at tt, 0.29 and 0.29 mV at ss_hot, and 0.77 and -0.04 mV at ff_cold. The same runs of the new deck gave 3-sigma bounds of -19.57 and -19.64 mV at tt, -19.50 and -19.29 mV at ss_hot and -19.23 and -20.23 mV at ff_cold with 30 samples, as in Section 5.1.
+
+6.4 Delay bench
+---------------
+
+``benches/delay.sp`` reads data 1 after a full-swing sense of data 0 and data 0 after one of data 1, each at 100 mV of differential with 10 fF on each output, in one transient of 13.15 ns at a 5 ps step. OUT and OUTB must sit within VDD/10 of their rails 50 ps before each measured SAEN edge, SAEN is held 2.5 ns in each read, and each delay runs from SAEN at 50 % to the output's 50 % crossing in its own direction. The figures of the extracted amplifier of commit ``36422ef`` came from ``signoff sim signoff/thicket.toml delay --corner C`` in a copy of the project and are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ps)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``read1_out_ps`` (OUT rises)
+     - 375.92
+     - 612.16
+     - 241.91
+   * - ``read1_outb_ps`` (OUTB falls)
+     - 693.35
+     - 1132.82
+     - 450.05
+   * - ``read0_out_ps`` (OUT falls)
+     - 693.61
+     - 1133.47
+     - 450.14
+   * - ``read0_outb_ps`` (OUTB rises)
+     - 375.93
+     - 612.58
+     - 241.75
+   * - ``delay_ps``
+     - 693.61
+     - 1133.47
+     - 450.14
+
+The row misses its 300 ps at every corner, and the sizing is to bring it down. One deck run at tt took 2.6 to 2.8 s on one thread.
+
+The figures at tt were compared once with a second reading of the same stimulus. The ``run.sp`` that ``signoff sim`` wrote for tt was copied with its control block replaced by ``tran 5p 13.15n`` and ``wrdata wave_tt.txt v(SAEN) v(OUT) v(OUTB)``, run with ``ngspice -b`` beside the kit's ``.spiceinit``, and the 50 % crossings were read from the waveform file by linear interpolation with the script below (``python3 crossings.py wave_tt.txt 1.2``).
+
+.. code-block:: python
+
+   import sys
+
+   rows = [list(map(float, line.split())) for line in open(sys.argv[1]) if line.strip()]
+   time = [r[0] for r in rows]
+   wave = {"SAEN": [r[1] for r in rows], "OUT": [r[3] for r in rows], "OUTB": [r[5] for r in rows]}
+   half = float(sys.argv[2]) / 2
+
+   def crossings(name, start, stop):
+       v = wave[name]
+       found = []
+       for i in range(1, len(time)):
+           if time[i] <= start or time[i - 1] >= stop:
+               continue
+           a, b = v[i - 1] - half, v[i] - half
+           if (a < 0 <= b) or (a >= 0 > b):
+               t = time[i - 1] + (time[i] - time[i - 1]) * a / (a - b)
+               if start <= t <= stop:
+                   found.append((t, "rise" if b > a else "fall"))
+       return found
+
+   for read, start, stop in [(1, 4.05e-9, 6.6e-9), (0, 10.6e-9, 13.15e-9)]:
+       enable = [t for t, d in crossings("SAEN", start, stop) if d == "rise"][0]
+       for name in ("OUT", "OUTB"):
+           edges = crossings(name, start, stop)
+           text = ", ".join(f"{d} at {(t - enable) * 1e12:.3f} ps" for t, d in edges)
+           print(f"read {read} {name:4}: {text}")
+
+The waveform gave 375.917 ps (read 1, OUT rising), 693.353 ps (read 1, OUTB falling), 693.608 ps (read 0, OUT falling) and 375.926 ps (read 0, OUTB rising), each edge crossing once and in its expected direction, within 0.004 ps of the deck. The same copy at a 1 ps step moved every figure by 0.09 ps or less. The figures agree with those measured at the third review (Figures measured at the reviews, Section 1), 694, 1136 and 451 ps to the later output.

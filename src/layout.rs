@@ -4,10 +4,9 @@
 
 use std::collections::{BTreeMap, BTreeSet};
 
-use crate::Error;
-use crate::desc::{Description, Diffusion, Direction, GuardKind, MosType};
+use crate::desc::{Diffusion, Direction, GuardKind, MosType};
 use crate::geom::{Rect, bounding_box};
-use crate::tech::{Layer, Tech};
+use crate::tech::Layer;
 
 // ============================================================================
 // Layout data
@@ -91,10 +90,6 @@ pub struct Layout {
     // x of the vertical mirror axis, for a mirrored cell
     pub axis: Option<i64>,
     pub crossings: Vec<Crossing>,
-}
-
-pub fn build(desc: &Description, tech: &Tech) -> Result<Layout, Error> {
-    crate::floorplan::build(desc, tech)
 }
 
 impl Layout {

@@ -85,7 +85,7 @@ fn kit_root(description: &desc::Description) -> Result<PathBuf, Error> {
 pub fn build(path: &Path) -> Result<Built, Error> {
     let description = desc::Description::read(path)?;
     let tech = tech::Tech::load(&kit_root(&description)?, &description.cell.kit)?;
-    let layout = layout::build(&description, &tech)?;
+    let layout = floorplan::build(&description, &tech)?;
     let views = Views {
         name: layout.name.clone(),
         spice: emit::spice(&layout, &description),

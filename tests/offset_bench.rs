@@ -35,6 +35,7 @@ enum Fault {
     None,
     OutAtHalf,
     NoSa0,
+    NoSab0,
     Swapped,
 }
 
@@ -46,6 +47,7 @@ enum Fault {
 fn stand_in(offset_mv: f64, change_mv: f64, regeneration_ps: f64, fault: Fault) -> String {
     let (a, b) = match fault {
         Fault::NoSa0 => ("sp", "sab0"),
+        Fault::NoSab0 => ("sa0", "sbp"),
         Fault::Swapped => ("sab0", "sa0"),
         _ => ("sa0", "sab0"),
     };
@@ -206,9 +208,14 @@ fn missing_cell_is_refused() {
     assert!(run.stderr.contains("unknown subckt"), "{}", run.show());
 }
 
+// The stop source names both nodes, so a missing one must still reach the deck's own message
 #[test]
-fn cell_without_sa0_is_refused() {
-    assert_void(&run("offset_no_sa0", &stand_in(0.0, 0.0, FAST, Fault::NoSa0)));
+fn cell_without_sa0_or_sab0_is_refused() {
+    for (case, fault) in [("offset_no_sa0", Fault::NoSa0), ("offset_no_sab0", Fault::NoSab0)] {
+        let run = run(case, &stand_in(0.0, 0.0, FAST, fault));
+        assert_void(&run);
+        assert!(run.stdout.contains("error: SA0 or SAB0 of the amplifier cannot be read"), "{case}\n{}", run.show());
+    }
 }
 
 #[test]

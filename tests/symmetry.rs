@@ -520,3 +520,107 @@ fn amplifier_with_a_shape_added_in_a_crossing_fails() {
     let name = format!("crossing {}/{}: Metal1 at {square} has no Metal2", crossing.nets[0], crossing.nets[1]);
     assert!(error.contains(&name), "{error}");
 }
+
+// ============================================================================
+// Survivors of the seed 9090 draw
+// ============================================================================
+
+// Both edits were drawn on the flattened amplifier of commit 36422ef. Each
+// shape is looked up by its kind and nearest place, so that the cases follow
+// the layout when the sizing moves it.
+
+// The first Metal1 rectangle that starts on the axis and has a Metal2 copy.
+// At commit 36422ef this is the Metal1 copy of the channel's lower VSS bound
+// line, (3.120, 7.775; 5.345, 7.985) um, the track that the draw removed.
+fn crossing_track(drawn: &extract::Drawn, axis: i64) -> Rect {
+    let metal2 = drawn.rects(Layer::Metal2);
+    let mut tracks: Vec<Rect> = drawn.rects(Layer::Metal1).iter().filter(|r| r.x0 == axis && metal2.contains(r)).copied().collect();
+    tracks.sort_by_key(|r| (r.y0, r.x1));
+    *tracks.first().expect("sense_amp: no Metal1 track with a Metal2 copy starts on the axis")
+}
+
+// A Metal2 track that ends on the axis from the left while Metal2 of the
+// same height goes on past the growth, nearest to the draw's track at
+// (0.105, 12.760; 3.120, 12.960) um
+fn track_ending_on_the_axis(drawn: &extract::Drawn, axis: i64) -> Rect {
+    let metal2 = drawn.rects(Layer::Metal2);
+    let goes_on = |r: &Rect| metal2.iter().any(|o| o.x0 == axis && o.y0 == r.y0 && o.y1 == r.y1 && o.x1 > axis + GROWTH);
+    let mut tracks: Vec<Rect> = metal2.iter().filter(|r| r.x1 == axis && goes_on(r)).copied().collect();
+    tracks.sort_by_key(|r| (r.y0 - 12760).abs());
+    *tracks.first().expect("sense_amp: no Metal2 track ends on the axis with Metal2 going on across it")
+}
+
+// How far the draw grew the track past the axis, in nm
+const GROWTH: i64 = 245;
+
+#[test]
+fn crossing_track_without_its_metal1_copy_fails() {
+    let (built, axis) = mirrored_amplifier();
+    let drawn = extract::Drawn::read(&built.views.gds, &built.tech).unwrap();
+    let track = crossing_track(&drawn, axis);
+    let metal1 = drawing(&built.tech, Layer::Metal1);
+
+    let gds = edit_gds(&built.views.gds, |elements| {
+        let before = elements.len();
+        elements.retain(|e| boundary_of(e) != Some((metal1, track)));
+        assert_eq!(before - elements.len(), 1, "Metal1 at {track} is not one shape of the flattened GDS");
+    });
+    let error = check_mirror(&gds, &built.tech, axis, &built.layout.crossings).unwrap_err();
+    let row = format!("{:.3}) to", track.y0 as f64 / 1000.0);
+    let missing: Vec<&str> = error.lines().filter(|l| l.contains("Metal1 is missing at") && l.contains(&row)).collect();
+    assert!(missing.iter().any(|l| l.contains("the mirror image of")), "{error}");
+    assert!(missing.iter().any(|l| l.contains("the turned place of Metal2")), "{error}");
+}
+
+#[test]
+fn track_grown_across_the_axis_fails() {
+    let (built, axis) = mirrored_amplifier();
+    let drawn = extract::Drawn::read(&built.views.gds, &built.tech).unwrap();
+    let track = track_ending_on_the_axis(&drawn, axis);
+    let grown = Rect::new(track.x0, track.y0, track.x1 + GROWTH, track.y1);
+    let metal2 = drawing(&built.tech, Layer::Metal2);
+
+    let gds = edit_gds(&built.views.gds, |elements| {
+        let at = elements.iter().position(|e| boundary_of(e) == Some((metal2, track)));
+        let at = at.unwrap_or_else(|| panic!("Metal2 at {track} is not one shape of the flattened GDS"));
+        elements[at] = rectangle(metal2, grown);
+    });
+    listed_miss("track_grown_across_the_axis", match check_mirror(&gds, &built.tech, axis, &built.layout.crossings) {
+        Ok(()) => Err(format!("the mirror test passes Metal2 {track} grown to {grown}")),
+        Err(_) => Ok(()),
+    });
+}
+
+// ============================================================================
+// Seed 4242 cases, drawn as the patches of tests/faults draw them
+// ============================================================================
+
+// The shape of tests/faults/metal1_pad_sa0.patch: the leftmost SA0 Metal1,
+// PL1's gate pad, run on 65 nm upward
+#[test]
+fn metal1_pad_on_sa0_fails() {
+    let (built, axis) = mirrored_amplifier();
+    let pad = built.layout.shapes.iter().filter(|s| s.layer == Layer::Metal1 && s.net.as_deref() == Some("SA0")).map(|s| s.rect).min_by_key(|r| (r.x0, r.y0));
+    let pad = pad.expect("sense_amp: no Metal1 on SA0");
+    let grown = Rect::new(pad.x0, pad.y1, pad.x1, pad.y1 + 65);
+
+    let gds = planted(&built, Layer::Metal1, grown);
+    let error = check_mirror(&gds, &built.tech, axis, &built.layout.crossings).unwrap_err();
+    assert!(error.contains(&format!("Metal1 at {grown} has no mirror image")), "{error}");
+}
+
+// The shape of tests/faults/diffusion_x.patch: 0.5 um of active below the X
+// drain between NL4 and NL3, clear of both gates
+#[test]
+fn diffusion_grown_on_x_fails() {
+    let (built, axis) = mirrored_amplifier();
+    let gate = |name: &str| built.layout.gates.iter().find(|g| g.device == name).unwrap_or_else(|| panic!("sense_amp: no gate of {name}")).rect;
+    let (inner, outer) = (gate("NL4"), gate("NL3"));
+    let space = built.tech.rules.poly_activ_space;
+    let grown = Rect::new(inner.x1 + space, inner.y0 - 500, outer.x0 - space, inner.y0);
+    assert!(grown.area() > 0, "NL4 at {inner} and NL3 at {outer} leave no X drain between them");
+
+    let gds = planted(&built, Layer::Activ, grown);
+    let error = check_mirror(&gds, &built.tech, axis, &built.layout.crossings).unwrap_err();
+    assert!(error.contains(&format!("Activ at {grown} has no mirror image")), "{error}");
+}

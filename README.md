@@ -44,13 +44,17 @@ Besides the rows of the specification, the configuration holds the project's own
 
 The offset bench also serves the locked rows `offset_prior_low` and `offset_prior_high`, with 30 samples of mismatch at each corner. Each transient sets the prior result by a full-swing sense, lets SA0 and SAB0 precharge back through R1 and R2 for 1.95 ns, requires OUT and OUTB at their rails, and then senses BL - BLB = dv. The step is decided by the sign of SA0 - SAB0 1.8 ns after SAEN crosses 50 %, and dv is bisected from +-150 mV in 12 steps after each prior state. The edge rules of the deck's header decide what a run prints when an end does not resolve or decides the wrong way. One sample, both bisections of 27 or 28 transients, took 5.7 to 6.9 s on one thread at tt, against a target of 10 s (samples 1 and 2 and the run without mismatch, design review table, Section 5.3). `tests/offset_bench.rs` runs the deck on a stand-in comparator made of ideal sources, with set offsets inside and just past the +-150 mV ends, an offset that moves with the held state, a regeneration too slow to resolve, a latch that stays off its rails and broken or missing cells. The bisected figure was compared once with a linear sweep of dv in 1 mV steps, `benches/offset_sweep.sp`, which `signoff sim signoff/crosscheck.toml offset_sweep` runs outside CI (design review table, Section 5).
 
-The partners come from the `[mirror]` table of the description, and the command refuses any extracted net that has no declared partner. Magic extracts one netlist for every corner, so `signoff` runs the command once (`no_corners`). The planted faults are `n2_half_width` (`offset_prior_low`), `sa0_sab0_short` (LVS), `poly_spacing_cut` (DRC), `latch_set_ungated` (`hold`) and `cap_stub_sab0` (`cap_balance_net`).
+The locked row `delay` is served by `benches/delay.sp`. It reads data 1 after a full-swing sense of data 0 and data 0 after one of data 1, at 100 mV of differential, with OUT and OUTB required at their rails before each read. Each of the four delays runs from SAEN at 50 % to an output's 50 % crossing in its own direction, and `delay_ps` is the greatest, the later output of the slower read. An output that does not cross, crosses ahead of SAEN or crosses back stops the run without a figure. `tests/delay_bench.rs` runs the delay deck on stand-in outputs made of ideal sources. Set delays must read back within 0.1 ps, each of the four delays must be taken as the greatest in turn, and a stuck, reverting, early or swapped output, a prior state off its rail and a missing or garbled cell must each fail. The extracted amplifier of commit `36422ef` takes 694 ps at tt, 1133 ps at ss_hot and 450 ps at ff_cold to its later output, so the row is pending (design review table, Section 6.4).
+
+The partners come from the `[mirror]` table of the description, and the command refuses any extracted net that has no declared partner. Magic extracts one netlist for every corner, so `signoff` runs the command once (`no_corners`). The planted faults are `n2_half_width` (`offset_prior_low`), `sa0_sab0_short` (LVS), `poly_spacing_cut` (DRC), `latch_set_ungated` (`hold`), `cap_stub_sab0` (`cap_balance_net`) and `metal1_pad_sa0` (`cap_balance_total`).
 
 The sense amplifier is drawn mirror-symmetric about a vertical axis. Its description declares the axis (vertical) and the net pairs that the mirror exchanges, each row lists the slots of each half from the axis outward, and the right half is built from its own devices with their nets exchanged. The two halves share the heights of each row and the contacts on the axis, so a description whose halves differ, such as the copy of the fault `n2_half_width`, still builds, passes DRC and LVS and reaches the offset rows. Partner nets cross the axis in one channel between the two sections, where each pair's second track is the first turned about the channel centre with Metal1 and Metal2 exchanged. Tests hold the netlist of every description to its exchange, and the emitted GDS to its mirror image outside the channel and to its turn inside it.
 
 The Rust tests hold the views of every cell to four invariants, read back from the emitted files as another tool would read them. Devices are compared one by one between the SPICE view and the gates of the GDS view, matched groups are measured in the GDS (pattern, end dummies, drain area, drain perimeter and neighbouring gates), and every gate must have a tie on its bulk net and, in an analog cell, lie inside a closed and contacted ring on that net. Each gate poly carries its device's name as GDS property 1, which DRC and LVS ignore. The test `swapped_widths_fault_is_caught` applies `tests/faults/spice_widths_swapped.patch` to a copy of the crate, builds it in `target/fault-copies` and requires the device comparison to fail.
 
-A test whose case is known to fail runs as a listed miss: it prints its result, does not fail the run, and has its row in `signoff/pending` until it passes. There is no listed miss at present.
+A test whose case is known to fail runs as a listed miss: it prints its result, does not fail the run, and has its row in `signoff/pending` until it passes. The one listed miss at present is `track_grown_across_the_axis_fails` in `tests/symmetry.rs`, a Metal2 track grown across the axis over the Metal2 of its own net, which leaves every drawn area unchanged and so passes the mirror test (design review table, Section 6.2).
+
+The library's modules import only modules below them, in the order geometry, technology, description, layout data, primitives, floorplan and emitters, and `tests/layering.rs` reads the sources to hold that order. Only `thicket::build` at the top of the crate joins the description to the floorplan.
 
 `.ci/run` installs what it uses, runs `make check` and exits non-zero when the tests or `signoff` fail.
 
