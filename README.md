@@ -60,27 +60,28 @@ The library's modules import only modules below them, in the order geometry, tec
 
 ## 3. CI time
 
-The times below are from `.ci/run` on a clean clone of commit `d3f9bad` with an empty HOME, held to two cores with `taskset -c 0,1`, on 2026-12-25. The sign-off checks run side by side, so their times add up to more than their share of the run. The offset times are read from the first and last run files of each bench and fault under `build/signoff/thicket/`.
+The times below are from `.ci/run` on a clean clone of commit `b9eee7f` with an empty HOME, held to two cores with `taskset -c 0,1`, on 2026-12-25. The sign-off checks run side by side, so their times add up to more than their share of the run. The bench and fault times are read from the first and last files of each folder under `build/signoff/thicket/`.
 
 | Step | Seconds |
 |---|---|
-| cargo build, release | 58 |
-| cargo test, compile | 26 |
-| cargo test, `swapped_widths_fault_is_caught` (builds a patched copy of the crate) | 53 |
-| cargo test, the 14 tests of `tests/views.rs` | 7 |
-| cargo test, the 11 tests of `tests/offset_bench.rs` (15 ngspice runs on stand-ins) | 1 |
-| cargo test, the other 126 tests | 3 |
+| cargo build, release | 43 |
+| cargo test, compile | 20 |
+| cargo test, `swapped_widths_fault_is_caught` (builds a patched copy of the crate) | 42 |
+| cargo test, the 14 tests of `tests/views.rs` | 5 |
+| cargo test, the 11 tests of `tests/offset_bench.rs` and the 10 of `tests/delay_bench.rs` (ngspice runs on stand-ins) | 1 |
+| cargo test, the other 137 tests | 1 |
 | signoff drc (11 cells) | 16 |
-| signoff lvs | 5 |
-| signoff pex | 6 |
+| signoff lvs | 4 |
+| signoff pex | 5 |
 | signoff lef | 0 |
-| signoff spec | 360 |
-| of which the offset bench (30 samples and one run without mismatch at each of three corners) | 339 |
-| signoff faults (5 faults, each rebuilt with `make`) | 580 |
-| of which `n2_half_width` (the copy's `offset_prior_low`, 90 samples) | 578 |
-| whole `.ci/run` | 1088 |
+| signoff spec | 280 |
+| of which the offset bench (30 samples and one run without mismatch at each of three corners) | 272 |
+| of which the delay bench (one run at each corner) | 6 |
+| signoff faults (6 faults, each rebuilt with `make`) | 513 |
+| of which `n2_half_width` (the copy's `offset_prior_low`, 90 samples) | 511 |
+| whole `.ci/run` | 906 |
 
-The offset bench and the fault that it guards take 917 s, 84 % of the run. The fault copies keep `target/`, so only the thicket crate is compiled again. Run `make check` with the same `CARGO_HOME` as the build, because another one makes every fault copy compile all dependencies again, which took the faults from 27 s to 128 s before the offset fault was added.
+The offset bench and the fault that it guards take 783 s, 86 % of the run. The fault copies keep `target/`, so only the thicket crate is compiled again. Run `make check` with the same `CARGO_HOME` as the build, because another one makes every fault copy compile all dependencies again, which took the faults from 27 s to 128 s before the offset fault was added.
 
 ## 4. Layout
 
