@@ -654,3 +654,53 @@ The figures at tt were compared once with a second reading of the same stimulus.
            print(f"read {read} {name:4}: {text}")
 
 The waveform gave 375.917 ps (read 1, OUT rising), 693.353 ps (read 1, OUTB falling), 693.608 ps (read 0, OUT falling) and 375.926 ps (read 0, OUTB rising), each edge crossing once and in its expected direction, within 0.004 ps of the deck. The same copy at a 1 ps step moved every figure by 0.09 ps or less. The figures agree with those measured at the third review (Figures measured at the reviews, Section 1), 694, 1136 and 451 ps to the later output.
+
+7. Bad descriptions
+===================
+
+The review of the first landing also ran 49 bad or hostile descriptions through ``thicket build``, each one change from a valid cell, and 25 were refused cleanly. The rest fell into the seven classes below, recorded as issue 12. The review's own cases are kept outside the project, so the cases named here were written for each class under ``tests/cases/``, with both orders wherever a check compares two names and a case just past and at each bound. Every case is refused as ``FILE:LINE: KEY: REASON`` with nothing written, except the cases at a bound, which pass it and meet the next check or build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 7 27 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1, numbers without an upper bound
+     - An L of 2.2 m built with exit 0 and wrote a 414 MB GDS whose coordinates wrapped in the 32-bit casts of the GDS emitter, while the LEF gave the true size. A W of 2.2 m aborted on a failed allocation, and 100000 fingers or dummies ran past 60 s.
+     - high
+     - W, L and fingers are held to the kit's largest device (10 um, 10 um and 100 gates, from its cell table), dummies to 522 at each end and devices with dummies to 1044 a cell, the most that a SPICE view under 50 KB can list. The bounds are checked before any number is used. GDS points go through a checked conversion that refuses instead of wrapping.
+     - ``numbers_past_their_bounds``, ``numbers_at_their_bounds``, ``devices_past_the_instance_bound`` and ``coordinates_beyond_gds_are_refused`` in ``tests/bad_descriptions.rs``, on ``refuse_w_max``, ``refuse_w_max_pmos``, ``refuse_w_metres``, ``refuse_l_max``, ``refuse_l_metres``, ``refuse_fingers_max``, ``refuse_fingers_huge``, ``refuse_w_nan``, ``refuse_l_infinite``, ``refuse_dummies_max``, ``refuse_dummies_huge``, ``refuse_instances``, ``case_w_l_at_max``, ``case_fingers_at_max``, ``case_dummies_at_max`` and ``case_instances_at_max``.
+   * - 2, shape merging grows with the cube of the count
+     - 500, 1000 and 2000 fingers took 0.42, 3.0 and 24.5 s.
+     - medium
+     - Column and row joins are sorted passes, and rectangles inside another are found by a sweep on x over a segment tree on y, whose candidates are the shapes over one corner. The passes repeat until none of the three rules applies, and each result keeps the place of its first rectangle, as before.
+     - ``cells_merge_as_the_reference_does`` in ``tests/shape_merge.rs`` merges the drawn shapes of every cell both ways, with the former pairwise scan kept there as the reference, and requires the same shapes in the same order and the same GDS bytes. Random cases hold the union of each layer and net and the fixpoint. ``tests/merge_scaling.rs`` prints the times (README, Section 1).
+   * - 3, group names not checked
+     - A group name with a newline put a line such as ``.include`` into the netlist through the dummies' instance names, and a name with a space gave an instance that ngspice refuses.
+     - high
+     - Every name of a description, group names included, passes one rule: a letter, then letters, digits and underscores, at most 64 characters.
+     - ``names_break_the_rule`` and ``names_at_the_longest_build``, on ``refuse_group_newline``, ``refuse_group_space``, ``refuse_group_long``, ``refuse_device_newline``, ``refuse_pin_space``, ``refuse_cell_long`` and ``case_names_at_length``.
+   * - 4, names that clash in SPICE
+     - Two nets that differ only in case, a net named ``gnd``, a cell named like the kit's model and a device named like a generated dummy each built with exit 0 and a netlist that no longer matched the layout.
+     - high
+     - Names are compared without regard to case among nets, devices, groups and the cells of one batch, a group may not take a device's name, ``0`` and ``gnd`` are refused, a cell may not take a subcircuit or model name of the kit's MOS library (read from the library), and ``DUM_`` is kept for the generated dummies.
+     - ``names_that_clash_in_spice`` and ``batch_with_one_name_twice``, on ``refuse_net_case_upper_first``, ``refuse_net_case_lower_first``, ``refuse_net_gnd``, ``refuse_net_gnd_upper``, ``refuse_net_zero``, ``refuse_cell_model``, ``refuse_cell_model_case``, ``refuse_cell_model_card``, ``refuse_device_dummy``, ``refuse_device_dummy_case``, ``refuse_device_case_upper_first``, ``refuse_device_case_lower_first``, ``refuse_device_twice``, ``refuse_group_case_lower_first``, ``refuse_group_case_upper_first``, ``refuse_group_like_device``, ``refuse_group_like_device_case``, ``case_mos_n_upper`` and ``case_mos_n_again``.
+   * - 5, "nothing is written" holds only until writing starts
+     - A write that failed on the second view left the first view and a ``.partial`` file behind. The temporary name was fixed, so a link placed at it sent the write outside the output folder. A cell name too long for the file system left an empty folder. Two cells of one name in one batch kept only the last.
+     - medium
+     - Every file of a batch is written to a fresh temporary file opened with ``create_new``, which refuses a link at its name, and renamed into place only when all are written. A failure removes the temporary files and the folders that the batch made. A target that is a folder is found before any rename. A second cell of one name is refused before anything is written.
+     - ``second_view_failing_leaves_nothing``, ``view_target_taken_by_a_folder``, ``links_in_the_output_are_not_followed``, ``link_at_the_temporary_name``, ``name_too_long_for_the_file_system`` and ``batch_with_one_name_twice``. A rename that fails after an earlier one of the batch succeeded is not undone; no case reaches it.
+   * - 6, refusals not placed
+     - TOML errors gave a line but no key, one line short for a key in the first column (``refuse_unknown_key.toml``, line 8 for a key on line 9). Errors of the checks gave a key but no line. ``nokit`` did not name the description.
+     - low
+     - The reader records the line of every key, spelt as the checks spell them, and every refusal of a description takes the line of its key, or of the first use of a net. A text that does not parse is read line by line for the key of the faulty line.
+     - ``refusals_name_the_line_of_their_key`` on ``refuse_unknown_key``, ``refuse_indented_key``, ``refuse_syntax_value``, ``refuse_zero_fingers``, ``refuse_dangling_net``, ``refuse_second_guard`` and ``refuse_nokit``, and every case above, whose line is checked.
+   * - 7, the SPICE header quotes the input path as typed
+     - ``./cells/mos_n.toml`` and ``cells/mos_n.toml`` gave different bytes.
+     - low
+     - The header and the manifest name the description relative to the project root, the nearest folder above it that holds ``Cargo.toml``, or by file name outside a project.
+     - ``header_is_independent_of_the_working_folder`` builds one description from the root by two paths and from another folder, and requires the same bytes in every view and the manifest.

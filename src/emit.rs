@@ -31,7 +31,7 @@ pub use contact::CONTACT_CELLS;
 pub fn spice(layout: &Layout, desc: &Description) -> String {
     let mut text = String::new();
     let ports: Vec<&str> = desc.pins.iter().map(|p| p.name.as_str()).collect();
-    let _ = writeln!(text, "* {} : written by thicket from {}", layout.name, desc.source);
+    let _ = writeln!(text, "* {} : written by thicket from {}", layout.name, desc.label);
     let _ = writeln!(text, ".subckt {} {}", layout.name, ports.join(" "));
     for device in &layout.instances {
         let _ = writeln!(
@@ -85,7 +85,7 @@ pub fn gds(layout: &Layout, tech: &Tech) -> Result<Vec<u8>, Error> {
             let shapes: Vec<(Layer, Rect)> = halves.half.clone();
             write_shapes(layout, tech, &mut half_cell, &shapes, &mut cuts)?;
             write_cuts(&mut half_cell, &mut cuts).map_err(refuse)?;
-            cell.elems.extend(half::references(&layout.name, halves.axis));
+            cell.elems.extend(half::references(&layout.name, halves.axis).map_err(refuse)?);
             structs.push(half_cell);
             halves.flat.iter().map(|s| (s.layer, s.rect)).collect()
         }
@@ -100,8 +100,8 @@ pub fn gds(layout: &Layout, tech: &Tech) -> Result<Vec<u8>, Error> {
     // Port labels
     for pin in &layout.pins {
         let (layer, datatype) = tech.gds_layer(pin.layer, Purpose::Pin)?;
-        cell.elems.push(boundary(layer, datatype, &pin.rect));
-        let at = GdsPoint::new(pin.rect.center_x() as i32, pin.rect.center_y() as i32);
+        cell.elems.push(boundary(layer, datatype, &pin.rect).map_err(refuse)?);
+        let at = point(pin.rect.center_x(), pin.rect.center_y()).map_err(refuse)?;
         for purpose in [Purpose::Drawing, Purpose::Pin, Purpose::Text] {
             cell.elems.push(text(&pin.name, tech.gds_layer(pin.layer, purpose)?, at.clone()));
         }
@@ -109,12 +109,12 @@ pub fn gds(layout: &Layout, tech: &Tech) -> Result<Vec<u8>, Error> {
 
     // Inner net labels
     for label in &layout.labels {
-        let point = Rect::new(label.x, label.y, label.x, label.y);
-        if !label.layer.is_metal() || !layout.shapes.iter().any(|s| s.layer == label.layer && s.rect.contains(&point)) {
+        let spot = Rect::new(label.x, label.y, label.x, label.y);
+        if !label.layer.is_metal() || !layout.shapes.iter().any(|s| s.layer == label.layer && s.rect.contains(&spot)) {
             let place = format!("({:.3}, {:.3}) um", label.x as f64 / 1000.0, label.y as f64 / 1000.0);
             return Err(refuse(format!("label {} at {place} lies on no {} shape", label.net, label.layer.kit_name())));
         }
-        let at = GdsPoint::new(label.x as i32, label.y as i32);
+        let at = point(label.x, label.y).map_err(refuse)?;
         cell.elems.push(text(&label.net, tech.gds_layer(label.layer, Purpose::Text)?, at));
     }
 
@@ -133,7 +133,7 @@ fn write_shapes(layout: &Layout, tech: &Tech, cell: &mut GdsStruct, shapes: &[(L
             continue;
         }
         let (layer, datatype) = tech.gds_layer(*layer_name, Purpose::Drawing)?;
-        let mut element = boundary(layer, datatype, rect);
+        let mut element = boundary(layer, datatype, rect).map_err(|reason| Error::new(layout.name.clone(), "gds", reason))?;
         if *layer_name == Layer::GatPoly {
             if let (GdsElement::GdsBoundary(b), Some(device)) = (&mut element, gate_device(layout, rect)?) {
                 b.properties.push(GdsProperty { attr: DEVICE_ATTRIBUTE, value: device.to_string() });
@@ -177,20 +177,18 @@ fn gate_device<'a>(layout: &'a Layout, poly: &Rect) -> Result<Option<&'a str>, E
     Ok(first)
 }
 
-pub fn boundary(layer: i16, datatype: i16, rect: &Rect) -> GdsElement {
-    let (x0, y0, x1, y1) = (rect.x0 as i32, rect.y0 as i32, rect.x1 as i32, rect.y1 as i32);
-    GdsElement::GdsBoundary(GdsBoundary {
-        layer,
-        datatype,
-        xy: vec![
-            GdsPoint::new(x0, y0),
-            GdsPoint::new(x1, y0),
-            GdsPoint::new(x1, y1),
-            GdsPoint::new(x0, y1),
-            GdsPoint::new(x0, y0),
-        ],
-        ..Default::default()
-    })
+// GDS coordinates are 32-bit, so a point beyond them is refused, never wrapped
+pub fn point(x: i64, y: i64) -> Result<GdsPoint, String> {
+    match (i32::try_from(x), i32::try_from(y)) {
+        (Ok(x), Ok(y)) => Ok(GdsPoint::new(x, y)),
+        _ => Err(format!("point ({x}, {y}) nm lies beyond the 32-bit coordinates of GDS")),
+    }
+}
+
+pub fn boundary(layer: i16, datatype: i16, rect: &Rect) -> Result<GdsElement, String> {
+    let corners = [(rect.x0, rect.y0), (rect.x1, rect.y0), (rect.x1, rect.y1), (rect.x0, rect.y1), (rect.x0, rect.y0)];
+    let xy = corners.iter().map(|&(x, y)| point(x, y)).collect::<Result<Vec<_>, _>>()?;
+    Ok(GdsElement::GdsBoundary(GdsBoundary { layer, datatype, xy, ..Default::default() }))
 }
 
 // ============================================================================

@@ -11,6 +11,7 @@ use crate::Error;
 pub const KIT: &str = "ihp-sg13g2";
 const LYP: &str = "libs.tech/klayout/tech/sg13g2.lyp";
 const RULES: &str = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json";
+const MODELS: [&str; 2] = ["libs.tech/ngspice/models/sg13g2_moslv_mod.lib", "libs.tech/ngspice/models/sg13g2_moslv_parm.lib"];
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum Layer {
@@ -120,6 +121,16 @@ pub struct Rules {
     pub vian_size: i64,
     pub vian_space: i64,
     pub latchup_tie: i64,
+    pub nmos_max: DeviceLimit,
+    pub pmos_max: DeviceLimit,
+}
+
+// Largest device the kit's transistor cell takes: total width and length in nm, and gate count
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct DeviceLimit {
+    pub w: i64,
+    pub l: i64,
+    pub fingers: u32,
 }
 
 #[derive(Clone, Debug)]
@@ -128,6 +139,8 @@ pub struct Tech {
     pub layers: BTreeMap<String, (i16, i16)>,
     pub values: BTreeMap<String, f64>,
     pub rules: Rules,
+    // Subcircuit and model names of the kit's MOS library, which a cell may not take
+    pub models: Vec<String>,
 }
 
 impl Tech {
@@ -148,8 +161,16 @@ impl Tech {
             ));
         }
         let layers = read_lyp(&kit_root.join(LYP))?;
-        let values = read_rules(&kit_root.join(RULES))?;
+        let values = read_rules(&kit_root.join(RULES), "drc_rules")?;
+        let cells = read_rules(&kit_root.join(RULES), "pcells")?;
         let source = kit_root.join(RULES).display().to_string();
+        let limit = |device: &str| -> Result<DeviceLimit, Error> {
+            let get = |name: &str| -> Result<f64, Error> {
+                let key = format!("{device}_{name}");
+                cells.get(&key).copied().ok_or_else(|| Error::new(source.clone(), format!("pcells.{key}"), "limit missing from the kit's cell table".into()))
+            };
+            Ok(DeviceLimit { w: (get("maxW")? * 1e9).round() as i64, l: (get("maxL")? * 1e9).round() as i64, fingers: get("maxNG")?.round() as u32 })
+        };
         let get = |name: &str| -> Result<f64, Error> {
             values.get(name).copied().ok_or_else(|| {
                 Error::new(source.clone(), format!("drc_rules.{name}"), "rule missing from the kit's rule table".into())
@@ -196,8 +217,14 @@ impl Tech {
             vian_size: len("Vn_a")?,
             vian_space: len("Vn_b")?,
             latchup_tie: len("LU_a")?,
+            nmos_max: limit("nmos")?,
+            pmos_max: limit("pmos")?,
         };
-        let tech = Tech { kit_root, layers, values, rules };
+        let mut models = Vec::new();
+        for file in MODELS {
+            models.extend(read_model_names(&kit_root.join(file))?);
+        }
+        let tech = Tech { kit_root, layers, values, rules, models };
         for layer in Layer::ALL {
             tech.gds_layer(layer, Purpose::Drawing)?;
         }
@@ -237,26 +264,45 @@ fn read_lyp(path: &Path) -> Result<BTreeMap<String, (i16, i16)>, Error> {
     Ok(layers)
 }
 
+fn read_model_names(path: &Path) -> Result<Vec<String>, Error> {
+    let file = path.display().to_string();
+    let text = fs::read_to_string(path).map_err(|e| Error::new(file.clone(), "", format!("cannot read: {e}")))?;
+    let mut names = Vec::new();
+    for line in text.lines() {
+        let mut words = line.split_whitespace();
+        let keyword = words.next().unwrap_or("").to_ascii_lowercase();
+        if let (".subckt" | ".model", Some(name)) = (keyword.as_str(), words.next()) {
+            names.push(name.to_string());
+        }
+    }
+    if names.is_empty() {
+        return Err(Error::new(file, "", "holds no .subckt or .model line".into()));
+    }
+    Ok(names)
+}
+
 fn between<'a>(text: &'a str, open: &str, close: &str) -> Option<&'a str> {
     let start = text.find(open)? + open.len();
     let end = text[start..].find(close)? + start;
     Some(&text[start..end])
 }
 
-fn read_rules(path: &Path) -> Result<BTreeMap<String, f64>, Error> {
+// One table of the kit's rule file; the cell table gives its limits with a SPICE scale (10u)
+fn read_rules(path: &Path, table_name: &str) -> Result<BTreeMap<String, f64>, Error> {
     let file = path.display().to_string();
     let text = fs::read_to_string(path).map_err(|e| Error::new(file.clone(), "", format!("cannot read: {e}")))?;
     let json: serde_json::Value =
         serde_json::from_str(&text).map_err(|e| Error::new(file.clone(), "", format!("not JSON: {e}")))?;
     let table = json
-        .get("drc_rules")
+        .get(table_name)
         .and_then(|t| t.as_object())
-        .ok_or_else(|| Error::new(file.clone(), "drc_rules", "table missing".into()))?;
+        .ok_or_else(|| Error::new(file.clone(), table_name, "table missing".into()))?;
     let mut values = BTreeMap::new();
     for (name, value) in table {
         // The table holds a few words ("No value"); only numbers are rules here
         let number = match value {
             serde_json::Value::Number(n) => n.as_f64(),
+            serde_json::Value::String(s) if table_name == "pcells" => scaled(s.trim()),
             serde_json::Value::String(s) => s.trim().parse::<f64>().ok(),
             _ => None,
         };
@@ -265,4 +311,14 @@ fn read_rules(path: &Path) -> Result<BTreeMap<String, f64>, Error> {
         }
     }
     Ok(values)
+}
+
+fn scaled(text: &str) -> Option<f64> {
+    let scales = [("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("m", 1e-3)];
+    for (suffix, scale) in scales {
+        if let Some(number) = text.strip_suffix(suffix) {
+            return number.parse::<f64>().ok().map(|n| n * scale);
+        }
+    }
+    text.parse::<f64>().ok()
 }

@@ -35,19 +35,19 @@ fn refused(case: &str, key: &str, reason: &str, pdk_root: Option<&Path>) -> Stri
 #[test]
 fn unknown_key() {
     let message = refused("refuse_unknown_key", "cell.colour", "unknown field `colour`", None);
-    assert!(message.contains("(line 9)"), "{message}");
+    assert!(message.contains("refuse_unknown_key.toml:9: cell.colour: "), "{message}");
 }
 
 #[test]
 fn width_given_as_string() {
     let message = refused("refuse_w_string", "device.M1.w", "invalid type: string", None);
-    assert!(message.contains("(line 29)"), "{message}");
+    assert!(message.contains("refuse_w_string.toml:29: device.M1.w: "), "{message}");
 }
 
 #[test]
 fn garbled_toml() {
     let message = refused("refuse_garbled", "", "unclosed array table", None);
-    assert!(message.contains("(line 26)"), "{message}");
+    assert!(message.contains("refuse_garbled.toml:26: device[0]: "), "{message}");
 }
 
 #[test]
@@ -134,7 +134,7 @@ fn empty_pdk_root() {
     let (ok, text) = thicket(&[&input], &out, Some(&empty));
     assert!(!ok, "{text}");
     let folder = format!("kit ihp-sg13g2 is not installed under PDK_ROOT {}", empty.display());
-    for part in ["refuse_empty_pdk_root.toml: cell.kit", folder.as_str()] {
+    for part in ["refuse_empty_pdk_root.toml:7: cell.kit", folder.as_str()] {
         assert!(text.contains(part), "{part:?} missing from {text:?}");
     }
     assert!(files_under(&out).is_empty());
@@ -146,7 +146,7 @@ fn pdk_root_unset() {
     let input = root().join("tests/cases/refuse_empty_pdk_root.toml");
     let out = scratch("pdk_root_unset_out");
     let (ok, text) = thicket(&[&input], &out, Some(Path::new("")));
-    assert!(!ok && text.contains("refuse_empty_pdk_root.toml: cell.kit: PDK_ROOT is not set"), "{text}");
+    assert!(!ok && text.contains("refuse_empty_pdk_root.toml:7: cell.kit: PDK_ROOT is not set"), "{text}");
     assert!(files_under(&out).is_empty());
 }
 
@@ -239,5 +239,5 @@ fn crossing_without_a_pmos_section() {
 #[test]
 fn horizontal_mirror_axis() {
     let message = refused("refuse_mirror_axis", "mirror.axis", "unknown variant `horizontal`", None);
-    assert!(message.contains("(line 43)"), "{message}");
+    assert!(message.contains("refuse_mirror_axis.toml:43: mirror.axis: "), "{message}");
 }

@@ -174,7 +174,7 @@ fn contact_cells_are_alike_in_every_library() {
 
 fn one_cut() -> gds21::GdsStruct {
     let mut cell = gds21::GdsStruct::new("_cut");
-    cell.elems.push(thicket::emit::boundary(6, 0, &Rect::new(0, 0, 10, 20)));
+    cell.elems.push(thicket::emit::boundary(6, 0, &Rect::new(0, 0, 10, 20)).unwrap());
     cell
 }
 

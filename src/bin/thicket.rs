@@ -46,33 +46,38 @@ fn run(args: &[String]) -> Result<(), String> {
     }
 }
 
-// Every description is built before anything is written
+// Every description is built before anything is written, and the batch is written as one
 fn build(inputs: &[PathBuf], out: &Path) -> Result<(), Error> {
     let mut built = Vec::new();
-    let mut sources: BTreeMap<String, &PathBuf> = BTreeMap::new();
+    let mut sources: BTreeMap<String, (String, &PathBuf)> = BTreeMap::new();
     for input in inputs {
         let cell = thicket::build(input)?;
-        if let Some(first) = sources.insert(cell.views.name.clone(), input) {
-            let reason = format!("cell {} is also built from {}", cell.views.name, first.display());
-            return Err(Error::new(input.display().to_string(), "cell.name", reason));
+        let name = cell.views.name.clone();
+        if let Some((first, path)) = sources.insert(name.to_ascii_lowercase(), (name.clone(), input)) {
+            let reason = if first == name {
+                format!("cell {name} is also built from {}", path.display())
+            } else {
+                format!("cell {name} and cell {first} of {} differ only in case; SPICE reads them as one", path.display())
+            };
+            return Err(Error::new(input.display().to_string(), "cell.name", reason).at(cell.description.line("cell.name")));
         }
         let block = cell.description.cell.block();
         if !thicket::desc::is_name(&block) {
-            let reason = format!("{block:?} is not a plain name; a block name starts with a letter and holds letters, digits and underscores");
-            return Err(Error::new(input.display().to_string(), "cell.block", reason));
+            let reason = thicket::desc::name_rule("block", &block);
+            return Err(Error::new(input.display().to_string(), "cell.block", reason).at(cell.description.line("cell.block")));
         }
         built.push((cell, block));
     }
-    for (cell, _) in &built {
-        thicket::write_views(&cell.views, out)?;
-    }
 
     // manifest last, so that merge sees only a batch whose views are all written
+    let mut files = Vec::new();
     let mut manifest = format!("{MANIFEST_HEADER}\n");
-    for ((cell, block), input) in built.iter().zip(inputs) {
-        manifest.push_str(&format!("{}\t{block}\t{}\n", cell.views.name, input.display()));
+    for (cell, block) in &built {
+        files.extend(thicket::view_files(&cell.views, out));
+        manifest.push_str(&format!("{}\t{block}\t{}\n", cell.views.name, cell.description.label));
     }
-    thicket::write_file(&out.join(MANIFEST), manifest.as_bytes())
+    files.push((out.join(MANIFEST), manifest.into_bytes()));
+    thicket::write_batch(&files)
 }
 
 // Blocks of the manifest in the order of their first cell, each with its cells in manifest order
@@ -130,12 +135,13 @@ fn merge(out: &Path) -> Result<(), Error> {
         }
         merged.push((block, files));
     }
-    for (block, files) in &merged {
-        thicket::write_file(&out.join(format!("{block}.spice")), files.spice.as_bytes())?;
-        thicket::write_file(&out.join(format!("{block}.gds")), &files.gds)?;
-        thicket::write_file(&out.join(format!("{block}.lef")), files.lef.as_bytes())?;
+    let mut written = Vec::new();
+    for (block, files) in merged {
+        written.push((out.join(format!("{block}.spice")), files.spice.into_bytes()));
+        written.push((out.join(format!("{block}.gds")), files.gds));
+        written.push((out.join(format!("{block}.lef")), files.lef.into_bytes()));
     }
-    Ok(())
+    thicket::write_batch(&written)
 }
 
 fn merge_block(out: &Path, block: &str, cells: &[String]) -> Result<Merged, Error> {

@@ -4,31 +4,31 @@
 
 use std::collections::{BTreeMap, BTreeSet};
 
-use super::{CROSS, CellKind, Description, Device, Group, GuardKind, MosType, is_name};
+use super::{CROSS, VIEW_LIMIT, CellKind, Description, Device, Group, GuardKind, MosType, is_name, name_rule};
 use crate::Error;
 use crate::tech::{Rules, Tech};
+
+// Every device and every end dummy is one SPICE line of at least 49 bytes
+// ("XA a a a a sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1"), and the SPICE view must
+// stay under the view limit, so a cell holds at most this many of them
+pub const MAX_INSTANCES: usize = VIEW_LIMIT / 49;
+
+// A group adds at least two dummies for each one asked at an end
+pub const MAX_DUMMIES: u32 = (MAX_INSTANCES / 2) as u32;
+
+// Generated dummies are named DUM_group_index, so no device may start so
+pub const DUMMY_PREFIX: &str = "DUM_";
+
+// Nets that ngspice takes as its global ground
+pub const GLOBAL_NETS: [&str; 2] = ["0", "gnd"];
 
 impl Description {
     pub fn check(&self, tech: &Tech) -> Result<(), Error> {
         self.check_kit()?;
-        if !is_name(&self.cell.name) {
-            return Err(self.refuse("cell.name", format!("{:?} is not a plain cell name", self.cell.name)));
-        }
-        if let Some(block) = &self.cell.block {
-            if !is_name(block) {
-                return Err(self.refuse("cell.block", format!("{block:?} is not a plain block name")));
-            }
-        }
+        self.check_names(tech)?;
+        self.check_counts(&tech.rules)?;
         let pins = self.check_pins()?;
-        let mut names = BTreeSet::new();
         for device in &self.devices {
-            let key = format!("device.{}", device.name);
-            if !is_name(&device.name) {
-                return Err(self.refuse(key, "not a plain device name".into()));
-            }
-            if !names.insert(device.name.as_str()) {
-                return Err(self.refuse(key, "device named twice".into()));
-            }
             self.check_device(device, &tech.rules)?;
         }
         self.check_guards()?;
@@ -37,20 +37,154 @@ impl Description {
         self.check_nets(&pins)
     }
 
-    fn check_pins(&self) -> Result<BTreeSet<&str>, Error> {
-    let mut pins = BTreeSet::new();
-    for pin in &self.pins {
-        if !is_name(&pin.name) {
-            return Err(self.refuse(format!("pin.{}", pin.name), "not a plain net name".into()));
+    // ========================================================================
+    // Names, by one rule, and their clashes as SPICE reads them
+    // ========================================================================
+
+    fn check_names(&self, tech: &Tech) -> Result<(), Error> {
+        if !is_name(&self.cell.name) {
+            return Err(self.refuse("cell.name", name_rule("cell", &self.cell.name)));
         }
-        if !pins.insert(pin.name.as_str()) {
-            return Err(self.refuse(format!("pin.{}", pin.name), "pin listed twice".into()));
+        if let Some(model) = tech.models.iter().find(|m| m.eq_ignore_ascii_case(&self.cell.name)) {
+            return Err(self.refuse("cell.name", format!("cell {} is named like the kit's model {model}; SPICE would read one for the other", self.cell.name)));
         }
-    }
-    if pins.is_empty() {
-        return Err(self.refuse("pin", "the cell has no pin".into()));
+        if let Some(block) = &self.cell.block {
+            if !is_name(block) {
+                return Err(self.refuse("cell.block", name_rule("block", block)));
+            }
+        }
+
+        // instances
+        for (index, device) in self.devices.iter().enumerate() {
+            if !is_name(&device.name) {
+                return Err(self.refuse(format!("device[{index}].name"), name_rule("device", &device.name)));
+            }
+            let key = format!("device.{}", device.name);
+            if device.name.len() >= DUMMY_PREFIX.len() && device.name[..DUMMY_PREFIX.len()].eq_ignore_ascii_case(DUMMY_PREFIX) {
+                return Err(self.refuse(format!("{key}.name"), format!("{DUMMY_PREFIX} begins the names of generated dummies, so no device may be named {}", device.name)));
+            }
+            if let Some(first) = self.devices[..index].iter().find(|d| d.name.eq_ignore_ascii_case(&device.name)) {
+                let reason = if first.name == device.name {
+                    "device named twice".to_string()
+                } else {
+                    format!("devices {} and {} differ only in case; SPICE reads them as one", first.name, device.name)
+                };
+                return Err(self.refuse_second(key, reason));
+            }
+        }
+        for (index, group) in self.groups.iter().enumerate() {
+            if !is_name(&group.name) {
+                return Err(self.refuse(format!("group[{index}].name"), name_rule("group", &group.name)));
+            }
+            let key = format!("group.{}", group.name);
+            if let Some(first) = self.groups[..index].iter().find(|g| g.name.eq_ignore_ascii_case(&group.name)) {
+                let reason = if first.name == group.name {
+                    "group named twice".to_string()
+                } else {
+                    format!("groups {} and {} differ only in case; their dummies would share names in SPICE", first.name, group.name)
+                };
+                return Err(self.refuse_second(key, reason));
+            }
+            if let Some(device) = self.devices.iter().find(|d| d.name.eq_ignore_ascii_case(&group.name)) {
+                return Err(self.refuse(key, format!("group {} is named like device {}; a row names each by its own name", group.name, device.name)));
+            }
+        }
+
+        // nets
+        let mut nets: Vec<(String, &str)> = Vec::new();
+        for (index, pin) in self.pins.iter().enumerate() {
+            let key = if is_name(&pin.name) { format!("pin.{}", pin.name) } else { format!("pin[{index}].name") };
+            nets.push((key, &pin.name));
+        }
+        for device in &self.devices {
+            for (terminal, net) in [("d", &device.d), ("g", &device.g), ("s", &device.s), ("b", &device.b)] {
+                nets.push((format!("device.{}.{terminal}", device.name), net));
+            }
+        }
+        for (index, guard) in self.guards.iter().enumerate() {
+            nets.push((format!("guard[{index}].net"), &guard.net));
+        }
+        if let Some(mirror) = &self.mirror {
+            for net in mirror.pairs.iter().flatten() {
+                nets.push(("mirror.pairs".to_string(), net));
+            }
+            for net in &mirror.own {
+                nets.push(("mirror.own".to_string(), net));
+            }
+        }
+        let mut spelt: BTreeMap<String, &str> = BTreeMap::new();
+        for (key, net) in nets {
+            if let Some(global) = GLOBAL_NETS.iter().find(|g| g.eq_ignore_ascii_case(net)) {
+                return Err(self.refuse(key, format!("net {net} is ngspice's global ground {global}; name the cell's ground otherwise (VSS)")));
+            }
+            if !is_name(net) {
+                return Err(self.refuse(key, name_rule("net", net)));
+            }
+            match spelt.get(&net.to_ascii_lowercase()) {
+                Some(first) if *first != net => {
+                    return Err(self.refuse(key, format!("nets {first} and {net} differ only in case; SPICE reads them as one net")));
+                }
+                Some(_) => {}
+                None => {
+                    spelt.insert(net.to_ascii_lowercase(), net);
+                }
+            }
+        }
+        Ok(())
     }
 
+    // ========================================================================
+    // Upper bounds, before any number is used
+    // ========================================================================
+
+    fn check_counts(&self, rules: &Rules) -> Result<(), Error> {
+        for device in &self.devices {
+            let key = format!("device.{}", device.name);
+            let limit = match device.mos {
+                MosType::Nmos => rules.nmos_max,
+                MosType::Pmos => rules.pmos_max,
+            };
+            let model = device.mos.model();
+            if device.fingers > limit.fingers {
+                return Err(self.refuse(format!("{key}.fingers"), format!("{} fingers pass the kit's {} gates of one {model}", device.fingers, limit.fingers)));
+            }
+            if !(device.w.is_finite() && device.l.is_finite()) {
+                return Err(self.refuse(key, "w and l must be finite lengths in um".into()));
+            }
+            for (name, value, most) in [("w", device.w, limit.w), ("l", device.l, limit.l)] {
+                if value * 1000.0 > most as f64 + 1e-6 {
+                    return Err(self.refuse(format!("{key}.{name}"), format!("{name} {value} um passes the kit's largest {} um of one {model}", most as f64 / 1000.0)));
+                }
+            }
+        }
+        let mut instances = self.devices.len();
+        for group in &self.groups {
+            let key = format!("group.{}.dummies", group.name);
+            if group.dummies > MAX_DUMMIES {
+                return Err(self.refuse(key, format!("{} dummies at each end pass the {MAX_DUMMIES} that a SPICE view under {} bytes can list", group.dummies, VIEW_LIMIT)));
+            }
+            let rows = if group.pattern == CROSS { 2 } else { 1 };
+            instances += 2 * rows * group.dummies as usize;
+            if instances > MAX_INSTANCES {
+                return Err(self.refuse(key, format!("the cell reaches {instances} devices and dummies, past the {MAX_INSTANCES} that a SPICE view under {} bytes can list", VIEW_LIMIT)));
+            }
+        }
+        if instances > MAX_INSTANCES {
+            return Err(self.refuse("device", format!("the cell holds {instances} devices, past the {MAX_INSTANCES} that a SPICE view under {} bytes can list", VIEW_LIMIT)));
+        }
+        Ok(())
+    }
+
+    fn check_pins(&self) -> Result<BTreeSet<&str>, Error> {
+        let mut pins = BTreeSet::new();
+        for pin in &self.pins {
+            if !pins.insert(pin.name.as_str()) {
+                return Err(self.refuse_second(format!("pin.{}", pin.name), "pin listed twice".into()));
+            }
+        }
+        if pins.is_empty() {
+            return Err(self.refuse("pin", "the cell has no pin".into()));
+        }
         Ok(pins)
     }
 
@@ -107,19 +241,11 @@ impl Description {
                 ),
             ));
         }
-        for (terminal, net) in [("d", &device.d), ("g", &device.g), ("s", &device.s), ("b", &device.b)] {
-            if !is_name(net) {
-                return Err(self.refuse(format!("{key}.{terminal}"), format!("{net:?} is not a plain net name")));
-            }
-        }
         Ok(())
     }
 
     fn check_guards(&self) -> Result<(), Error> {
     for (index, guard) in self.guards.iter().enumerate() {
-        if !is_name(&guard.net) {
-            return Err(self.refuse(format!("guard[{index}].net"), format!("{:?} is not a plain net name", guard.net)));
-        }
         if self.guards[..index].iter().any(|g| g.diffusion == guard.diffusion) {
             return Err(self.refuse(format!("guard[{index}]"), format!("a second {:?} guard; each diffusion type takes one ring or tap", guard.diffusion)));
         }

@@ -2,14 +2,18 @@
 // desc/mod.rs : typed cell description
 // ----------------------------------------------------------------------------
 
+use std::collections::BTreeMap;
 use std::path::Path;
 
 use serde::Deserialize;
 use toml::de::{DeTable, DeValue};
 
-mod check;
+pub mod check;
 
 use crate::Error;
+
+// Every view of a cell, and every merged block, stays under 50 KB
+pub const VIEW_LIMIT: usize = 50 * 1024;
 
 // Pattern of a matched pair drawn as two rows, A B over B A
 pub const CROSS: &str = "AB/BA";
@@ -30,8 +34,15 @@ pub struct Description {
     pub guards: Vec<Guard>,
     #[serde(default)]
     pub mirror: Option<Mirror>,
+    // The file as given, for refusals
     #[serde(skip)]
     pub source: String,
+    // The file as the views name it, relative to the project root
+    #[serde(skip)]
+    pub label: String,
+    // Lines of every key, spelt as the checks spell them, in file order
+    #[serde(skip)]
+    pub lines: BTreeMap<String, Vec<usize>>,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -214,17 +225,77 @@ impl Description {
     pub fn read(path: &Path) -> Result<Description, Error> {
         let file = path.display().to_string();
         let text = std::fs::read_to_string(path).map_err(|e| Error::new(file.clone(), "", format!("cannot read: {e}")))?;
-        Description::parse(&text, &file)
+        let mut description = Description::parse(&text, &file)?;
+        description.label = label(path);
+        Ok(description)
     }
 
     pub fn parse(text: &str, file: &str) -> Result<Description, Error> {
         let mut desc: Description = toml::from_str(text).map_err(|e| toml_error(&e, text, file))?;
         desc.source = file.to_string();
+        desc.label = file.to_string();
+        if let Ok(document) = DeTable::parse(text) {
+            key_lines(document.get_ref(), text, "", &mut desc.lines);
+        }
+        desc.add_net_lines();
         Ok(desc)
     }
 
+    // A net has no key of its own, so it is placed at its first use
+    fn add_net_lines(&mut self) {
+        let mut uses: Vec<(String, String)> = Vec::new();
+        for pin in &self.pins {
+            uses.push((pin.name.clone(), format!("pin.{}", pin.name)));
+        }
+        for device in &self.devices {
+            for (terminal, net) in [("d", &device.d), ("g", &device.g), ("s", &device.s), ("b", &device.b)] {
+                uses.push((net.clone(), format!("device.{}.{terminal}", device.name)));
+            }
+        }
+        for (index, guard) in self.guards.iter().enumerate() {
+            uses.push((guard.net.clone(), format!("guard[{index}].net")));
+        }
+        let mut first: BTreeMap<String, usize> = BTreeMap::new();
+        for (net, key) in uses {
+            if let Some(&line) = self.lines.get(&key).and_then(|lines| lines.first()) {
+                let entry = first.entry(format!("net.{net}")).or_insert(line);
+                *entry = (*entry).min(line);
+            }
+        }
+        for (key, line) in first {
+            self.lines.entry(key).or_insert_with(|| vec![line]);
+        }
+    }
+
+    // Line of a key, or of the nearest enclosing key that has one
+    pub fn line(&self, key: &str) -> Option<usize> {
+        let mut key = key;
+        loop {
+            if let Some(line) = self.lines.get(key).and_then(|lines| lines.first()) {
+                return Some(*line);
+            }
+            key = &key[..key.rfind(['.', '['])?];
+        }
+    }
+
+    // A refusal of this description, placed at its key's line where it has one
+    pub fn place(&self, error: Error) -> Error {
+        if error.file != self.source {
+            return error;
+        }
+        let line = self.line(&error.key);
+        error.at(line)
+    }
+
     fn refuse(&self, key: impl Into<String>, reason: String) -> Error {
-        Error::new(self.source.clone(), key, reason)
+        self.place(Error::new(self.source.clone(), key, reason))
+    }
+
+    // For a name given twice, the second place is the one refused
+    fn refuse_second(&self, key: impl Into<String>, reason: String) -> Error {
+        let key = key.into();
+        let line = self.lines.get(&key).and_then(|lines| lines.get(1)).copied();
+        Error::new(self.source.clone(), key, reason).at(line)
     }
 
     pub fn device(&self, name: &str) -> Option<&Device> {
@@ -262,13 +333,84 @@ fn toml_error(error: &toml::de::Error, text: &str, file: &str) -> Error {
         return Error::new(file, "", message.to_string());
     };
     let start = span.start.min(text.len());
-    let line = text.as_bytes()[..start].iter().filter(|&&byte| byte == b'\n').count() + 1;
-    // A text that does not parse has no trustworthy table to name
-    let mut key = DeTable::parse(text).ok().and_then(|document| locate(document.get_ref(), start)).unwrap_or_default();
+    let mut line = line_of(text, start);
+    let (mut key, known) = match DeTable::parse(text) {
+        Ok(document) => {
+            let mut lines = BTreeMap::new();
+            key_lines(document.get_ref(), text, "", &mut lines);
+            let key = locate(document.get_ref(), start).unwrap_or_default();
+            let known = lines.get(&key).and_then(|l| l.first()).copied();
+            (key, known)
+        }
+        // A text that does not parse is read line by line for the key
+        Err(_) => (key_on_line(text, line), None),
+    };
     if let Some(field) = message.strip_prefix("missing field `").and_then(|rest| rest.split('`').next()) {
         key = if key.is_empty() { field.to_string() } else { format!("{key}.{field}") };
     }
-    Error::new(file, key, format!("{message} (line {line})"))
+    if let Some(known) = known {
+        line = known;
+    }
+    Error::new(file, key, message.to_string()).at(Some(line))
+}
+
+fn line_of(text: &str, at: usize) -> usize {
+    text.as_bytes()[..at.min(text.len())].iter().filter(|&&byte| byte == b'\n').count() + 1
+}
+
+// Every key below `table`, spelt as the checks spell them, with the lines where it is given
+fn key_lines(table: &DeTable, text: &str, prefix: &str, lines: &mut BTreeMap<String, Vec<usize>>) {
+    for (key, value) in table.iter() {
+        let name = format!("{prefix}{}", key.get_ref());
+        lines.entry(name.clone()).or_default().push(line_of(text, key.span().start));
+        match value.get_ref() {
+            DeValue::Table(inner) => key_lines(inner, text, &format!("{name}."), lines),
+            DeValue::Array(items) => {
+                for (index, item) in items.iter().enumerate() {
+                    let DeValue::Table(entry) = item.get_ref() else { continue };
+                    let label = match entry.get("name").map(|n| n.get_ref()) {
+                        Some(DeValue::String(entry_name)) if is_name(entry_name) => format!("{name}.{entry_name}"),
+                        _ => format!("{name}[{index}]"),
+                    };
+                    lines.entry(label.clone()).or_default().push(line_of(text, item.span().start));
+                    key_lines(entry, text, &format!("{label}."), lines);
+                }
+            }
+            _ => {}
+        }
+    }
+}
+
+// The key on one line of a text that does not parse, from the last table header above it
+fn key_on_line(text: &str, line: usize) -> String {
+    let mut table = String::new();
+    let mut counts: BTreeMap<String, usize> = BTreeMap::new();
+    let mut found = String::new();
+    for (number, raw) in text.lines().enumerate().take(line) {
+        let trimmed = raw.trim();
+        let header = trimmed.strip_prefix("[[").and_then(|rest| rest.split("]]").next());
+        if let Some(array) = header {
+            let array = array.trim().to_string();
+            let index = counts.entry(array.clone()).and_modify(|c| *c += 1).or_insert(0);
+            table = format!("{array}[{index}]");
+            found = table.clone();
+        } else if let Some(plain) = trimmed.strip_prefix('[').and_then(|rest| rest.split(']').next()) {
+            table = plain.trim().to_string();
+            found = table.clone();
+        } else if let Some((key, value)) = trimmed.split_once('=') {
+            let key = key.trim();
+            if key == "name" && table.ends_with(']') {
+                let entry_name = value.trim().trim_matches('"');
+                if is_name(entry_name) {
+                    table = format!("{}.{entry_name}", &table[..table.rfind('[').unwrap()]);
+                }
+            }
+            if number + 1 == line {
+                found = if table.is_empty() { key.to_string() } else { format!("{table}.{key}") };
+            }
+        }
+    }
+    found
 }
 
 // Key at byte offset `at`, spelt as the checks spell it: cell.kit, device.M1.w, guard[0].net.
@@ -286,7 +428,7 @@ fn locate(table: &DeTable, at: usize) -> Option<String> {
                     return item.span().contains(&at).then(String::new);
                 };
                 let label = match entry.get("name").map(|n| n.get_ref()) {
-                    Some(DeValue::String(entry_name)) => format!(".{entry_name}"),
+                    Some(DeValue::String(entry_name)) if is_name(entry_name) => format!(".{entry_name}"),
                     _ => format!("[{index}]"),
                 };
                 match locate(entry, at) {
@@ -303,8 +445,31 @@ fn locate(table: &DeTable, at: usize) -> Option<String> {
     })
 }
 
+// Names are held to 64 characters, so that a cell's view files stay far inside
+// the 255-byte file names of common file systems
+pub const NAME_LENGTH: usize = 64;
+
 pub fn is_name(text: &str) -> bool {
-    !text.is_empty()
+    text.len() <= NAME_LENGTH
         && text.chars().next().is_some_and(|c| c.is_ascii_alphabetic())
         && text.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
+}
+
+// Reason given when a name fails is_name
+pub fn name_rule(what: &str, name: &str) -> String {
+    format!("{name:?} is not a plain {what} name; a name starts with a letter, holds letters, digits and underscores, and has at most {NAME_LENGTH} characters")
+}
+
+// The description as the views name it: relative to the project root, the
+// nearest folder above it that holds Cargo.toml, or by file name outside a project
+fn label(path: &Path) -> String {
+    let Ok(full) = path.canonicalize() else {
+        return path.display().to_string();
+    };
+    let root = full.ancestors().skip(1).find(|folder| folder.join("Cargo.toml").is_file());
+    let relative = match root {
+        Some(root) => full.strip_prefix(root).unwrap_or(&full),
+        None => full.file_name().map(Path::new).unwrap_or(&full),
+    };
+    relative.display().to_string()
 }

@@ -56,7 +56,8 @@ impl ContactCell {
         let (layer, datatype) = tech.gds_layer(self.layer, Purpose::Drawing)?;
         let mut cell = GdsStruct::new(self.name);
         cell.dates = stamp();
-        cell.elems.push(boundary(layer, datatype, &Rect::new(0, 0, self.size, self.size)));
+        let square = boundary(layer, datatype, &Rect::new(0, 0, self.size, self.size)).map_err(|reason| Error::new(self.name, "gds", reason))?;
+        cell.elems.push(square);
         Ok(cell)
     }
 

@@ -59,10 +59,10 @@ pub fn name(cell: &str) -> String {
 
 // The half as drawn, and mirrored about the axis: a reflection about x and a
 // half turn take (x, y) to (-x, y), and the origin moves to twice the axis
-pub(super) fn references(cell: &str, axis: i64) -> [GdsElement; 2] {
+pub(super) fn references(cell: &str, axis: i64) -> Result<[GdsElement; 2], String> {
     let name = name(cell);
     let drawn = GdsStructRef { name: name.clone(), xy: GdsPoint::new(0, 0), ..Default::default() };
     let strans = GdsStrans { reflected: true, angle: Some(180.0), ..Default::default() };
-    let mirrored = GdsStructRef { name, xy: GdsPoint::new((2 * axis) as i32, 0), strans: Some(strans), ..Default::default() };
-    [GdsElement::GdsStructRef(drawn), GdsElement::GdsStructRef(mirrored)]
+    let mirrored = GdsStructRef { name, xy: super::point(2 * axis, 0)?, strans: Some(strans), ..Default::default() };
+    Ok([GdsElement::GdsStructRef(drawn), GdsElement::GdsStructRef(mirrored)])
 }

@@ -50,7 +50,6 @@ pub fn build(desc: &Description, tech: &Tech) -> Result<Layout, Error> {
     axis_pins(desc, tech, &p, &mut layout)?;
     label_nets(desc, &mut layout);
     layout.axis = Some(0);
-    layout.normalise();
     Ok(layout)
 }
 

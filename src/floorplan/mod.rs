@@ -21,6 +21,15 @@ use row::RowGeometry;
 
 pub fn build(desc: &Description, tech: &Tech) -> Result<Layout, Error> {
     desc.check(tech)?;
+    let mut layout = draw(desc, tech)?;
+    layout.normalise();
+    Ok(layout)
+}
+
+// Shapes as drawn, neither merged nor moved to the origin. The description is
+// not checked here, and one that the check would refuse may panic or break
+// the kit's rules.
+pub fn draw(desc: &Description, tech: &Tech) -> Result<Layout, Error> {
     if desc.mirror.is_some() {
         return mirror::build(desc, tech);
     }
@@ -29,7 +38,6 @@ pub fn build(desc: &Description, tech: &Tech) -> Result<Layout, Error> {
     let stack = Stack { half: false, self_nets: Vec::new(), inner_trunks: Vec::new(), section_gap: None };
     stack.draw(desc, tech, &mut layout, rows, &[])?;
     layout.instances.extend(device_instances(desc));
-    layout.normalise();
     Ok(layout)
 }
 

@@ -250,7 +250,7 @@ pub fn device_of(element: &gds21::GdsElement) -> Option<&str> {
 }
 
 pub fn rectangle(spec: (i16, i16), rect: Rect) -> gds21::GdsElement {
-    thicket::emit::boundary(spec.0, spec.1, &rect)
+    thicket::emit::boundary(spec.0, spec.1, &rect).expect("a test shape lies inside the GDS range")
 }
 
 pub fn drawing(tech: &Tech, layer: Layer) -> (i16, i16) {

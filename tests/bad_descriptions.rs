@@ -1,0 +1,286 @@
+// ----------------------------------------------------------------------------
+// bad_descriptions.rs : bounds, names, placed refusals and safe writing
+// ----------------------------------------------------------------------------
+
+mod common;
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use common::*;
+
+fn thicket_in(folder: &Path, inputs: &[&Path], out: &Path) -> (bool, String) {
+    let output = Command::new(env!("CARGO_BIN_EXE_thicket"))
+        .current_dir(folder)
+        .arg("build")
+        .args(inputs)
+        .arg("--out")
+        .arg(out)
+        .output()
+        .expect("thicket runs");
+    (output.status.success(), String::from_utf8_lossy(&output.stderr).to_string())
+}
+
+fn case(name: &str) -> PathBuf {
+    root().join("tests/cases").join(format!("{name}.toml"))
+}
+
+// Each case: file, line, key and a part of the reason, as FILE:LINE: KEY: REASON
+fn refused_at(cases: &[(&str, usize, &str, &str)]) {
+    for &(name, line, key, reason) in cases {
+        let out = scratch(name);
+        let (ok, message) = thicket_in(&root(), &[&case(name)], &out);
+        assert!(!ok, "{name} was built");
+        let place = format!("{name}.toml:{line}: {key}: ");
+        assert!(message.contains(&place), "{name}: {place:?} missing from {message:?}");
+        assert!(message.contains(reason), "{name}: {reason:?} missing from {message:?}");
+        assert_eq!(message.lines().count(), 1, "{name}: {message:?}");
+        assert!(files_under(&out).is_empty(), "{name}: files were written");
+    }
+}
+
+// ============================================================================
+// Upper bounds
+// ============================================================================
+
+#[test]
+fn numbers_past_their_bounds() {
+    refused_at(&[
+        ("refuse_w_max", 29, "device.M1.w", "w 10.005 um passes the kit's largest 10 um of one sg13_lv_nmos"),
+        ("refuse_w_max_pmos", 29, "device.M1.w", "w 10.005 um passes the kit's largest 10 um of one sg13_lv_pmos"),
+        ("refuse_w_metres", 29, "device.M1.w", "w 2200000 um passes"),
+        ("refuse_l_max", 30, "device.M1.l", "l 10.005 um passes the kit's largest 10 um"),
+        ("refuse_l_metres", 30, "device.M1.l", "l 2200000 um passes"),
+        ("refuse_fingers_max", 31, "device.M1.fingers", "101 fingers pass the kit's 100 gates of one sg13_lv_nmos"),
+        ("refuse_fingers_huge", 31, "device.M1.fingers", "100000 fingers pass"),
+        ("refuse_w_nan", 26, "device.M1", "w and l must be finite lengths"),
+        ("refuse_l_infinite", 26, "device.M1", "w and l must be finite lengths"),
+        ("refuse_dummies_max", 60, "group.pair.dummies", "523 dummies at each end pass the 522"),
+        ("refuse_dummies_huge", 60, "group.pair.dummies", "100000 dummies at each end pass the 522"),
+        ("refuse_instances", 71, "group.pair.dummies", "the cell reaches 1045 devices and dummies, past the 1044"),
+    ]);
+}
+
+// Numbers at their bounds pass them and meet the next check, or build
+#[test]
+fn numbers_at_their_bounds() {
+    refused_at(&[
+        ("case_fingers_at_max", 29, "device.M1.w", "finger width 0.100 um (w 10 um over 100 fingers) is under the kit's minimum"),
+        ("case_dummies_at_max", 60, "group.pair.dummies", "the cell reaches 1046 devices and dummies"),
+    ]);
+
+    let out = scratch("case_instances_at_max");
+    let (ok, message) = thicket_in(&root(), &[&case("case_instances_at_max")], &out);
+    assert!(!ok && message.contains("case_instances_at_max.toml: spice: cell case_pair: view is"), "{message}");
+    assert!(files_under(&out).is_empty());
+
+    let out = scratch("case_w_l_at_max");
+    let (ok, message) = thicket_in(&root(), &[&case("case_w_l_at_max")], &out);
+    assert!(ok, "{message}");
+}
+
+#[test]
+fn coordinates_beyond_gds_are_refused() {
+    let top = i32::MAX as i64;
+    let bottom = i32::MIN as i64;
+    assert!(thicket::emit::point(top, bottom).is_ok());
+    assert!(thicket::emit::point(top + 1, 0).unwrap_err().contains("beyond the 32-bit coordinates"));
+    assert!(thicket::emit::point(0, bottom - 1).is_err());
+    let rect = thicket::geom::Rect::new(0, 0, top + 1, 10);
+    assert!(thicket::emit::boundary(1, 0, &rect).is_err());
+}
+
+// ============================================================================
+// Names
+// ============================================================================
+
+#[test]
+fn names_break_the_rule() {
+    refused_at(&[
+        ("refuse_group_newline", 57, "group[0].name", "\"pair\\n.include evil.sp\" is not a plain group name"),
+        ("refuse_group_space", 57, "group[0].name", "\"pair x\" is not a plain group name"),
+        ("refuse_group_long", 57, "group[0].name", "has at most 64 characters"),
+        ("refuse_device_newline", 27, "device[0].name", "is not a plain device name"),
+        ("refuse_pin_space", 11, "pin[0].name", "\"D X\" is not a plain net name"),
+        ("refuse_cell_long", 6, "cell.name", "is not a plain cell name"),
+    ]);
+}
+
+#[test]
+fn names_at_the_longest_build() {
+    let out = scratch("case_names_at_length");
+    let (ok, message) = thicket_in(&root(), &[&case("case_names_at_length")], &out);
+    assert!(ok, "{message}");
+}
+
+// Both spellings in both orders, and the names that SPICE holds already
+#[test]
+fn names_that_clash_in_spice() {
+    refused_at(&[
+        ("refuse_net_case_upper_first", 35, "device.M1.b", "nets VSS and vss differ only in case"),
+        ("refuse_net_case_lower_first", 35, "device.M1.b", "nets vss and VSS differ only in case"),
+        ("refuse_net_gnd", 22, "pin.gnd", "net gnd is ngspice's global ground gnd"),
+        ("refuse_net_gnd_upper", 22, "pin.GND", "net GND is ngspice's global ground gnd"),
+        ("refuse_net_zero", 23, "pin[3].name", "net 0 is ngspice's global ground 0"),
+        ("refuse_cell_model", 6, "cell.name", "cell sg13_lv_nmos is named like the kit's model sg13_lv_nmos"),
+        ("refuse_cell_model_case", 6, "cell.name", "cell SG13_LV_PMOS is named like the kit's model sg13_lv_pmos"),
+        ("refuse_cell_model_card", 6, "cell.name", "named like the kit's model sg13g2_lv_nmos_psp"),
+        ("refuse_device_dummy", 35, "device.DUM_pair_0.name", "DUM_ begins the names of generated dummies"),
+        ("refuse_device_dummy_case", 46, "device.dum_pair_1.name", "no device may be named dum_pair_1"),
+        ("refuse_device_case_upper_first", 45, "device.ma", "devices MA and ma differ only in case"),
+        ("refuse_device_case_lower_first", 45, "device.MA", "devices ma and MA differ only in case"),
+        ("refuse_device_twice", 45, "device.MA", "device named twice"),
+        ("refuse_group_case_lower_first", 84, "group.PAIR", "groups pair and PAIR differ only in case"),
+        ("refuse_group_case_upper_first", 84, "group.pair", "groups PAIR and pair differ only in case"),
+        ("refuse_group_like_device", 56, "group.MA", "group MA is named like device MA"),
+        ("refuse_group_like_device_case", 56, "group.mb", "group mb is named like device MB"),
+    ]);
+}
+
+// Two cells of one name, or of names that differ in case, in either order
+#[test]
+fn batch_with_one_name_twice() {
+    let mos_n = root().join("cells/mos_n.toml");
+    let batches: [(&[&Path], &str); 3] = [
+        (&[&mos_n, &case("case_mos_n_upper")], "case_mos_n_upper.toml:6: cell.name: cell MOS_N and cell mos_n of"),
+        (&[&case("case_mos_n_upper"), &mos_n], "mos_n.toml:6: cell.name: cell mos_n and cell MOS_N of"),
+        (&[&mos_n, &case("case_mos_n_again")], "case_mos_n_again.toml:6: cell.name: cell mos_n is also built from"),
+    ];
+    for (index, (inputs, part)) in batches.into_iter().enumerate() {
+        let out = scratch(&format!("batch_twice_{index}"));
+        let (ok, message) = thicket_in(&root(), inputs, &out);
+        assert!(!ok && message.contains(part), "{part:?} missing from {message:?}");
+        assert!(files_under(&out).is_empty());
+    }
+}
+
+// ============================================================================
+// Placing the refusal
+// ============================================================================
+
+#[test]
+fn refusals_name_the_line_of_their_key() {
+    refused_at(&[
+        ("refuse_unknown_key", 9, "cell.colour", "unknown field `colour`"),
+        ("refuse_indented_key", 35, "device.M1.source", "unknown field `source`"),
+        ("refuse_syntax_value", 29, "device.M1.w", "invalid float"),
+        ("refuse_zero_fingers", 31, "device.M1.fingers", "zero fingers"),
+        ("refuse_dangling_net", 34, "net.FLOAT", "reaches nothing"),
+        ("refuse_second_guard", 45, "guard[1]", "a second P guard"),
+        ("refuse_nokit", 7, "cell.kit", "kit nokit is not supported"),
+    ]);
+}
+
+// ============================================================================
+// Writing
+// ============================================================================
+
+fn name_of(path: &Path) -> String {
+    path.file_name().unwrap().to_string_lossy().to_string()
+}
+
+// The GDS folder is taken by a file, so the second view fails after the first is staged
+#[test]
+fn second_view_failing_leaves_nothing() {
+    let out = scratch("second_view_fails");
+    std::fs::write(out.join("gds"), "in the way").unwrap();
+    let (ok, message) = thicket_in(&root(), &[&root().join("cells/mos_n.toml")], &out);
+    assert!(!ok && message.contains("gds/mos_n.gds: cannot make a temporary file") && message.contains("nothing of this batch was written"), "{message}");
+    let left: Vec<String> = std::fs::read_dir(&out).unwrap().map(|e| name_of(&e.unwrap().path())).collect();
+    assert_eq!(left, ["gds"]);
+}
+
+#[test]
+fn view_target_taken_by_a_folder() {
+    let out = scratch("target_is_folder");
+    std::fs::create_dir_all(out.join("lef/mos_n.lef")).unwrap();
+    let (ok, message) = thicket_in(&root(), &[&root().join("cells/mos_n.toml")], &out);
+    assert!(!ok && message.contains("mos_n.lef: is a folder"), "{message}");
+    assert!(files_under(&out).is_empty());
+    assert!(!out.join("spice").exists() && !out.join("gds").exists());
+}
+
+// A link at the view or at the old temporary name is replaced, never written through
+#[test]
+fn links_in_the_output_are_not_followed() {
+    let out = scratch("links");
+    let victim = out.join("victim.txt");
+    std::fs::write(&victim, "kept").unwrap();
+    std::fs::create_dir_all(out.join("build/spice")).unwrap();
+    std::os::unix::fs::symlink(&victim, out.join("build/spice/mos_n.spice")).unwrap();
+    std::os::unix::fs::symlink(&victim, out.join("build/spice/mos_n.partial")).unwrap();
+    let (ok, message) = thicket_in(&root(), &[&root().join("cells/mos_n.toml")], &out.join("build"));
+    assert!(ok, "{message}");
+    assert_eq!(std::fs::read_to_string(&victim).unwrap(), "kept");
+    let view = std::fs::symlink_metadata(out.join("build/spice/mos_n.spice")).unwrap();
+    assert!(view.file_type().is_file());
+}
+
+// A link placed at the first temporary name that this process would take
+#[test]
+fn link_at_the_temporary_name() {
+    let out = scratch("temporary_link");
+    let victim = out.join("victim.txt");
+    std::fs::write(&victim, "kept").unwrap();
+    let target = out.join("cell.spice");
+    std::os::unix::fs::symlink(&victim, out.join(format!(".cell.spice.{}.0.tmp", std::process::id()))).unwrap();
+    thicket::write_batch(&[(target.clone(), b"* view\n".to_vec())]).unwrap();
+    assert_eq!(std::fs::read_to_string(&victim).unwrap(), "kept");
+    assert_eq!(std::fs::read_to_string(&target).unwrap(), "* view\n");
+}
+
+// A name longer than the file system takes fails, and the folder made for it goes again
+#[test]
+fn name_too_long_for_the_file_system() {
+    let out = scratch("long_name");
+    let first = out.join("spice/short.spice");
+    let second = out.join("gds").join(format!("{}.gds", "x".repeat(300)));
+    let error = thicket::write_batch(&[(first, b"a".to_vec()), (second, b"b".to_vec())]).unwrap_err();
+    assert!(error.reason.contains("nothing of this batch was written"), "{error}");
+    assert!(std::fs::read_dir(&out).unwrap().next().is_none(), "{:?}", files_under(&out));
+}
+
+// The header names the description from the project root, whatever the working folder
+#[test]
+fn header_is_independent_of_the_working_folder() {
+    let ways: [(PathBuf, PathBuf); 3] = [
+        (root(), PathBuf::from("cells/mos_n.toml")),
+        (root(), PathBuf::from("./cells/../cells/mos_n.toml")),
+        (std::env::temp_dir(), root().join("cells/mos_n.toml")),
+    ];
+    let mut views = Vec::new();
+    for (index, (folder, input)) in ways.iter().enumerate() {
+        let out = scratch(&format!("header_{index}"));
+        let (ok, message) = thicket_in(folder, &[input], &out);
+        assert!(ok, "{message}");
+        let read = |view: &str| std::fs::read(out.join(view)).unwrap();
+        views.push([read("spice/mos_n.spice"), read("gds/mos_n.gds"), read("lef/mos_n.lef"), read("cells.manifest")]);
+    }
+    assert!(views.iter().all(|v| *v == views[0]));
+    assert!(String::from_utf8_lossy(&views[0][0]).starts_with("* mos_n : written by thicket from cells/mos_n.toml\n"));
+}
+
+// One device past the instance bound, and at it, each a one-finger nmos on its own row
+#[test]
+fn devices_past_the_instance_bound() {
+    let tech = thicket::tech::Tech::load(&thicket::pdk_root().unwrap(), "ihp-sg13g2").unwrap();
+    let bound = thicket::desc::check::MAX_INSTANCES;
+    for (count, refused) in [(bound + 1, true), (bound, false)] {
+        let mut text = String::from("[cell]\nname = \"many\"\nkit = \"ihp-sg13g2\"\nkind = \"test\"\n\n");
+        text.push_str("[[pin]]\nname = \"D\"\ndirection = \"inout\"\n\n[[pin]]\nname = \"VSS\"\ndirection = \"ground\"\n\n");
+        for index in 0..count {
+            text.push_str(&format!("[[device]]\nname = \"M{index}\"\ntype = \"nmos\"\nw = 0.15\nl = 0.13\nfingers = 1\nd = \"D\"\ng = \"VSS\"\ns = \"VSS\"\nb = \"VSS\"\n\n"));
+            text.push_str(&format!("[[row]]\nitems = [\"M{index}\"]\n\n"));
+        }
+        text.push_str("[[guard]]\nkind = \"tap\"\ndiffusion = \"p\"\nnet = \"VSS\"\n");
+        let description = thicket::desc::Description::parse(&text, "many.toml").unwrap();
+        let result = description.check(&tech);
+        let past = format!("the cell holds {count} devices, past the {bound}");
+        match (refused, &result) {
+            (true, Err(error)) => assert!(error.key == "device" && error.reason.contains(&past), "{error}"),
+            (false, Err(error)) => assert!(!error.reason.contains("past the"), "{count} devices: {error}"),
+            (false, Ok(())) => {}
+            (true, Ok(())) => panic!("{count} devices passed the check"),
+        }
+    }
+}

@@ -21,7 +21,20 @@ Two commands do all the work on a fresh machine.
 | `make` | builds every cell into `build/spice`, `build/gds` and `build/lef`, and merges the cells of each block into `build/BLOCK.spice`, `.gds` and `.lef` (`build/primitives.gds`, `build/sense_amp.gds`) |
 | `make check` | runs the Rust tests and then `signoff run signoff/thicket.toml` |
 
-`thicket build cells/NAME.toml --out build` builds single cells. A description that cannot be built is refused with its file, key and reason, and nothing is written. Each build writes `build/cells.manifest`, which lists every cell of the build with its block, and `thicket merge --out build` writes one library for each block listed there, so a single-cell build followed by a merge gives a block of that cell alone until the next `make`. A cell belongs to the block named by `block` under `[cell]`. Without that key, test cells go to `primitives` and any other cell to a block of its own name. The merge refuses a block file of 50 KB or more and then writes nothing.
+`thicket build cells/NAME.toml --out build` builds single cells. A description that cannot be built is refused as `FILE:LINE: KEY: REASON`, the line being that of the key (a net, which has no key, is placed at its first use), and nothing is written. Every view of every cell of a batch, and the manifest, goes first to a fresh temporary file beside its target, created so that it never writes through a link, and all are renamed into place only when every one is written. A failure removes the temporary files and the folders the batch made. The SPICE header names the description relative to the project root, the nearest folder above it that holds `Cargo.toml`, so one description gives the same bytes from any working folder. Each build writes `build/cells.manifest`, which lists every cell of the build with its block, and `thicket merge --out build` writes one library for each block listed there, so a single-cell build followed by a merge gives a block of that cell alone until the next `make`. A cell belongs to the block named by `block` under `[cell]`. Without that key, test cells go to `primitives` and any other cell to a block of its own name. The merge refuses a block file of 50 KB or more and then writes nothing.
+
+The bounds of a description are checked before anything is drawn. They are listed in the following table.
+
+| Item | Bound | Reason |
+|---|---|---|
+| `w` of a device | 10 um | the kit's largest width of one device (`nmos_maxW`, `pmos_maxW` in its cell table) |
+| `l` of a device | 10 um | the kit's largest length (`nmos_maxL`, `pmos_maxL`) |
+| `fingers` of a device | 100 | the kit's largest gate count (`nmos_maxNG`, `pmos_maxNG`) |
+| `dummies` of a group, at each end | 522 | half of the instance bound, as a group adds two dummies or more for each one asked |
+| devices and dummies of a cell | 1044 | one SPICE line of 49 bytes or more each, and the SPICE view must stay under 50 KB |
+| every name | 64 characters | file names of the views stay far inside the 255 bytes of common file systems |
+
+Every name (cell, block, pin, device, group and net) starts with a letter and holds letters, digits and underscores only. Names are also checked as SPICE reads them, without regard to case. Two nets, devices, groups or cells of one batch that differ only in case are refused, as are a group named like a device, a net named `0` or `gnd`, a cell named like a subcircuit or model of the kit's MOS library, and a device whose name begins with `DUM_`, which the generated dummies take. GDS coordinates are 32-bit, and a point beyond them is refused, never wrapped. The cases are in `tests/cases/` and their tests in `tests/bad_descriptions.rs` and `tests/refusals.rs`.
 
 A finger may be as narrow as the kit's narrowest active (0.15 um). A finger narrower than a contact with its enclosure (0.30 um) gets contact columns of that width beside it, stepped down to the finger the poly-to-active space before the gate, with the contact 0.14 um from the gate instead of 0.11 um, as the kit's MOS cell draws it. The test cell `mos_n_narrow` holds fingers of 0.15 um beside a 0.6 um finger.
 
