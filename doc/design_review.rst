@@ -672,7 +672,7 @@ The review of the first landing also ran 49 bad or hostile descriptions through 
    * - 1, numbers without an upper bound
      - An L of 2.2 m built with exit 0 and wrote a 414 MB GDS whose coordinates wrapped in the 32-bit casts of the GDS emitter, while the LEF gave the true size. A W of 2.2 m aborted on a failed allocation, and 100000 fingers or dummies ran past 60 s.
      - high
-     - W, L and fingers are held to the kit's largest device (10 um, 10 um and 100 gates, from its cell table), dummies to 522 at each end and devices with dummies to 1044 a cell, the most that a SPICE view under 50 KB can list. The bounds are checked before any number is used. GDS points go through a checked conversion that refuses instead of wrapping.
+     - W, L and fingers are held to the kit's largest device (10 um, 10 um and 100 gates, from its cell table), dummies to 595 at each end and devices with dummies to 1190 a cell, the most that a SPICE view under 50 KB can list. The bounds are checked before any number is used. GDS points go through a checked conversion that refuses instead of wrapping.
      - ``numbers_past_their_bounds``, ``numbers_at_their_bounds``, ``devices_past_the_instance_bound`` and ``coordinates_beyond_gds_are_refused`` in ``tests/bad_descriptions.rs``, on ``refuse_w_max``, ``refuse_w_max_pmos``, ``refuse_w_metres``, ``refuse_l_max``, ``refuse_l_metres``, ``refuse_fingers_max``, ``refuse_fingers_huge``, ``refuse_w_nan``, ``refuse_l_infinite``, ``refuse_dummies_max``, ``refuse_dummies_huge``, ``refuse_instances``, ``case_w_l_at_max``, ``case_fingers_at_max``, ``case_dummies_at_max`` and ``case_instances_at_max``.
    * - 2, shape merging grows with the cube of the count
      - 500, 1000 and 2000 fingers took 0.42, 3.0 and 24.5 s.
@@ -688,7 +688,7 @@ The review of the first landing also ran 49 bad or hostile descriptions through 
      - Two nets that differ only in case, a net named ``gnd``, a cell named like the kit's model and a device named like a generated dummy each built with exit 0 and a netlist that no longer matched the layout.
      - high
      - Names are compared without regard to case among nets, devices, groups and the cells of one batch, a group may not take a device's name, ``0`` and ``gnd`` are refused, a cell may not take a subcircuit or model name of the kit's MOS library (read from the library), and ``DUM_`` is kept for the generated dummies.
-     - ``names_that_clash_in_spice`` and ``batch_with_one_name_twice``, on ``refuse_net_case_upper_first``, ``refuse_net_case_lower_first``, ``refuse_net_gnd``, ``refuse_net_gnd_upper``, ``refuse_net_zero``, ``refuse_cell_model``, ``refuse_cell_model_case``, ``refuse_cell_model_card``, ``refuse_device_dummy``, ``refuse_device_dummy_case``, ``refuse_device_case_upper_first``, ``refuse_device_case_lower_first``, ``refuse_device_twice``, ``refuse_group_case_lower_first``, ``refuse_group_case_upper_first``, ``refuse_group_like_device``, ``refuse_group_like_device_case``, ``case_mos_n_upper`` and ``case_mos_n_again``.
+     - ``names_that_clash_in_spice`` and ``batch_with_one_name_twice``, on ``refuse_net_case_upper_first``, ``refuse_net_case_lower_first``, ``refuse_net_gnd``, ``refuse_net_gnd_upper``, ``refuse_net_zero``, ``refuse_cell_model``, ``refuse_cell_model_case``, ``refuse_cell_model_card``, ``refuse_device_dummy``, ``refuse_device_dummy_case``, ``refuse_device_case_upper_first``, ``refuse_device_case_lower_first``, ``refuse_device_twice``, ``refuse_group_named_twice``, ``refuse_pin_twice``, ``refuse_group_case_lower_first``, ``refuse_group_case_upper_first``, ``refuse_group_like_device``, ``refuse_group_like_device_case``, ``case_mos_n_upper`` and ``case_mos_n_again``.
    * - 5, "nothing is written" holds only until writing starts
      - A write that failed on the second view left the first view and a ``.partial`` file behind. The temporary name was fixed, so a link placed at it sent the write outside the output folder. A cell name too long for the file system left an empty folder. Two cells of one name in one batch kept only the last.
      - medium

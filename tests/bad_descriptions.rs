@@ -55,9 +55,9 @@ fn numbers_past_their_bounds() {
         ("refuse_fingers_huge", 31, "device.M1.fingers", "100000 fingers pass"),
         ("refuse_w_nan", 26, "device.M1", "w and l must be finite lengths"),
         ("refuse_l_infinite", 26, "device.M1", "w and l must be finite lengths"),
-        ("refuse_dummies_max", 60, "group.pair.dummies", "523 dummies at each end pass the 522"),
-        ("refuse_dummies_huge", 60, "group.pair.dummies", "100000 dummies at each end pass the 522"),
-        ("refuse_instances", 71, "group.pair.dummies", "the cell reaches 1045 devices and dummies, past the 1044"),
+        ("refuse_dummies_max", 60, "group.pair.dummies", "596 dummies at each end pass the 595"),
+        ("refuse_dummies_huge", 60, "group.pair.dummies", "100000 dummies at each end pass the 595"),
+        ("refuse_instances", 71, "group.pair.dummies", "the cell reaches 1191 devices and dummies, past the 1190"),
     ]);
 }
 
@@ -66,7 +66,7 @@ fn numbers_past_their_bounds() {
 fn numbers_at_their_bounds() {
     refused_at(&[
         ("case_fingers_at_max", 29, "device.M1.w", "finger width 0.100 um (w 10 um over 100 fingers) is under the kit's minimum"),
-        ("case_dummies_at_max", 60, "group.pair.dummies", "the cell reaches 1046 devices and dummies"),
+        ("case_dummies_at_max", 60, "group.pair.dummies", "the cell reaches 1192 devices and dummies"),
     ]);
 
     let out = scratch("case_instances_at_max");
@@ -130,6 +130,8 @@ fn names_that_clash_in_spice() {
         ("refuse_device_case_upper_first", 45, "device.ma", "devices MA and ma differ only in case"),
         ("refuse_device_case_lower_first", 45, "device.MA", "devices ma and MA differ only in case"),
         ("refuse_device_twice", 45, "device.MA", "device named twice"),
+        ("refuse_group_named_twice", 84, "group.pair", "group named twice"),
+        ("refuse_pin_twice", 22, "pin.D", "pin named twice"),
         ("refuse_group_case_lower_first", 84, "group.PAIR", "groups pair and PAIR differ only in case"),
         ("refuse_group_case_upper_first", 84, "group.pair", "groups PAIR and pair differ only in case"),
         ("refuse_group_like_device", 56, "group.MA", "group MA is named like device MA"),

@@ -8,10 +8,10 @@ use super::{CROSS, VIEW_LIMIT, CellKind, Description, Device, Group, GuardKind, 
 use crate::Error;
 use crate::tech::{Rules, Tech};
 
-// Every device and every end dummy is one SPICE line of at least 49 bytes
-// ("XA a a a a sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1"), and the SPICE view must
-// stay under the view limit, so a cell holds at most this many of them
-pub const MAX_INSTANCES: usize = VIEW_LIMIT / 49;
+// Every device and every end dummy is one SPICE line of at least 43 bytes
+// ("XA a a a a sg13_lv_nmos w=1u l=1u ng=1 m=1"), and the SPICE view must stay
+// under the view limit, so a cell holds at most this many of them
+pub const MAX_INSTANCES: usize = VIEW_LIMIT / 43;
 
 // A group adds at least two dummies for each one asked at an end
 pub const MAX_DUMMIES: u32 = (MAX_INSTANCES / 2) as u32;
@@ -63,13 +63,9 @@ impl Description {
             if device.name.len() >= DUMMY_PREFIX.len() && device.name[..DUMMY_PREFIX.len()].eq_ignore_ascii_case(DUMMY_PREFIX) {
                 return Err(self.refuse(format!("{key}.name"), format!("{DUMMY_PREFIX} begins the names of generated dummies, so no device may be named {}", device.name)));
             }
-            if let Some(first) = self.devices[..index].iter().find(|d| d.name.eq_ignore_ascii_case(&device.name)) {
-                let reason = if first.name == device.name {
-                    "device named twice".to_string()
-                } else {
-                    format!("devices {} and {} differ only in case; SPICE reads them as one", first.name, device.name)
-                };
-                return Err(self.refuse_second(key, reason));
+            let earlier = self.devices[..index].iter().map(|d| d.name.as_str());
+            if let Some(error) = self.clash("device", key, earlier, &device.name, "SPICE reads them as one") {
+                return Err(error);
             }
         }
         for (index, group) in self.groups.iter().enumerate() {
@@ -77,13 +73,9 @@ impl Description {
                 return Err(self.refuse(format!("group[{index}].name"), name_rule("group", &group.name)));
             }
             let key = format!("group.{}", group.name);
-            if let Some(first) = self.groups[..index].iter().find(|g| g.name.eq_ignore_ascii_case(&group.name)) {
-                let reason = if first.name == group.name {
-                    "group named twice".to_string()
-                } else {
-                    format!("groups {} and {} differ only in case; their dummies would share names in SPICE", first.name, group.name)
-                };
-                return Err(self.refuse_second(key, reason));
+            let earlier = self.groups[..index].iter().map(|g| g.name.as_str());
+            if let Some(error) = self.clash("group", key.clone(), earlier, &group.name, "their dummies would share names in SPICE") {
+                return Err(error);
             }
             if let Some(device) = self.devices.iter().find(|d| d.name.eq_ignore_ascii_case(&group.name)) {
                 return Err(self.refuse(key, format!("group {} is named like device {}; a row names each by its own name", group.name, device.name)));
@@ -175,12 +167,25 @@ impl Description {
         Ok(())
     }
 
+    // A second name that equals an earlier one, or differs from it only in
+    // case, refused at the line of the second
+    fn clash<'a>(&self, kind: &str, key: String, earlier: impl Iterator<Item = &'a str>, name: &str, consequence: &str) -> Option<Error> {
+        let earlier: Vec<&str> = earlier.collect();
+        let first = earlier.iter().find(|n| n.eq_ignore_ascii_case(name))?;
+        let reason = if *first == name { format!("{kind} named twice") } else { format!("{kind}s {first} and {name} differ only in case; {consequence}") };
+        let same = earlier.iter().filter(|n| **n == name).count();
+        let line = self.lines.get(&key).and_then(|lines| lines.get(same)).copied();
+        Some(Error::new(self.source.clone(), key, reason).at(line))
+    }
+
     fn check_pins(&self) -> Result<BTreeSet<&str>, Error> {
         let mut pins = BTreeSet::new();
-        for pin in &self.pins {
-            if !pins.insert(pin.name.as_str()) {
-                return Err(self.refuse_second(format!("pin.{}", pin.name), "pin listed twice".into()));
+        for (index, pin) in self.pins.iter().enumerate() {
+            let earlier = self.pins[..index].iter().map(|p| p.name.as_str());
+            if let Some(error) = self.clash("pin", format!("pin.{}", pin.name), earlier, &pin.name, "SPICE reads them as one") {
+                return Err(error);
             }
+            pins.insert(pin.name.as_str());
         }
         if pins.is_empty() {
             return Err(self.refuse("pin", "the cell has no pin".into()));

@@ -291,13 +291,6 @@ impl Description {
         self.place(Error::new(self.source.clone(), key, reason))
     }
 
-    // For a name given twice, the second place is the one refused
-    fn refuse_second(&self, key: impl Into<String>, reason: String) -> Error {
-        let key = key.into();
-        let line = self.lines.get(&key).and_then(|lines| lines.get(1)).copied();
-        Error::new(self.source.clone(), key, reason).at(line)
-    }
-
     pub fn device(&self, name: &str) -> Option<&Device> {
         self.devices.iter().find(|d| d.name == name)
     }

@@ -57,7 +57,7 @@ b = "VSS"
 name    = "pair"
 devices = ["MA", "MB"]
 pattern = "ABBA"
-dummies = 522
+dummies = 595
 
 [[row]]
 items = ["pair"]

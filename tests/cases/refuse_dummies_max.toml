@@ -57,7 +57,7 @@ b = "VSS"
 name    = "pair"
 devices = ["MA", "MB"]
 pattern = "ABBA"
-dummies = 523
+dummies = 596
 
 [[row]]
 items = ["pair"]

@@ -68,7 +68,7 @@ b = "VSS"
 name    = "pair"
 devices = ["MA", "MB"]
 pattern = "ABBA"
-dummies = 521
+dummies = 594
 
 [[row]]
 items = ["pair"]

@@ -1,0 +1,99 @@
+# ----------------------------------------------------------------------------
+# refuse_group_named_twice.toml : two groups named pair
+# ----------------------------------------------------------------------------
+
+[cell]
+name = "case_pairs"
+kit  = "ihp-sg13g2"
+kind = "test"
+
+[[pin]]
+name      = "DA"
+direction = "inout"
+
+[[pin]]
+name      = "DB"
+direction = "inout"
+
+[[pin]]
+name      = "GA"
+direction = "input"
+
+[[pin]]
+name      = "GB"
+direction = "input"
+
+[[pin]]
+name      = "S"
+direction = "inout"
+
+[[pin]]
+name      = "VSS"
+direction = "ground"
+
+[[device]]
+name = "MA"
+type = "nmos"
+w = 2.0
+l = 0.3
+fingers = 4
+d = "DA"
+g = "GA"
+s = "S"
+b = "VSS"
+
+[[device]]
+name = "MB"
+type = "nmos"
+w = 2.0
+l = 0.3
+fingers = 4
+d = "DB"
+g = "GB"
+s = "S"
+b = "VSS"
+
+[[device]]
+name = "MC"
+type = "nmos"
+w = 2.0
+l = 0.3
+fingers = 4
+d = "DA"
+g = "GB"
+s = "S"
+b = "VSS"
+
+[[device]]
+name = "MD"
+type = "nmos"
+w = 2.0
+l = 0.3
+fingers = 4
+d = "DB"
+g = "GA"
+s = "S"
+b = "VSS"
+
+[[group]]
+name    = "pair"
+devices = ["MA", "MB"]
+pattern = "ABBA"
+dummies = 1
+
+[[group]]
+name    = "pair"
+devices = ["MC", "MD"]
+pattern = "ABBA"
+dummies = 1
+
+[[row]]
+items = ["pair"]
+
+[[row]]
+items = ["pair"]
+
+[[guard]]
+kind      = "ring"
+diffusion = "p"
+net       = "VSS"

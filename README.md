@@ -30,11 +30,23 @@ The bounds of a description are checked before anything is drawn. They are liste
 | `w` of a device | 10 um | the kit's largest width of one device (`nmos_maxW`, `pmos_maxW` in its cell table) |
 | `l` of a device | 10 um | the kit's largest length (`nmos_maxL`, `pmos_maxL`) |
 | `fingers` of a device | 100 | the kit's largest gate count (`nmos_maxNG`, `pmos_maxNG`) |
-| `dummies` of a group, at each end | 522 | half of the instance bound, as a group adds two dummies or more for each one asked |
-| devices and dummies of a cell | 1044 | one SPICE line of 49 bytes or more each, and the SPICE view must stay under 50 KB |
+| `dummies` of a group, at each end | 595 | half of the instance bound, as a group adds two dummies or more for each one asked |
+| devices and dummies of a cell | 1190 | one SPICE line of 43 bytes or more each, and the SPICE view must stay under 50 KB |
 | every name | 64 characters | file names of the views stay far inside the 255 bytes of common file systems |
 
 Every name (cell, block, pin, device, group and net) starts with a letter and holds letters, digits and underscores only. Names are also checked as SPICE reads them, without regard to case. Two nets, devices, groups or cells of one batch that differ only in case are refused, as are a group named like a device, a net named `0` or `gnd`, a cell named like a subcircuit or model of the kit's MOS library, and a device whose name begins with `DUM_`, which the generated dummies take. GDS coordinates are 32-bit, and a point beyond them is refused, never wrapped. The cases are in `tests/cases/` and their tests in `tests/bad_descriptions.rs` and `tests/refusals.rs`.
+
+Shapes of one layer and net are joined where they continue each other in a row or a column or where one lies inside another, until no rule applies. Row and column joins are sorted passes, and shapes inside another are found by a sweep on x over a segment tree on y, whose candidates are the shapes over one corner, so a merge takes n log n time plus the number of shapes stacked over one point. `cargo test --release --test merge_scaling -- --nocapture` prints the times of the following table, measured on one core (`taskset -c 2`) on a clean clone of commit `101c41c`. The pairs are `cells/pair_n.toml` with each device at the finger count given, drawn without the description's bounds. The build time covers drawing and merging.
+
+| Cell | Shapes drawn | Build, ms | Build per shape, us | Merge, ms | Merge per shape, us |
+|---|---|---|---|---|---|
+| pair of 500 fingers   | 18264 |  7.7 | 0.42 |  4.6 | 0.25 |
+| pair of 1000 fingers  | 36442 | 13.2 | 0.36 |  8.0 | 0.22 |
+| pair of 2000 fingers  | 72794 | 26.7 | 0.37 | 16.5 | 0.23 |
+| sense amplifier       |  1012 |  0.7 | 0.74 |  0.4 | 0.38 |
+| 4000 rails of one net with 4 pads each | 20000 | | | 6.1 | 0.31 |
+
+The former pairwise scan took 0.42, 3.0 and 24.5 s at 500, 1000 and 2000 fingers in the review of the first landing. `tests/shape_merge.rs` keeps that scan as a reference and requires the same shapes, in the same order, for every cell under `cells/`.
 
 A finger may be as narrow as the kit's narrowest active (0.15 um). A finger narrower than a contact with its enclosure (0.30 um) gets contact columns of that width beside it, stepped down to the finger the poly-to-active space before the gate, with the contact 0.14 um from the gate instead of 0.11 um, as the kit's MOS cell draws it. The test cell `mos_n_narrow` holds fingers of 0.15 um beside a 0.6 um finger.
 
@@ -73,28 +85,28 @@ The library's modules import only modules below them, in the order geometry, tec
 
 ## 3. CI time
 
-The times below are from `.ci/run` on a clean clone of commit `b9eee7f` with an empty HOME, held to two cores with `taskset -c 0,1`, on 2026-12-25. The sign-off checks run side by side, so their times add up to more than their share of the run. The bench and fault times are read from the first and last files of each folder under `build/signoff/thicket/`.
+The times below are from `.ci/run` on a clean clone of commit `101c41c` with an empty HOME, held to two cores with `taskset -c 0,1`, on 2026-12-25. The sign-off checks run side by side, so their times add up to more than their share of the run. The bench and fault times are read from the first and last files of each folder under `build/signoff/thicket/`.
 
 | Step | Seconds |
 |---|---|
-| cargo build, release | 43 |
-| cargo test, compile | 20 |
-| cargo test, `swapped_widths_fault_is_caught` (builds a patched copy of the crate) | 42 |
+| cargo build, release | 45 |
+| cargo test, compile | 24 |
+| cargo test, `swapped_widths_fault_is_caught` (builds a patched copy of the crate) | 47 |
 | cargo test, the 14 tests of `tests/views.rs` | 5 |
 | cargo test, the 11 tests of `tests/offset_bench.rs` and the 10 of `tests/delay_bench.rs` (ngspice runs on stand-ins) | 1 |
-| cargo test, the other 137 tests | 1 |
-| signoff drc (11 cells) | 16 |
+| cargo test, the other 169 tests | 2 |
+| signoff drc (11 cells) | 10 |
 | signoff lvs | 4 |
 | signoff pex | 5 |
 | signoff lef | 0 |
-| signoff spec | 280 |
-| of which the offset bench (30 samples and one run without mismatch at each of three corners) | 272 |
-| of which the delay bench (one run at each corner) | 6 |
-| signoff faults (6 faults, each rebuilt with `make`) | 513 |
-| of which `n2_half_width` (the copy's `offset_prior_low`, 90 samples) | 511 |
-| whole `.ci/run` | 906 |
+| signoff spec | 277 |
+| of which the offset bench (30 samples and one run without mismatch at each of three corners) | 269 |
+| of which the delay bench (one run at each corner) | 7 |
+| signoff faults (6 faults, each rebuilt with `make`) | 522 |
+| of which `n2_half_width` (the copy's `offset_prior_low`, 90 samples) | 520 |
+| whole `.ci/run` | 924 |
 
-The offset bench and the fault that it guards take 783 s, 86 % of the run. The fault copies keep `target/`, so only the thicket crate is compiled again. Run `make check` with the same `CARGO_HOME` as the build, because another one makes every fault copy compile all dependencies again, which took the faults from 27 s to 128 s before the offset fault was added.
+The offset bench and the fault that it guards take 789 s, 85 % of the run. The fault copies keep `target/`, so only the thicket crate is compiled again. Run `make check` with the same `CARGO_HOME` as the build, because another one makes every fault copy compile all dependencies again, which took the faults from 27 s to 128 s before the offset fault was added.
 
 ## 4. Layout
 
