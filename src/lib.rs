@@ -132,8 +132,11 @@ pub fn view_files(views: &Views, out: &Path) -> Vec<(PathBuf, Vec<u8>)> {
 pub fn write_batch(files: &[(PathBuf, Vec<u8>)]) -> Result<(), Error> {
     let mut made = Made::default();
     let result = stage(files, &mut made).and_then(|staged| {
-        for ((target, _), temporary) in files.iter().zip(&staged) {
-            fs::rename(temporary, target).map_err(|e| write_error(target, "cannot rename into place", &e))?;
+        for (done, ((target, _), temporary)) in files.iter().zip(&staged).enumerate() {
+            fs::rename(temporary, target).map_err(|e| {
+                let reason = format!("cannot rename into place: {e}; {done} earlier file(s) of this batch are already in place and the rest were not written");
+                Error::new(target.display().to_string(), "", reason)
+            })?;
             made.files.retain(|f| f != temporary);
         }
         Ok(())
