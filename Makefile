@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 CARGO   ?= cargo
+PYTHON  ?= python3
 THICKET := target/release/thicket
 CELLS   := $(sort $(wildcard cells/*.toml))
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
@@ -33,6 +34,7 @@ build/merged: $(THICKET) $(CELLS) build/descriptions
 
 test: all
 	$(CARGO) test --release --locked
+	$(PYTHON) -m pytest tests/sizing -q
 
 signoff: all
 	signoff run signoff/thicket.toml

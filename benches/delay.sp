@@ -17,10 +17,10 @@ C2 OUTB 0 10f
 * ============================================================================
 * Data 1 (BL above BLB) is read after a full-swing sense of data 0, and
 * data 0 after one of data 1. The prior senses follow benches/offset.sp. The
-* low bitline settles 0.5 ns ahead of SAEN, SAEN is held 1.5 ns because the
-* NAND2 latch takes over 1 ns at ss_hot, and SA0 and SAB0 then precharge for
-* 1.95 ns. SAEN is held 2.5 ns in each read, over twice the 1.13 ns that the
-* extracted amplifier takes to its later output at ss_hot.
+* low bitline settles 0.5 ns ahead of SAEN, SAEN is held 1.5 ns, and SA0 and
+* SAB0 then precharge for 1.95 ns. SAEN is held 2.5 ns in each read, twice
+* the 1.13 ns that the slowest amplifier measured so far (the NAND2 latch of
+* commit 36422ef) took to its later output at ss_hot.
 
 .param differential = 0.1
 VBL  BL  0 PWL(0 {vdd} 0.05n {vdd} 0.1n 0 2.1n 0 2.15n {vdd} 8.65n {vdd} 8.7n {vdd - differential})

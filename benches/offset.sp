@@ -29,10 +29,10 @@ C2 OUTB 0 10f
 * ============================================================================
 * prior = 0 sets a low result, prior = 1 a high one. The bitline falls 0.5 ns
 * ahead of SAEN, because R1 and R2 pass a low level slowly, and SAEN then
-* stays high 1.5 ns, because at ss_hot the NAND2 latch takes over 1 ns to
-* flip both outputs. dv is applied from 2.15 ns, and SA0 and SAB0 settle for
-* 1.95 ns through R1 and R2 (about 0.05 mV of residual at ss_hot in the
-* trials of this bench).
+* stays high 1.5 ns, which also covered the NAND2 latch of commit 36422ef
+* that took over 1 ns at ss_hot to flip both outputs. dv is applied from
+* 2.15 ns, and SA0 and SAB0 settle for 1.95 ns through R1 and R2 (about
+* 0.05 mV of residual at ss_hot in the trials of this bench).
 
 .param prior = 0
 .param dv = 0

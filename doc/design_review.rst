@@ -21,7 +21,7 @@ The findings of the design review are listed below in its order.
    * - DR1, the latch's held state moves the offset
      - With SA0 and SAB0 on the output-side NMOS of the NAND2 latch, the offset moved by about 23 mV either way with the prior result. Benches left to the operating point could settle in either state or at the metastable point.
      - high
-     - SA0 and SAB0 drive the ground-side NMOS of each NAND2 stack (NL2, NL4) and the VDD-side PMOS of each series pull-up (PL1, PL3). Benches set the prior state by an earlier sense, and the offset row is split by prior state.
+     - SA0 and SAB0 drove the ground-side NMOS of each NAND2 stack and the VDD-side PMOS of each series pull-up. The output stage of Section 8, which replaced the latch, presents them only inverters whose outputs are low and pull-ups that are off whenever SAEN is low, in either held state. Benches set the prior state by an earlier sense, and the offset row is split by prior state.
      - The topology test builds ``cells/sense_amp.toml`` and compares the emitted netlist with ``tests/cases/sense_amp.topology``. ``benches/offset.sp`` sets the prior state by a full-swing sense in each transient and stops the run when OUT is off its rail before the measured sense. The rows ``offset_prior_low`` and ``offset_prior_high`` and the stretch row ``history`` are judged in the run (Section 5), and ``prior_state_off_its_rail_stops_the_run`` and ``held_state_offset_gives_history_with_its_sign`` in ``tests/offset_bench.rs`` hold the deck. The standby and pattern benches are not built, pending ``thicket:spec:standby*`` and ``thicket:spec:pattern*``.
    * - DR2, a one-finger ABBA slot loads SA0 more than SAB0
      - The drain of N1 on the outer diffusions gave SA0 about 0.2 um^2 more junction than SAB0, and 0.3 fF of imbalance moved the offset by about 20 mV. The pattern and dummy check passed that layout.
@@ -57,7 +57,7 @@ The findings of the design review are listed below in its order.
      - A fault row with no fault under it fails the run, and a dropped row could not be listed again.
      - low
      - ``signoff/pending`` holds a subset of the locked rows. The row of a fault is restored from the locked list in the commit that adds the fault while it is not caught.
-     - The fault entries ``n2_half_width`` (spec:offset_prior_low), ``sa0_sab0_short`` (lvs), ``poly_spacing_cut`` (drc), ``latch_set_ungated`` (spec:hold), ``cap_stub_sab0`` (spec:cap_balance_net) and ``metal1_pad_sa0`` (spec:cap_balance_total) must fail as stated, and none is listed as a miss. The fault not built is pending ``plan:fault:guard_ring_removed``.
+     - The fault entries ``n2_half_width`` (spec:offset_prior_low), ``sa0_sab0_short`` (lvs), ``poly_spacing_cut`` (drc), ``output_ungated`` (spec:hold), ``cap_stub_sab0`` (spec:cap_balance_net) and ``metal1_pad_sa0`` (spec:cap_balance_total) must fail as stated, and none is listed as a miss. The fault not built is pending ``plan:fault:guard_ring_removed``.
    * - DR9, delay at ss_hot and energy at 1.32 V collide
      - The cheap delay fixes of the trial sizing left under 10 % of the energy limit for parasitics.
      - medium
@@ -117,12 +117,12 @@ The second review of the plan raised three cases by reading it, and the extracte
      - In the NAND2 latch the falling output follows the rising one by a loaded NAND2 delay. A delay timed to the first output understates the sense time by a wide margin.
      - high
      - ``delay_ps`` runs from SAEN at 50 % to the later of the OUT and OUTB crossings at 50 %, for each data value. The sizing and the Liberty entry use the same definition.
-     - ``benches/delay.sp`` times the later output of each read, and ``later_output_is_taken_in_either_order`` and ``slower_read_is_taken_either_way`` in ``tests/delay_bench.rs`` hold the choice. The row ``delay`` is judged in the run and is missed, pending ``thicket:spec:delay*`` (Section 6.4).
+     - ``benches/delay.sp`` times the later output of each read, and ``later_output_is_taken_in_either_order`` and ``slower_read_is_taken_either_way`` in ``tests/delay_bench.rs`` hold the choice. The row ``delay`` is judged in the run at each corner, and since the sizing of Section 8 it is met.
    * - 2.2, a write overwrites the held result
      - With SAEN low, R1 and R2 tie SA0 and SAB0 to the bitlines, so a write that drives one bitline low sets the latch.
      - high
-     - The latch takes SA0 and SAB0 only while SAEN is high, through a PMOS on SAENB in series with each input PMOS and an NMOS on SAENB across each input NMOS.
-     - The row ``hold`` (``benches/hold.sp``, limit 0) is judged in the run at each corner on the extracted netlist. The fault ``latch_set_ungated`` ties the SAENB gates to VSS, and ``.ci/run`` on a clean clone of commit ``2184086`` found 8 checks wrong at each corner. ``tests/hold_bench.rs`` runs the deck on a stand-in cell and fails on a non-zero ngspice status.
+     - The latch took SA0 and SAB0 only while SAEN was high, through devices on SAENB. The output stage of Section 8 pulls down through NG1 and NG2 on SAEN and up through PG1 and PG2 on SAENB, so no driver reaches OUT or OUTB while SAEN is low.
+     - The row ``hold`` (``benches/hold.sp``, limit 0) is judged in the run at each corner on the extracted netlist. The fault ``output_ungated`` ties the gates of NG1 and NG2 to VDD and of PG1 and PG2 to VSS, and the fault run of the sized amplifier found 8 checks wrong at each corner. ``tests/hold_bench.rs`` runs the deck on a stand-in cell and fails on a non-zero ngspice status.
    * - 2.3, a small bitline differential passes the pattern row
      - A read with too little differential for the offset and bounce of the amplifier can still come out right and count as correct.
      - medium
@@ -704,3 +704,78 @@ The review of the first landing also ran 49 bad or hostile descriptions through 
      - low
      - The header and the manifest name the description relative to the project root, the nearest folder above it that holds ``Cargo.toml``, or by file name outside a project.
      - ``header_is_independent_of_the_working_folder`` builds one description from the root by two paths and from another folder, and requires the same bytes in every view and the manifest.
+
+8. Sizing and output stage
+==========================
+
+Issue 20 replaced the NAND2 latch by an output stage that drives both outputs at once and sized the amplifier from the kit's models and its extracted wiring. The sizing, its models and the comparison of the forms are in ``docs/sizing.md``, generated by ``python -m sizing report``. The cases below were found while the stage was laid out and sized, each by a run on a working copy, and each is held by the test or run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 7 27 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1, partner trunks side by side
+     - The Metal3 trunks of SA0 and SAB0 took neighbouring slots over the whole height of both halves, 27.5 um at 0.21 um, which gave most of the 8.9 fF between them in the amplifier of commit ``36422ef``. With the first parallel stage the coupling was 9.8 fF.
+     - high
+     - ``[mirror] shield = ["VDD"]`` lays a VDD trunk between the two partners, with a free slot on each side of it, and a VDD line on both metals runs on the centre of the crossing channel between the innermost pair's tracks. The coupling is 3.00 fF, most of it inside the cross-coupled pairs.
+     - ``docs/sizing.md``, Section 8, and ``vdd_trunk_lies_between_sa0_and_sab0_in_each_half`` in ``tests/symmetry.rs``.
+   * - 2, SAEN and SAENB trunks side by side
+     - The two trunks took neighbouring slots at the outer edge of each half and coupled by 6.9 fF. SAENB falls as SAEN rises, so the inverter paid for twice that charge each sense.
+     - medium
+     - ``[mirror] apart = [["SAEN", "SAENB"]]`` keeps the two out of neighbouring slots, new slots beyond the edge included. The coupling fell to 3.7 fF.
+     - ``saen_and_saenb_trunks_never_take_neighbouring_slots`` in ``tests/symmetry.rs``.
+   * - 3, a net of one half with a single tap
+     - Z and QP, each shared by both halves and tapped once in each, got no track and split into two nets, so LVS failed.
+     - high
+     - In a half, a net that maps onto itself and has no trunk gets a track to the axis even with one tap.
+     - LVS in every ``signoff run``.
+   * - 4, tracks across the whole half
+     - Every track of a net that maps onto itself ran to the axis, so SAENB had three Metal2 tracks of 8.5 um and its wiring was 13.7 fF.
+     - medium
+     - A net that maps onto itself and has a trunk meets its mirror on its lowest track alone, or where its taps come near the axis anyway.
+     - LVS and the capacitance balance rows in every ``signoff run``.
+   * - 5, pSD notches between stacked PMOS rows
+     - Wider devices stacked the PMOS rows closer than the pSD space, 0.205 um against 0.31 um, and DRC flagged ``pSD.b``.
+     - high
+     - The pSD of the rows of one section is drawn as one region.
+     - DRC in every ``signoff run``.
+   * - 6, a channel wider than the ring
+     - With more trunk slots the crossing channel grew wider than the substrate ring, so the straps that tie its bound lines missed the ring, the bounds floated and DRC flagged ``M1.b``.
+     - high
+     - A channel wider than the ring reaches the ring's corners along its top side.
+     - DRC and LVS in every ``signoff run``.
+   * - 7, the GDS budget binds the sizing
+     - With wide fingers the amplifier's GDS was 25.0 KB and every larger driver passed the 25 KB that the array leaves it. Gate pads without a channel stayed in the top cell.
+     - medium
+     - Gate poly without a channel goes into the half cell, which took the same sizes to 23.4 KB. The search drops a candidate whose GDS would reach the limit.
+     - ``amplifier_gds_is_under_25_kb`` in ``tests/sizes.rs`` and the GDS limit test of ``tests/sizing/test_amplifier.py``.
+   * - 8, the search bought delay on SAEN
+     - The energy row leaves the SAEN source out, so the first searches grew the SAENB inverter, whose gates load SAEN alone, to 4.56 and 7.62 um.
+     - medium
+     - The devices on SAEN are held to a total width in the search (3 um for each device of the SAENB inverter, 6 um for the tail).
+     - ``tests/sizing/test_search.py``.
+   * - 9, one driver at a time
+     - The later output changes from OUT to OUTB when one driver outgrows the other, so single-group steps of the search stalled at 306 ps while wider pull-ups and pull-downs together gave 263 ps.
+     - medium
+     - The search also scales both drivers together.
+     - ``tests/sizing/test_search.py`` and the iterations of ``docs/sizing.md``, Section 3.
+   * - 10, energy restore at 125 C and 1.08 V
+     - In the first draft of the energy probe the window closed 1.5 ns after SAEN fell, and at tt, 1.08 V, 125 C the discharged node was still 10 mV under its bitline and rising, so the run stopped.
+     - low
+     - The window closes 3 ns after SAEN falls, and every point of the row's range passes the 1 % restore check.
+     - ``tests/sizing/test_energy_probe.py`` and the nine energy points of ``docs/sizing.md``, Section 5.
+   * - 11, narrow fingers in a cross
+     - The search took P1 and P2 to four fingers of 0.15 um. DRC and LVS passed, but ``matched_groups_hold`` failed, because an end dummy and its neighbour then meet through a widened contact column and not in one piece of active. Whether the check or the layout should give way was not settled.
+     - medium
+     - The search keeps the fingers of the pairs at 0.30 um or wider, and the sizes were taken again with P1 and P2 at four fingers of 0.30 um (iteration 4 of ``docs/sizing.md``). A description with narrower fingers in a cross still builds and is caught by the invariant.
+     - ``matched_groups_hold`` in ``tests/invariants.rs`` and ``tests/sizing/test_search.py``.
+
+8.1 Targets of the sizing
+-------------------------
+
+The sizing aimed at a delay to the later output at ss_hot 15 % under the 300 ps of the row and an energy at tt, 1.32 V and 125 C under 100 fJ, both after extraction. The delay target is met, at 249 ps on the extracted netlist (``docs/sizing.md``, Section 4). The energy target is not, at 226.6 fJ, and the budget of ``docs/sizing.md``, Section 5, puts half of it in the extracted wiring. Three attempts are recorded against it. The first kept SA0 and SAB0 apart and moved SAEN and SAENB apart (findings 1, 2 and 4), which took the energy at tt and 1.2 V of the first parallel layout from 140 to 124 fJ at the same sizes. The second tried the four output stages of ``docs/sizing.md``, Section 2, on the same core, where the NAND2 latch draws the least energy and misses the delay by a factor of four, and every stage that meets the delay draws over 200 fJ. The third ran the search's energy steps from a sizing that met the delay (the drivers widened on a grid, 244.6 ps after extraction), with factors of 0.83 and 0.67 on every group, and no step lowered the energy without passing the target. The floor is set by the restore of the sense node (73 fJ) and the gating through SAENB (57 fJ), each about half wiring. Lowering it needs a floorplan with shorter trunks than the row stack gives, which is left to a later issue, so the energy row stays pending with these figures.

@@ -173,6 +173,19 @@ fn refusals_name_the_line_of_their_key() {
     ]);
 }
 
+// Copies of the amplifier, each with one line of its [mirror] table changed. The three
+// shields are each a ring's net under own, so their count alone refuses them.
+#[test]
+fn shields_and_nets_kept_apart() {
+    refused_at(&[
+        ("refuse_mirror_shield_not_own", 42, "mirror.shield", "shield VDD is not listed under own"),
+        ("refuse_mirror_shield_no_ring", 42, "mirror.shield", "shield SAENB is no ring's net"),
+        ("refuse_mirror_shield_three", 42, "mirror.shield", "3 shields are given"),
+        ("refuse_mirror_shield_twice", 42, "mirror.shield", "shield VDD is given twice"),
+        ("refuse_mirror_apart_unused", 43, "mirror.apart", "net RESET kept apart is on no device"),
+    ]);
+}
+
 // ============================================================================
 // Writing
 // ============================================================================

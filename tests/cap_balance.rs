@@ -207,14 +207,14 @@ fn total_just_past_and_just_under() {
 // ============================================================================
 
 // Equal totals, each pair coupled more to one side. Coupling both halves
-// equally to X is unbalanced, because the partner of X is XB.
+// equally to S is unbalanced, because the partner of S is SB.
 #[test]
 fn net_heavier_on_either_side() {
     let max = limit("cap_balance_net");
     let excess = 2.0 * max;
     let cases = [
-        ("net_sa0_x", [("SA0__extra", "X"), ("SAB0__extra", "X__a_12_70t4")]),
-        ("net_sab0_xb", [("SAB0__extra", "XB"), ("SA0__extra", "XB")]),
+        ("net_sa0_s", [("SA0__extra", "S"), ("SAB0__extra", "S__a_12_70t4")]),
+        ("net_sab0_sb", [("SAB0__extra", "SB"), ("SA0__extra", "SB")]),
         ("net_sa0_saen", [("SA0__extra", "SAEN"), ("SAB0__extra", "SAENB")]),
         ("net_sab0_saen", [("SAB0__extra", "SAEN"), ("SA0__extra", "SAENB")]),
     ];
@@ -294,7 +294,7 @@ fn description_without_mirror_is_refused() {
 #[test]
 fn pair_not_declared_is_refused() {
     let mut command = Command::new("python3");
-    command.arg(SCRIPT).arg(DESCRIPTION).args(["--pair", "SA0", "X"]);
+    command.arg(SCRIPT).arg(DESCRIPTION).args(["--pair", "SA0", "S"]);
     let run = finish(command, Some(&case("balanced.spice")));
-    assert_refused(&run, &["amp.toml:10", "does not pair SA0 with X"]);
+    assert_refused(&run, &["amp.toml:10", "does not pair SA0 with S"]);
 }

@@ -65,5 +65,5 @@ fn swapped_widths_fault_is_caught() {
     let gds = std::fs::read(built.join("gds/sense_amp.gds")).unwrap();
     let tech = thicket::tech::Tech::load(&thicket::pdk_root().unwrap(), thicket::tech::KIT).unwrap();
     let error = check_device_views(&spice, &gds, &tech).expect_err("the swapped widths passed invariant 1");
-    assert!(error.contains("PL1"), "{error}");
+    assert!(error.contains("PU1"), "{error}");
 }

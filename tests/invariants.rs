@@ -99,19 +99,19 @@ fn device_views_refuse_swapped_widths() {
         let line = lines.iter().find(|l| l.starts_with(&format!("X{name} "))).unwrap();
         line.split_whitespace().find(|w| w.starts_with("w=")).unwrap().to_string()
     };
-    let (w1, w2) = (width("PL1"), width("PL2"));
+    let (w1, w2) = (width("PU1"), width("KP1"));
     assert_ne!(w1, w2);
     let swapped: String = lines
         .iter()
         .map(|l| match l.split_whitespace().next() {
-            Some("XPL1") => l.replace(&w1, &w2),
-            Some("XPL2") => l.replace(&w2, &w1),
+            Some("XPU1") => l.replace(&w1, &w2),
+            Some("XKP1") => l.replace(&w2, &w1),
             _ => l.clone(),
         })
         .map(|l| l + "\n")
         .collect();
     let error = check_device_views(&swapped, &built.views.gds, &built.tech).unwrap_err();
-    assert!(error.contains("PL1"), "{error}");
+    assert!(error.contains("PU1"), "{error}");
 }
 
 #[test]
@@ -149,9 +149,9 @@ fn device_views_refuse_a_gate_without_a_name() {
 #[test]
 fn device_views_refuse_a_missing_device() {
     let built = one("sense_amp");
-    let spice: String = built.views.spice.lines().filter(|l| !l.starts_with("XNL4 ")).map(|l| format!("{l}\n")).collect();
+    let spice: String = built.views.spice.lines().filter(|l| !l.starts_with("XNS2 ")).map(|l| format!("{l}\n")).collect();
     let error = check_device_views(&spice, &built.views.gds, &built.tech).unwrap_err();
-    assert!(error.contains("NL4"), "{error}");
+    assert!(error.contains("NS2"), "{error}");
 }
 
 #[test]

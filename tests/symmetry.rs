@@ -62,12 +62,20 @@ fn every_spice_view_maps_onto_itself() {
 // Netlist cases
 // ============================================================================
 
+// Half of N2's width in the amplifier, in um, taken down to the 5 nm grid of its fingers
+fn n2_half_width() -> f64 {
+    let n2 = Description::read(&amplifier_path()).unwrap().device("N2").cloned().expect("sense_amp: no device N2");
+    let step = 5.0 * n2.fingers as f64;
+    ((n2.w * 1000.0 / 2.0 / step + 1e-9).floor() * step).round() / 1000.0
+}
+
 #[test]
 fn n2_at_half_width_is_named() {
+    let half = n2_half_width();
     let desc = Description::read(&case("sense_amp_n2_half_width")).unwrap();
-    assert_eq!(desc.device("N2").unwrap().w, 1.0);
+    assert_eq!(desc.device("N2").unwrap().w, half);
     let error = exchange_of(&case("sense_amp_n2_half_width")).unwrap_err();
-    assert!(error.contains("N2 (nmos W 1000"), "{error}");
+    assert!(error.contains(&format!("N2 (nmos W {} ", (half * 1000.0).round() as i64)), "{error}");
 }
 
 // A refusal would stop the fault copy before the offset bench could see it
@@ -104,8 +112,8 @@ fn halves_of_unequal_width_share_their_axis_contacts() {
 #[test]
 fn undeclared_net_is_named_with_its_devices() {
     let error = exchange_of(&case("sense_amp_undeclared_net")).unwrap_err();
-    assert!(error.contains("net Y (on PL3, PE2) is declared neither"), "{error}");
-    assert!(error.contains("net YB (on PL1, PE1) is declared neither"), "{error}");
+    assert!(error.contains("net Q1 (on PU1, PG1) is declared neither"), "{error}");
+    assert!(error.contains("net Q2 (on PU2, PG2) is declared neither"), "{error}");
 }
 
 #[test]
@@ -115,21 +123,29 @@ fn pair_declared_twice_is_named() {
     assert!(error.contains("net SAB0 is declared 2 times"), "{error}");
 }
 
-// Each copy keeps the amplifier line for line, its banner and one planted line aside
+// Lines after the leading comment lines, which are the file's banner
+fn body(text: &str) -> Vec<&str> {
+    text.lines().skip_while(|line| line.starts_with('#')).collect()
+}
+
+// Each copy keeps the amplifier line for line, its banner and one planted line aside.
+// The banners are left out of the comparison, because each copy's says what it
+// plants and the amplifier's says how the amplifier was written.
 #[test]
 fn case_copies_track_the_amplifier() {
     let original = std::fs::read_to_string(amplifier_path()).unwrap();
+    let half = format!("= {}", n2_half_width());
     let planted = [
-        ("sense_amp_n2_half_width",  "w = 1.0"),
-        ("sense_amp_undeclared_net", r#"["X", "XB"]]"#),
+        ("sense_amp_n2_half_width",  half.as_str()),
+        ("sense_amp_undeclared_net", r#"["Z1", "Z2"]]"#),
         ("sense_amp_pair_twice",     r#"["SAB0", "SA0"]"#),
     ];
     for (name, line) in planted {
         let copy = std::fs::read_to_string(case(name)).unwrap();
-        let (a, b): (Vec<&str>, Vec<&str>) = (original.lines().collect(), copy.lines().collect());
-        assert_eq!(a.len(), b.len(), "{name}: line count differs from cells/sense_amp.toml");
-        let differing: Vec<usize> = (2..a.len()).filter(|&i| a[i] != b[i]).collect();
-        assert!(differing.len() == 1 && b[differing[0]].contains(line), "{name}: lines {differing:?} differ from cells/sense_amp.toml");
+        let (a, b) = (body(&original), body(&copy));
+        assert_eq!(a.len(), b.len(), "{name}: line count below the banner differs from cells/sense_amp.toml");
+        let differing: Vec<usize> = (0..a.len()).filter(|&i| a[i] != b[i]).collect();
+        assert!(differing.len() == 1 && b[differing[0]].contains(line), "{name}: lines {differing:?} below the banner differ from cells/sense_amp.toml");
     }
 }
 
@@ -142,7 +158,7 @@ fn transistor(name: &str, mos: MosType, w: i64, fingers: i64, nets: [&str; 4]) -
 }
 
 fn exchange(pairs: &[[&str; 2]], own: &[&str]) -> Mirror {
-    Mirror { axis: Axis::Vertical, pairs: pairs.iter().map(|p| p.map(String::from)).collect(), own: own.iter().map(|s| s.to_string()).collect() }
+    Mirror { axis: Axis::Vertical, pairs: pairs.iter().map(|p| p.map(String::from)).collect(), own: own.iter().map(|s| s.to_string()).collect(), shield: Vec::new(), apart: Vec::new() }
 }
 
 fn pins(names: &[&str]) -> Vec<(String, String)> {
@@ -596,7 +612,7 @@ fn track_grown_across_the_axis_fails() {
 // ============================================================================
 
 // The shape of tests/faults/metal1_pad_sa0.patch: the leftmost SA0 Metal1,
-// PL1's gate pad, run on 65 nm upward
+// NS1's gate pad, run on 65 nm upward
 #[test]
 fn metal1_pad_on_sa0_fails() {
     let (built, axis) = mirrored_amplifier();
@@ -609,18 +625,74 @@ fn metal1_pad_on_sa0_fails() {
     assert!(error.contains(&format!("Metal1 at {grown} has no mirror image")), "{error}");
 }
 
-// The shape of tests/faults/diffusion_x.patch: 0.5 um of active below the X
-// drain between NL4 and NL3, clear of both gates
+// The shape of tests/faults/diffusion_x.patch: 0.5 um of active below the Z2
+// drain between NG2 and ND2, clear of both gates. The name is that of the
+// review case, drawn on the X drain of the former NAND2 latch.
 #[test]
 fn diffusion_grown_on_x_fails() {
     let (built, axis) = mirrored_amplifier();
     let gate = |name: &str| built.layout.gates.iter().find(|g| g.device == name).unwrap_or_else(|| panic!("sense_amp: no gate of {name}")).rect;
-    let (inner, outer) = (gate("NL4"), gate("NL3"));
+    let (inner, outer) = (gate("NG2"), gate("ND2"));
     let space = built.tech.rules.poly_activ_space;
     let grown = Rect::new(inner.x1 + space, inner.y0 - 500, outer.x0 - space, inner.y0);
-    assert!(grown.area() > 0, "NL4 at {inner} and NL3 at {outer} leave no X drain between them");
+    assert!(grown.area() > 0, "NG2 at {inner} and ND2 at {outer} leave no Z2 drain between them");
 
     let gds = planted(&built, Layer::Activ, grown);
     let error = check_mirror(&gds, &built.tech, axis, &built.layout.crossings).unwrap_err();
     assert!(error.contains(&format!("Activ at {grown} has no mirror image")), "{error}");
+}
+
+// ============================================================================
+// Trunk slots of the amplifier
+// ============================================================================
+
+// Metal3 rectangles of one net in the layout
+fn metal3_of<'a>(built: &'a Built, net: &'a str) -> impl Iterator<Item = Rect> + 'a {
+    built.layout.shapes.iter().filter(move |s| s.layer == Layer::Metal3 && s.net.as_deref() == Some(net)).map(|s| s.rect)
+}
+
+// The tallest Metal3 of a net wholly on one side of the axis
+fn trunk_in_half(built: &Built, net: &str, axis: i64, left: bool) -> Rect {
+    let side = |r: &Rect| if left { r.x1 <= axis } else { r.x0 >= axis };
+    let half = if left { "left" } else { "right" };
+    metal3_of(built, net).filter(side).max_by_key(|r| r.height()).unwrap_or_else(|| panic!("sense_amp: no {net} trunk in the {half} half"))
+}
+
+// The VDD shield runs between SA0 and SAB0 over all the heights where both run,
+// and the slots on either side of it stay free
+#[test]
+fn vdd_trunk_lies_between_sa0_and_sab0_in_each_half() {
+    let (built, axis) = mirrored_amplifier();
+    for left in [true, false] {
+        let half = if left { "left" } else { "right" };
+        let (sa0, sab0, vdd) = (trunk_in_half(&built, "SA0", axis, left), trunk_in_half(&built, "SAB0", axis, left), trunk_in_half(&built, "VDD", axis, left));
+        let (leftmost, rightmost) = if sa0.x0 < sab0.x0 { (sa0, sab0) } else { (sab0, sa0) };
+        assert!(leftmost.x1 < vdd.x0 && vdd.x1 < rightmost.x0, "{half} half: VDD trunk {vdd} is not between SA0 {sa0} and SAB0 {sab0}");
+        let (low, high) = (sa0.y0.max(sab0.y0), sa0.y1.min(sab0.y1));
+        assert!(vdd.y0 <= low && high <= vdd.y1, "{half} half: VDD trunk {vdd} leaves SA0 {sa0} and SAB0 {sab0} side by side");
+        let between = Rect::new(leftmost.x1, low, rightmost.x0, high);
+        let others: Vec<String> = built
+            .layout
+            .shapes
+            .iter()
+            .filter(|s| s.layer == Layer::Metal3 && s.net.as_deref() != Some("VDD") && s.rect.overlaps(&between))
+            .map(|s| format!("{} {}", s.net.as_deref().unwrap_or("no net"), s.rect))
+            .collect();
+        assert!(others.is_empty(), "{half} half: Metal3 between SA0 and SAB0 besides the VDD shield: {others:?}");
+    }
+}
+
+// Slots are one track apart, so neighbouring trunks lie one track from centre to centre
+#[test]
+fn saen_and_saenb_trunks_never_take_neighbouring_slots() {
+    let (built, _) = mirrored_amplifier();
+    let track = thicket::primitive::Pitch::new(&built.tech.rules).track;
+    let (saen, saenb): (Vec<Rect>, Vec<Rect>) = (metal3_of(&built, "SAEN").collect(), metal3_of(&built, "SAENB").collect());
+    assert!(!saen.is_empty() && !saenb.is_empty(), "sense_amp: SAEN has {} and SAENB {} Metal3 shapes", saen.len(), saenb.len());
+    for a in &saen {
+        for b in &saenb {
+            let slots = ((a.center_x() - b.center_x()).abs() as f64 / track as f64).round() as i64;
+            assert!(slots != 1, "SAEN trunk {a} lies in the slot next to SAENB trunk {b}");
+        }
+    }
 }

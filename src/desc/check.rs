@@ -34,7 +34,34 @@ impl Description {
         self.check_guards()?;
         let grouped = self.check_groups()?;
         self.check_rows(&grouped)?;
+        self.check_routing()?;
         self.check_nets(&pins)
+    }
+
+    // Shields are supply nets that map onto themselves, and nets kept apart are the cell's own
+    fn check_routing(&self) -> Result<(), Error> {
+        let Some(mirror) = &self.mirror else { return Ok(()) };
+        let used = |net: &str| self.devices.iter().any(|d| [&d.d, &d.g, &d.s, &d.b].iter().any(|n| n.as_str() == net));
+        if mirror.shield.len() > 2 {
+            return Err(self.refuse("mirror.shield", format!("{} shields are given; one goes between the partners and a second beside the axis", mirror.shield.len())));
+        }
+        for (index, net) in mirror.shield.iter().enumerate() {
+            if !mirror.own.contains(net) {
+                return Err(self.refuse("mirror.shield", format!("shield {net} is not listed under own, so it does not map onto itself")));
+            }
+            if !self.guards.iter().any(|g| &g.net == net) {
+                return Err(self.refuse("mirror.shield", format!("shield {net} is no ring's net, so it is no supply")));
+            }
+            if mirror.shield[..index].contains(net) {
+                return Err(self.refuse("mirror.shield", format!("shield {net} is given twice")));
+            }
+        }
+        for net in mirror.apart.iter().flatten() {
+            if !used(net) {
+                return Err(self.refuse("mirror.apart", format!("net {net} kept apart is on no device")));
+            }
+        }
+        Ok(())
     }
 
     // ========================================================================
@@ -102,6 +129,12 @@ impl Description {
             }
             for net in &mirror.own {
                 nets.push(("mirror.own".to_string(), net));
+            }
+            for net in &mirror.shield {
+                nets.push(("mirror.shield".to_string(), net));
+            }
+            for net in mirror.apart.iter().flatten() {
+                nets.push(("mirror.apart".to_string(), net));
             }
         }
         let mut spelt: BTreeMap<String, &str> = BTreeMap::new();

@@ -158,6 +158,13 @@ pub struct Mirror {
     pub pairs: Vec<[String; 2]>,
     #[serde(default)]
     pub own: Vec<String>,
+    // supply nets whose trunks shield the first crossing pair, the first
+    // beside the axis and the second between the two partners
+    #[serde(default)]
+    pub shield: Vec<String>,
+    // pairs of nets whose trunks never take neighbouring slots
+    #[serde(default)]
+    pub apart: Vec<[String; 2]>,
 }
 
 // Mirrored cells are drawn about a vertical axis only, the left half being the BL side

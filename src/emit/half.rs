@@ -21,7 +21,7 @@ pub(super) struct Halves<'a> {
 // A shape goes into the half cell when its mirror image about the axis is
 // drawn too, and a shape across the axis that is its own mirror image is cut
 // at the axis. Some shapes stay in the top cell with their mirror images:
-// gate poly, for its device property, and shapes that carry a pin or a label,
+// gate poly over a channel, for its device property, and shapes that carry a pin or a label,
 // because the extraction splits a net at a label only where label and shape
 // lie in one cell. Cuts across the axis cannot be cut and stay too, as does
 // every shape without its mirror image, such as those of the crossing channel.
@@ -33,7 +33,8 @@ pub(super) fn split(layout: &Layout) -> Option<Halves<'_>> {
     let pinned = |layer: Layer, rect: &Rect| {
         let pin = layout.pins.iter().any(|p| p.layer == layer && p.rect.overlaps(rect));
         let label = layout.labels.iter().any(|l| l.layer == layer && rect.contains(&Rect::new(l.x, l.y, l.x, l.y)));
-        layer == Layer::GatPoly || pin || label
+        let gate = layer == Layer::GatPoly && layout.gates.iter().any(|g| rect.overlaps(&g.rect));
+        gate || pin || label
     };
     let mut halves = Halves { axis, half: Vec::new(), flat: Vec::new() };
     for shape in &layout.shapes {

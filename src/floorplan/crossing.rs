@@ -6,10 +6,10 @@
 // sections. A pair runs on two tracks, the lower one the upper one turned
 // about the channel centre with Metal1 and Metal2 exchanged, and every track
 // runs on both metals, so each net sees the same neighbours at the same
-// spacings. The pairs nest around the centre, the first innermost, and a
-// supply line on both metals bounds the channel above and below. Only the
-// pairs' own trunks pass through the channel, because the pairs take the
-// trunk slots nearest the axis.
+// spacings. The pairs nest around a supply line on the centre, the first
+// innermost, and the same supply on both metals bounds the channel above and
+// below. Only the pairs' own trunks pass through the channel, because the
+// pairs take the trunk slots nearest the axis.
 
 use super::Drawn;
 use crate::desc::MosType;
@@ -22,6 +22,8 @@ pub struct CrossingPlan {
     pairs: Vec<([String; 2], [i64; 2])>,
     gap: (i64, i64),
     supply: String,
+    // outer box of the ring below the channel
+    ring: Rect,
 }
 
 impl CrossingPlan {
@@ -34,6 +36,7 @@ impl CrossingPlan {
             pairs: pairs.iter().map(|[a, b]| ([a.clone(), b.clone()], [drawn.trunks[a.as_str()], drawn.trunks[b.as_str()]])).collect(),
             gap: (lower.y1, upper.y0),
             supply: supply.to_string(),
+            ring: lower,
         })
     }
 }
@@ -52,9 +55,10 @@ fn clearance(r: &Rules) -> i64 {
     (r.metal1_space + r.metaln_endcap_via.max(r.metal1_endcap_via1)).max(r.nwell_over_ntap)
 }
 
-// Channel height from bound line to bound line for a number of pairs
+// Channel height from bound line to bound line for a number of pairs, with
+// a supply line on the centre between the two tracks of the innermost pair
 fn height(r: &Rules, pairs: usize) -> i64 {
-    (2 * pairs as i64 + 1) * pitch(r) + line(r)
+    (2 * pairs as i64 + 2) * pitch(r) + line(r)
 }
 
 // Height between the rings that the channel needs
@@ -77,10 +81,11 @@ pub fn draw(tech: &Tech, p: &Pitch, layout: &mut Layout, plan: &CrossingPlan) {
     let reach = p.via_half + r.metaln_endcap_via.max(r.metal1_endcap_via1);
     let half = plan.pairs.iter().flat_map(|(_, [xa, xb])| [xa.abs(), xb.abs()]).max().unwrap() + reach;
     for (index, (nets, trunks)) in plan.pairs.iter().enumerate() {
-        let upper = centre + (2 * index as i64 + 1) * pitch(r) / 2;
+        let upper = centre + (index as i64 + 1) * pitch(r);
         pair(r, p, layout, nets, *trunks, (centre, upper));
     }
-    let rect = bounds(r, p, layout, &plan.supply, (y0, full, half), plan.gap.0);
+    let rect = bounds(r, p, layout, &plan.supply, (y0, full, half), plan.ring);
+    centre_line(r, p, layout, &plan.supply, centre, half);
     for (nets, trunks) in &plan.pairs {
         for (net, x) in [(&nets[0], trunks[0]), (&nets[0], -trunks[1]), (&nets[1], trunks[1]), (&nets[1], -trunks[0])] {
             extend_trunk(layout, r, net, x, rect);
@@ -113,8 +118,9 @@ fn pair(r: &Rules, p: &Pitch, layout: &mut Layout, nets: &[String; 2], [xa, xb]:
 }
 
 // Bound lines on both metals, joined outside the channel by Metal1 straps and
-// Via1 and tied down to the ring side that ends at `ground`; returns the channel's box
-fn bounds(r: &Rules, p: &Pitch, layout: &mut Layout, supply: &str, (y0, full, half): (i64, i64, i64), ground: i64) -> Rect {
+// Via1 and tied down to the top side of `ring`; returns the channel's box
+fn bounds(r: &Rules, p: &Pitch, layout: &mut Layout, supply: &str, (y0, full, half): (i64, i64, i64), ring: Rect) -> Rect {
+    let ground = ring.y1;
     let width = line(r);
     let endcap = r.metaln_endcap_via.max(r.metal1_endcap_via1);
     let bottom = Rect::new(-half, y0, half, y0 + width);
@@ -131,7 +137,29 @@ fn bounds(r: &Rules, p: &Pitch, layout: &mut Layout, supply: &str, (y0, full, ha
     for x0 in [-strap - width, strap] {
         layout.add(Layer::Metal1, Rect::new(x0, ground - width, x0 + width, top.y1 + endcap), Some(supply));
     }
+    // a channel wider than the ring reaches its corners along the top side
+    if strap + width > ring.x1 {
+        let side = (ring.y1 - ring.y0).min(width);
+        layout.add(Layer::Metal1, Rect::new(-strap - width, ground - side, ring.x0 + width, ground), Some(supply));
+        layout.add(Layer::Metal1, Rect::new(ring.x1 - width, ground - side, strap + width, ground), Some(supply));
+    }
     Rect::new(-half, y0, half, top.y1)
+}
+
+// The supply on both metals between the innermost pair's tracks, so that no
+// run of one partner faces the other on both metals; it meets the bound
+// straps outside the channel like the bound lines
+fn centre_line(r: &Rules, p: &Pitch, layout: &mut Layout, supply: &str, centre: i64, half: i64) {
+    let width = line(r);
+    let endcap = r.metaln_endcap_via.max(r.metal1_endcap_via1);
+    let strap = half + r.metal1_space;
+    let (y0, y1) = (centre - width / 2, centre - width / 2 + width);
+    for layer in [Layer::Metal1, Layer::Metal2] {
+        layout.add(layer, Rect::new(-strap - width - endcap, y0, strap + width + endcap, y1), Some(supply));
+    }
+    for x in [-strap - width / 2, strap + width / 2] {
+        layout.add(Layer::Via1, Rect::new(x - p.via_half, centre - p.via_half, x + p.via_half, centre + p.via_half), Some(supply));
+    }
 }
 
 fn extend_trunk(layout: &mut Layout, r: &Rules, net: &str, x: i64, box_: Rect) {

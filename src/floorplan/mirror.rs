@@ -23,7 +23,11 @@ pub fn build(desc: &Description, tech: &Tech) -> Result<Layout, Error> {
     let stack = Stack {
         half: true,
         self_nets: mirror.own.iter().map(Net::from).collect(),
-        inner_trunks: crossings.iter().flat_map(|[a, b]| [Net::from(a), Net::from(b)]).collect(),
+        inner_trunks: inner_trunks(mirror, &crossings),
+        shields: match crossings.first() {
+            Some([a, b]) => mirror.shield.iter().map(|net| (Net::from(net), vec![Net::from(a), Net::from(b)])).collect(),
+            None => Vec::new(),
+        },
         section_gap: Some(crossing::gap(tech, &p, crossings.len())),
     };
 
@@ -165,6 +169,28 @@ fn centre_units(desc: &Description, item: &str, left: bool) -> Result<Vec<Unit>,
     let mut unit = Unit::of(desc, device, nets, false);
     unit.axis_end = true;
     Ok(vec![unit])
+}
+
+// Trunk slots from the axis outward: the crossing pairs in order, the first
+// pair with its shields beside the axis and between the partners
+fn inner_trunks(mirror: &Mirror, crossings: &[[String; 2]]) -> Vec<Net> {
+    let mut order = Vec::new();
+    for (index, [a, b]) in crossings.iter().enumerate() {
+        let shields = if index == 0 { mirror.shield.as_slice() } else { &[] };
+        let (beside, between) = match shields {
+            [between] => (None, Some(between)),
+            [beside, between] => (Some(beside), Some(between)),
+            _ => (None, None),
+        };
+        // a shield between the partners keeps one free slot on each side
+        order.extend(beside.map(Net::from));
+        order.push(Net::from(a));
+        if let Some(net) = between {
+            order.extend([Net::from(""), Net::from(net), Net::from("")]);
+        }
+        order.push(Net::from(b));
+    }
+    order
 }
 
 // Pairs of partner nets that both reach the left half, and so cross the axis

@@ -35,7 +35,7 @@ pub fn draw(desc: &Description, tech: &Tech) -> Result<Layout, Error> {
     }
     let rows: Vec<Vec<Island>> = desc.rows.iter().map(|row| chain(plain_units(desc, &row.items))).collect();
     let mut layout = Layout::new(&desc.cell.name);
-    let stack = Stack { half: false, self_nets: Vec::new(), inner_trunks: Vec::new(), section_gap: None };
+    let stack = Stack { half: false, self_nets: Vec::new(), inner_trunks: Vec::new(), shields: Vec::new(), section_gap: None };
     stack.draw(desc, tech, &mut layout, rows, &[])?;
     layout.instances.extend(device_instances(desc));
     Ok(layout)
@@ -105,6 +105,8 @@ pub struct Stack {
     pub half: bool,
     pub self_nets: Vec<Net>,
     pub inner_trunks: Vec<Net>,
+    // supply trunks that run the length of the nets they shield
+    pub shields: Vec<(Net, Vec<Net>)>,
     pub section_gap: Option<i64>,
 }
 
@@ -131,8 +133,14 @@ impl Stack {
                 !elsewhere.flat_map(|i| i.units.iter()).any(|u| &u.gate == net || u.nets.contains(net))
             })
         };
-        let trunks: Vec<Net> = trunk_nets.iter().filter(|n| !(self.half && local(n))).cloned().collect();
-        let (geometry, boxes) = self.place_sections(desc, layout, tech, &p, (&sections, &mirrored), &trunk_nets);
+        let shielding = |net: &Net| self.shields.iter().any(|(shield, _)| shield == net);
+        let trunks: Vec<Net> = trunk_nets.iter().filter(|n| !(self.half && local(n)) || shielding(n)).cloned().collect();
+        // in a half, a net that maps onto itself and has no trunk still needs a track, which meets its mirror on the axis
+        let mut routed = trunk_nets.clone();
+        if self.half {
+            routed.extend(self.self_nets.iter().filter(|n| !trunk_nets.contains(n)).cloned());
+        }
+        let (geometry, boxes) = self.place_sections(desc, layout, tech, &p, (&sections, &mirrored), &routed);
         let stubs = self.draw_guards(desc, tech, &p, layout, &boxes);
         let trunks = route::route(self, desc, tech, &p, layout, &trunks, &geometry, &stubs)?;
 
@@ -209,6 +217,19 @@ impl Stack {
                 let mut placed = row::draw(layout, r, p, &plan, x, active_y);
                 placed.ring = tied.clone();
                 geometry.push(placed);
+            }
+            // pSD of stacked rows is one region, because rows stack closer than the pSD space
+            let implant: Vec<Rect> = layout.shapes[marks.0..].iter().filter(|s| s.layer == Layer::PSd).map(|s| s.rect).collect();
+            if let Some(region) = bounding_box(implant.iter()).filter(|_| implant.len() > 1) {
+                let mut index = marks.0;
+                while index < layout.shapes.len() {
+                    if layout.shapes[index].layer == Layer::PSd {
+                        layout.shapes.remove(index);
+                    } else {
+                        index += 1;
+                    }
+                }
+                layout.add(Layer::PSd, region, None);
             }
             let drawn = bounding_box(layout.shapes[marks.0..].iter().map(|s| &s.rect));
             let placed = &geometry[marks.2..];

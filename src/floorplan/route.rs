@@ -85,12 +85,24 @@ pub fn route(
     rows: &[RowGeometry],
     stubs: &[(Net, Rect)],
 ) -> Result<BTreeMap<Net, i64>, Error> {
-    let trunk_x = place_trunks(stack, layout, (p, tech.rules.nwell_over_ntap), trunk_nets, rows, stubs);
+    let trunk_x = place_trunks(stack, desc, layout, (p, tech.rules.nwell_over_ntap), trunk_nets, (rows, stubs));
     let mut spans: BTreeMap<Net, (i64, i64)> = BTreeMap::new();
+    // a net that maps onto itself and has a trunk meets its mirror on its lowest track alone
+    let mut lowest: BTreeMap<&Net, i64> = BTreeMap::new();
+    for (net, y) in rows.iter().flat_map(|row| row.bottom_tracks.iter().chain(row.top_tracks.iter())) {
+        let entry = lowest.entry(net).or_insert(*y);
+        *entry = (*entry).min(*y);
+    }
+    let to_axis: BTreeSet<(Net, i64)> = lowest
+        .iter()
+        .map(|(net, y)| ((*net).clone(), *y))
+        .chain(rows.iter().flat_map(|row| row.bottom_tracks.iter().chain(row.top_tracks.iter())).filter(|(net, _)| !trunk_x.contains_key(net)).cloned())
+        .filter(|(net, _)| stack.half && stack.self_nets.contains(net))
+        .collect();
     for row in rows {
         let side = ring_side(stack, layout, row);
         for (taps, tracks, strap) in [(&row.bottom, &row.bottom_tracks, true), (&row.top, &row.top_tracks, false)] {
-            draw_channel(stack, tech, p, layout, (taps, strap), tracks, (&trunk_x, side.as_ref()), &mut spans);
+            draw_channel(tech, p, layout, (taps, strap), tracks, (&trunk_x, side.as_ref()), (&stack.self_nets, &to_axis, stack.half), &mut spans);
         }
         tie_down(layout, row);
     }
@@ -106,6 +118,12 @@ pub fn route(
         layout.add(Layer::Via2, square(*x, y, p.via_half), Some(net));
         note(&mut spans, net, y);
     }
+    for (shield, guarded) in &stack.shields {
+        let reach = guarded.iter().filter_map(|net| spans.get(net).copied()).chain(spans.get(shield).copied());
+        if let Some(span) = reach.reduce(|a, b| (a.0.min(b.0), a.1.max(b.1))) {
+            spans.insert(shield.clone(), span);
+        }
+    }
     draw_trunks(desc, tech, p, layout, trunk_nets, &trunk_x, &spans)?;
     Ok(trunk_x)
 }
@@ -116,15 +134,14 @@ fn note(spans: &mut BTreeMap<Net, (i64, i64)>, net: &Net, y: i64) {
     span.1 = span.1.max(y);
 }
 
-#[allow(clippy::too_many_arguments)]
 fn draw_channel(
-    stack: &Stack,
     tech: &Tech,
     p: &Pitch,
     layout: &mut Layout,
     (taps, strap): (&[Terminal], bool),
     tracks: &[(Net, i64)],
     (trunk_x, side): (&BTreeMap<Net, i64>, Option<&(Net, i64)>),
+    (own, to_axis, half): (&[Net], &BTreeSet<(Net, i64)>, bool),
     spans: &mut BTreeMap<Net, (i64, i64)>,
 ) {
     let r = &tech.rules;
@@ -146,8 +163,11 @@ fn draw_channel(
         let reach = p.via_half + r.metaln_endcap_via;
         let mut x0 = xs.iter().min().unwrap() - reach;
         let mut x1 = xs.iter().max().unwrap() + reach;
-        // a net that maps onto itself runs on to the axis and meets its mirror there
-        if stack.half && stack.self_nets.contains(net) {
+        // a net that maps onto itself runs on to the axis and meets its mirror
+        // there, on its chosen track or where its taps come near the axis anyway
+        let limit = -crate::primitive::snap_up(r.metaln_space / 2, r.grid);
+        let reaches = half && own.contains(net) && (to_axis.contains(&(net.clone(), y)) || x1.max(x0 + p.metal_min) > limit);
+        if reaches {
             x1 = 0;
         }
         if x1 - x0 < p.metal_min {
@@ -155,8 +175,7 @@ fn draw_channel(
             x1 = x0 + p.metal_min;
         }
         // in a half, only a net that maps onto itself may reach the axis
-        if stack.half {
-            let limit = if stack.self_nets.contains(net) { 0 } else { -crate::primitive::snap_up(r.metaln_space / 2, r.grid) };
+        if half && !reaches {
             if x1 > limit {
                 x0 -= x1 - limit;
                 x1 = limit;
@@ -233,7 +252,7 @@ fn draw_trunks(
 // hold no trunk over the same heights; ties count at the middle of their
 // side. In a half stack the slots stop short of the axis, and the inner nets
 // take the slots nearest it alone.
-fn place_trunks(stack: &Stack, layout: &Layout, (p, well): (&Pitch, i64), nets: &[Net], rows: &[RowGeometry], stubs: &[(Net, Rect)]) -> BTreeMap<Net, i64> {
+fn place_trunks(stack: &Stack, desc: &Description, layout: &Layout, (p, well): (&Pitch, i64), nets: &[Net], (rows, stubs): (&[RowGeometry], &[(Net, Rect)])) -> BTreeMap<Net, i64> {
     // trunks on Metal3 may run over the rings, which carry Metal1 only, and over the
     // well that reaches beyond an n+ ring
     let reach = |ring: &crate::layout::Ring| if ring.diffusion == crate::desc::Diffusion::N { ring.outer.grow(well) } else { ring.outer };
@@ -266,24 +285,33 @@ fn place_trunks(stack: &Stack, layout: &Layout, (p, well): (&Pitch, i64), nets: 
     let band = |net: &str| heights.get(net).map_or((i64::MIN / 4, i64::MAX / 4), |(low, high)| (low - margin, high + margin));
 
     let mut placed = BTreeMap::new();
-    for net in stack.inner_trunks.iter().filter(|n| nets.contains(n)) {
+    // an empty name keeps its slot free
+    for net in stack.inner_trunks.iter().filter(|n| n.is_empty() || nets.contains(n)) {
         let index = slots.iter().position(|(_, used)| used.is_empty()).unwrap_or(slots.len());
         if index == slots.len() {
             slots.push((extra_slot(stack, p, &span, &slots), Vec::new()));
         }
         slots[index].1.push((i64::MIN / 4, i64::MAX / 4));
-        placed.insert(net.clone(), slots[index].0);
+        if !net.is_empty() {
+            placed.insert(net.clone(), slots[index].0);
+        }
     }
+    let apart = |a: &Net, b: &Net| desc.mirror.as_ref().is_some_and(|m| m.apart.iter().any(|[x, y]| (x == a && y == b) || (x == b && y == a)));
     let mut order: Vec<&Net> = nets.iter().filter(|n| !placed.contains_key(*n)).collect();
     order.sort_by_key(|n| (std::cmp::Reverse(taps.get(n.as_str()).map_or(0, |t| t.len())), n.to_string()));
     for net in order {
         let (low, high) = band(net);
         let free = |used: &Vec<(i64, i64)>| used.iter().all(|(a, b)| high < *a || *b < low);
         let want = middle(net);
-        let best = slots.iter().enumerate().filter(|(_, (_, used))| free(used)).min_by_key(|(_, (x, _))| ((x - want).abs(), *x)).map(|(i, _)| i);
+        let beside = |x: i64| placed.iter().any(|(other, at): (&Net, &i64)| (at - x).abs() == p.track && apart(net, other));
+        let best = slots.iter().enumerate().filter(|(_, (x, used))| free(used) && !beside(*x)).min_by_key(|(_, (x, _))| ((x - want).abs(), *x)).map(|(i, _)| i);
         let index = best.unwrap_or_else(|| {
-            slots.push((extra_slot(stack, p, &span, &slots), Vec::new()));
-            slots.len() - 1
+            loop {
+                slots.push((extra_slot(stack, p, &span, &slots), Vec::new()));
+                if !beside(slots.last().unwrap().0) {
+                    break slots.len() - 1;
+                }
+            }
         });
         slots[index].1.push((low, high));
         placed.insert(net.clone(), slots[index].0);

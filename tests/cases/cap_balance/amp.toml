@@ -9,5 +9,5 @@ kind = "analog"
 
 [mirror]
 axis  = "vertical"
-pairs = [["BL", "BLB"], ["SA0", "SAB0"], ["X", "XB"]]
+pairs = [["BL", "BLB"], ["SA0", "SAB0"], ["S", "SB"]]
 own   = ["SAEN", "SAENB", "VDD", "VSS"]

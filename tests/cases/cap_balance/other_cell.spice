@@ -24,14 +24,14 @@ Cw11 SA0__a_10_20t0 SAEN__label2xt0 2.0e-17
 Cw12 SAB0__a_30_20t0 SAEN 2.0e-17
 Cw13 SA0__a_10_20n1 SAENB 7.5e-18
 Cw14 SAB0__a_30_20n1 SAENB__a_50_60t2 7.5e-18
-* latch nodes and bitlines, each against its partner
-Cw15 SA0__a_10_20t1 X__a_12_70t0 3.0e-17
-Cw16 SAB0__a_30_20t1 XB__a_32_70t0 3.0e-17
-Cw17 SA0__a_10_20t1 XB__a_32_70t0 5.0e-18
-Cw18 SAB0__a_30_20t1 X__a_12_70t0 5.0e-18
+* inverter outputs and bitlines, each against its partner
+Cw15 SA0__a_10_20t1 S__a_12_70t0 3.0e-17
+Cw16 SAB0__a_30_20t1 SB__a_32_70t0 3.0e-17
+Cw17 SA0__a_10_20t1 SB__a_32_70t0 5.0e-18
+Cw18 SAB0__a_30_20t1 S__a_12_70t0 5.0e-18
 Cw19 SA0__a_10_20t0 BL__label0xt0 6.0e-17
 Cw20 SAB0__a_30_20t0 BLB__label1xt0 6.0e-17
 * nets apart from the pair
-Cw21 X__a_12_70t0 VDD 4.0e-17
+Cw21 S__a_12_70t0 VDD 4.0e-17
 Cw22 BL__label0xt0 BLB__label1xt0 1.0e-17
 .ends amp_copy
