@@ -779,3 +779,42 @@ Issue 20 replaced the NAND2 latch by an output stage that drives both outputs at
 -------------------------
 
 The sizing aimed at a delay to the later output at ss_hot 15 % under the 300 ps of the row and an energy at tt, 1.32 V and 125 C under 100 fJ, both after extraction. The delay target is met, at 249 ps on the extracted netlist (``docs/sizing.md``, Section 4). The energy target is not, at 226.6 fJ, and the budget of ``docs/sizing.md``, Section 5, puts half of it in the extracted wiring. Three attempts are recorded against it. The first kept SA0 and SAB0 apart and moved SAEN and SAENB apart (findings 1, 2 and 4), which took the energy at tt and 1.2 V of the first parallel layout from 140 to 124 fJ at the same sizes. The second tried the four output stages of ``docs/sizing.md``, Section 2, on the same core, where the NAND2 latch draws the least energy and misses the delay by a factor of four, and every stage that meets the delay draws over 200 fJ. The third ran the search's energy steps from a sizing that met the delay (the drivers widened on a grid, 244.6 ps after extraction), with factors of 0.83 and 0.67 on every group, and no step lowered the energy without passing the target. The floor is set by the restore of the sense node (73 fJ) and the gating through SAENB (57 fJ), each about half wiring. Lowering it needs a floorplan with shorter trunks than the row stack gives, which is left to a later issue, so the energy row stays pending with these figures.
+
+8.2 Figures after extraction
+----------------------------
+
+The figures below come from ``.ci/run`` on a clean clone of commit ``23e64eb``, with an empty HOME and two cores, on 2026-12-25. The verdict was SIGNOFF OPEN, with DRC, LVS, PEX, LEF and the faults (6 of 6) passing and only pending rows open. They are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Row
+     - Figure
+     - Where
+   * - ``offset_prior_low``
+     - 24.85 mV, 3 sigma bound of 30 samples
+     - ss_hot, the worst of three corners
+   * - ``offset_prior_high``
+     - 22.87 mV
+     - ff_cold, the worst of three corners
+   * - ``delay``
+     - 249.4 ps
+     - ss_hot; 112.0 ps at ff_cold
+   * - ``systematic_offset_low`` and ``systematic_offset_high``
+     - 1.79 mV and -2.09 mV
+     - ss_hot, the worst corner of each
+   * - ``history`` (stretch)
+     - -1.94 mV
+     - ss_hot
+   * - ``hold``
+     - 0
+     - every corner
+   * - ``cap_balance_net`` and ``cap_balance_total``
+     - 0.00004 fF and 0.000086 fF
+     - one extraction for every corner
+   * - ``area`` (stretch)
+     - 278.8 um^2
+     - layout
+
+The faults were caught as follows: ``n2_half_width`` by ``offset_prior_low``, ``sa0_sab0_short`` by LVS, ``poly_spacing_cut`` by DRC, ``output_ungated`` by ``hold``, ``cap_stub_sab0`` by ``cap_balance_net`` and ``metal1_pad_sa0`` by ``cap_balance_total``.

@@ -104,28 +104,30 @@ The library's modules import only modules below them, in the order geometry, tec
 
 ## 4. CI time
 
-The times below are from `.ci/run` on a clean clone of commit `101c41c` with an empty HOME, held to two cores with `taskset -c 0,1`, on 2026-12-25. The sign-off checks run side by side, so their times add up to more than their share of the run. The bench and fault times are read from the first and last files of each folder under `build/signoff/thicket/`.
+The times below are from `.ci/run` on a clean clone of commit `23e64eb` with an empty HOME, held to two cores with `taskset -c 0,1`, on 2026-12-25. The sign-off checks run side by side, so their times add up to more than their share of the run. The bench and fault times are read from the first and last files of each folder under `build/signoff/thicket/`. The virtual environment of the sizing tests is made before `make check` starts, and its time is not in the table.
 
 | Step | Seconds |
 |---|---|
-| cargo build, release | 45 |
-| cargo test, compile | 24 |
-| cargo test, `swapped_widths_fault_is_caught` (builds a patched copy of the crate) | 47 |
+| cargo build, release | 50 |
+| cargo test, compile | 25 |
+| cargo test, `swapped_widths_fault_is_caught` (builds a patched copy of the crate) | 51 |
 | cargo test, the 14 tests of `tests/views.rs` | 5 |
 | cargo test, the 11 tests of `tests/offset_bench.rs` and the 10 of `tests/delay_bench.rs` (ngspice runs on stand-ins) | 1 |
-| cargo test, the other 169 tests | 2 |
-| signoff drc (11 cells) | 10 |
+| cargo test, the other 172 tests | 3 |
+| pytest, the 122 tests of `tests/sizing/` | 18 |
+| signoff drc (11 cells) | 17 |
 | signoff lvs | 4 |
 | signoff pex | 5 |
 | signoff lef | 0 |
-| signoff spec | 277 |
-| of which the offset bench (30 samples and one run without mismatch at each of three corners) | 269 |
-| of which the delay bench (one run at each corner) | 7 |
-| signoff faults (6 faults, each rebuilt with `make`) | 522 |
-| of which `n2_half_width` (the copy's `offset_prior_low`, 90 samples) | 520 |
-| whole `.ci/run` | 924 |
+| signoff spec | 330 |
+| of which the offset bench (30 samples and one run without mismatch at each of three corners) | 322 |
+| of which the hold bench (one run at each corner) | 12 |
+| of which the delay bench (one run at each corner) | 5 |
+| signoff faults (6 faults, each rebuilt with `make`) | 619 |
+| of which `n2_half_width` (the copy's `offset_prior_low`, 90 samples) | 617 |
+| whole `.ci/run` (`make check`) | 1103 |
 
-The offset bench and the fault that it guards take 789 s, 85 % of the run. The fault copies keep `target/`, so only the thicket crate is compiled again. Run `make check` with the same `CARGO_HOME` as the build, because another one makes every fault copy compile all dependencies again, which took the faults from 27 s to 128 s before the offset fault was added.
+The offset bench and the fault that it guards take 939 s, 85 % of the run. The fault copies keep `target/`, so only the thicket crate is compiled again. Run `make check` with the same `CARGO_HOME` as the build, because another one makes every fault copy compile all dependencies again, which took the faults from 27 s to 128 s before the offset fault was added.
 
 ## 5. Layout
 
