@@ -5,31 +5,17 @@
 import pytest
 
 from sizing import benches, kit, ngspice
+from stand_in import HIGH, cell
 
 TYPICAL = kit.Corner("tt", "tt", 1.2, 27.0)
 
 # Windows of benches/energy_probe.sp, in s
 WINDOWS = (9.6e-9 - 4.05e-9, 17.05e-9 - 11.45e-9)
 
-# The stand-in keeps the last sense in M, at -1 after BL low and +1 after BLB
-# low, and OUT follows M. SA0 and SAB0 follow the bitlines unless told apart.
-HIGH = "0.5 * (1 + tanh(v(M, VSS) / 0.1))"
 
-
+# SA0 and SAB0 follow the bitlines unless told apart
 def stand_in(drawn="0", out=HIGH, sense="v(BL, VSS)", sense_bar="v(BLB, VSS)", bitline="0"):
-    return "\n".join([
-        ".subckt sense_amp BL BLB SAEN OUT OUTB VDD VSS",
-        "CM M VSS 1p",
-        "RM M VSS 1e15",
-        "BM VSS M I = 1e-2 * v(SAEN, VSS) * (sgn(v(BL, BLB)) - v(M, VSS))",
-        f"BOUT OUT VSS V = v(VDD, VSS) * {out}",
-        "BOUTB OUTB VSS V = v(VDD, VSS) - v(OUT, VSS)",
-        f"BSA SA0 VSS V = {sense}",
-        f"BSAB SAB0 VSS V = {sense_bar}",
-        f"BDRAWN VDD VSS I = {drawn}",
-        f"IBL BL VSS {bitline}",
-        ".ends sense_amp",
-    ]) + "\n"
+    return cell(out, drawn, [f"BSA SA0 VSS V = {sense}", f"BSAB SAB0 VSS V = {sense_bar}", f"IBL BL VSS {bitline}"])
 
 
 def probe(cells, folder):

@@ -5,28 +5,14 @@
 import pytest
 
 from sizing import amplifier, benches, kit, ngspice, standby
+from stand_in import HIGH, cell
 
 TYPICAL = kit.Corner("tt", "tt", 1.2, 27.0)
-
-# The stand-in keeps the last sense in M, at -1 after BL low and +1 after BLB
-# low, and its outputs and supply current follow M through a smooth step.
-HIGH = "0.5 * (1 + tanh(v(M, VSS) / 0.1))"
 
 
 def stand_in(low, high, bitlines=(0.0, 0.0), out=HIGH, drawn=None):
     drawn = drawn or f"{low} + ({high} - {low}) * {HIGH}"
-    return "\n".join([
-        ".subckt sense_amp BL BLB SAEN OUT OUTB VDD VSS",
-        "CM M VSS 1p",
-        "RM M VSS 1e15",
-        "BM VSS M I = 1e-2 * v(SAEN, VSS) * (sgn(v(BL, BLB)) - v(M, VSS))",
-        f"BOUT OUT VSS V = v(VDD, VSS) * {out}",
-        "BOUTB OUTB VSS V = v(VDD, VSS) - v(OUT, VSS)",
-        f"BDRAWN VDD VSS I = {drawn}",
-        f"IBL BL VSS {bitlines[0]:g}",
-        f"IBLB BLB VSS {bitlines[1]:g}",
-        ".ends sense_amp",
-    ]) + "\n"
+    return cell(out, drawn, [f"IBL BL VSS {bitlines[0]:g}", f"IBLB BLB VSS {bitlines[1]:g}"])
 
 
 def probe(cells, folder):

@@ -55,7 +55,7 @@ The chosen form drives both outputs at once with a single gate between each sens
 
 ## 3. Iterations
 
-The wiring of each search is that of the extraction of the sizes before it, because the wiring grows with the devices. The iterations are listed in the following table (`sizing/iterations.csv`), with the delay at ss_hot on the schematic with that wiring and after the layout of the result was extracted, and the energy at tt and 1.2 V after extraction.
+The wiring of each search is that of the extraction of the sizes before it, because the wiring grows with the devices. The iterations are listed in the following table (`sizing/iterations.csv`), with the delay at ss_hot on the schematic with that wiring and after the layout of the result was extracted, and the energy at tt and 1.2 V after extraction. The schematic figures are those that the search of `sizing/search.py` printed, and the extracted ones come from `signoff sim signoff/thicket.toml delay --corner ss_hot` and `signoff sim signoff/crosscheck.toml energy_probe --corner tt` on each extraction, whose runs were not kept. Iterations 1 to 3 were measured with the first draft of the energy probe, whose window closed 1.5 ns after SAEN fell, which read the sizes of iteration 3 within 1 fJ of the present probe.
 
 | Iteration | Start | Wiring | Step | Schematic (ps) | Extracted (ps) | Energy (fJ) |
 | --- | --- | --- | --- | --- | --- | --- |
