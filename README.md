@@ -127,7 +127,7 @@ The times below are from `.ci/run` on a clean clone of commit `23e64eb` with an 
 | of which `n2_half_width` (the copy's `offset_prior_low`, 90 samples) | 617 |
 | whole `.ci/run` (`make check`) | 1103 |
 
-The offset bench and the fault that it guards take 939 s, 85 % of the run. The fault copies keep `target/`, so only the thicket crate is compiled again. Run `make check` with the same `CARGO_HOME` as the build, because another one makes every fault copy compile all dependencies again, which took the faults from 27 s to 128 s before the offset fault was added.
+The offset bench and the fault that it guards take 939 s, 85 % of the run. The fault copies keep `target/`, so only the thicket crate is compiled again. Run `make check` with the same `CARGO_HOME` as the build, because another one makes every fault copy compile all dependencies again, which took the faults from 27 s to 128 s before the offset fault was added. Leave `CARGO_TARGET_DIR` unset as well, because the fault copies then build into that shared folder while `make` in each copy runs the copy's own, unpatched `target/release/thicket`, and the layout faults go uncaught.
 
 ## 5. Layout
 
