@@ -276,8 +276,9 @@ def read_sizes(path):
 # Schematic with wiring
 # ============================================================================
 
-def gds_size(text, folder=None):
-    """Bytes of the GDS that the generator writes for a description."""
+def _build(text, folder=None):
+    """The SPICE view and the GDS size in bytes that the generator writes
+    for a description."""
     if not THICKET.is_file():
         raise FormError(f"{THICKET} is not built; run make first")
     with tempfile.TemporaryDirectory(dir=folder) as scratch:
@@ -286,23 +287,19 @@ def gds_size(text, folder=None):
         result = subprocess.run([str(THICKET), "build", str(source), "--out", scratch], capture_output=True, text=True)
         if result.returncode != 0:
             raise FormError(f"thicket refused the description: {result.stderr.strip()}")
-        return (Path(scratch) / "gds" / "sense_amp.gds").stat().st_size
+        return (Path(scratch) / "spice" / "sense_amp.spice").read_text(), (Path(scratch) / "gds" / "sense_amp.gds").stat().st_size
+
+
+def gds_size(text, folder=None):
+    """Bytes of the GDS that the generator writes for a description."""
+    return _build(text, folder)[1]
 
 
 def schematic(text, pairs=None, folder=None):
     """The generator's SPICE view of a description, with the wiring of
     `pairs` added as capacitors inside the subcircuit. A description whose
     GDS would reach the amplifier's limit is refused."""
-    if not THICKET.is_file():
-        raise FormError(f"{THICKET} is not built; run make first")
-    with tempfile.TemporaryDirectory(dir=folder) as scratch:
-        source = Path(scratch) / "sense_amp.toml"
-        source.write_text(text)
-        result = subprocess.run([str(THICKET), "build", str(source), "--out", scratch], capture_output=True, text=True)
-        if result.returncode != 0:
-            raise FormError(f"thicket refused the description: {result.stderr.strip()}")
-        spice = (Path(scratch) / "spice" / "sense_amp.spice").read_text()
-        size = (Path(scratch) / "gds" / "sense_amp.gds").stat().st_size
+    spice, size = _build(text, folder)
     if size >= GDS_LIMIT:
         raise FormError(f"the GDS would be {size} bytes, over the amplifier's {GDS_LIMIT}")
     if not pairs:

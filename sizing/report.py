@@ -2,6 +2,7 @@
 # report.py : sizing tables of docs/sizing.md, predicted and simulated
 # ----------------------------------------------------------------------------
 
+import csv
 import dataclasses
 import pickle
 import shlex
@@ -220,7 +221,6 @@ def write(form, options, path):
         say("")
         reasons = ROOT / "sizing" / "forms" / "reasons.csv"
         if reasons.is_file():
-            import csv
             with open(reasons, newline="") as handle:
                 entries = {entry["form"]: entry for entry in csv.DictReader(handle)}
             say(f"The chosen form drives both outputs at once with a single gate between each sense node and its "
@@ -237,7 +237,6 @@ def write(form, options, path):
     # iterations
     history = ROOT / "sizing" / "iterations.csv"
     if history.is_file():
-        import csv
         with open(history, newline="") as handle:
             entries = list(csv.DictReader(handle))
         say("## 3. Iterations")

@@ -25,8 +25,7 @@ def _reader():
 
 
 def read(netlist, description):
-    """{(A, B): fF} once per pair of nets, with A < B, in upper case, and the
-    cell's nets as the description spells them."""
+    """{(A, B): fF} once per pair of nets, with A < B, in upper case."""
     reader = _reader()
     try:
         cell, partner, _ = reader.partners(description)

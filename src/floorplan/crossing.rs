@@ -84,8 +84,7 @@ pub fn draw(tech: &Tech, p: &Pitch, layout: &mut Layout, plan: &CrossingPlan) {
         let upper = centre + (index as i64 + 1) * pitch(r);
         pair(r, p, layout, nets, *trunks, (centre, upper));
     }
-    let rect = bounds(r, p, layout, &plan.supply, (y0, full, half), plan.ring);
-    centre_line(r, p, layout, &plan.supply, centre, half);
+    let rect = bounds(r, p, layout, &plan.supply, (y0, full, half, centre), plan.ring);
     for (nets, trunks) in &plan.pairs {
         for (net, x) in [(&nets[0], trunks[0]), (&nets[0], -trunks[1]), (&nets[1], trunks[1]), (&nets[1], -trunks[0])] {
             extend_trunk(layout, r, net, x, rect);
@@ -117,25 +116,28 @@ fn pair(r: &Rules, p: &Pitch, layout: &mut Layout, nets: &[String; 2], [xa, xb]:
     }
 }
 
-// Bound lines on both metals, joined outside the channel by Metal1 straps and
-// Via1 and tied down to the top side of `ring`; returns the channel's box
-fn bounds(r: &Rules, p: &Pitch, layout: &mut Layout, supply: &str, (y0, full, half): (i64, i64, i64), ring: Rect) -> Rect {
+// Bound lines and the centre line on both metals, joined outside the channel
+// by Metal1 straps and Via1 and tied down to the top side of `ring`; returns
+// the channel's box
+fn bounds(r: &Rules, p: &Pitch, layout: &mut Layout, supply: &str, (y0, full, half, centre): (i64, i64, i64, i64), ring: Rect) -> Rect {
     let ground = ring.y1;
     let width = line(r);
     let endcap = r.metaln_endcap_via.max(r.metal1_endcap_via1);
-    let bottom = Rect::new(-half, y0, half, y0 + width);
-    let top = Rect::new(-half, y0 + full - width, half, y0 + full);
     let strap = half + r.metal1_space;
-    for bound in [bottom, top] {
+    let top = y0 + full;
+    let line = |layout: &mut Layout, low: i64| {
         for layer in [Layer::Metal1, Layer::Metal2] {
-            layout.add(layer, Rect::new(-strap - width - endcap, bound.y0, strap + width + endcap, bound.y1), Some(supply));
+            layout.add(layer, Rect::new(-strap - width - endcap, low, strap + width + endcap, low + width), Some(supply));
         }
+        let y = low + width / 2;
         for x in [-strap - width / 2, strap + width / 2] {
-            layout.add(Layer::Via1, Rect::new(x - p.via_half, bound.center_y() - p.via_half, x + p.via_half, bound.center_y() + p.via_half), Some(supply));
+            layout.add(Layer::Via1, Rect::new(x - p.via_half, y - p.via_half, x + p.via_half, y + p.via_half), Some(supply));
         }
-    }
+    };
+    line(layout, y0);
+    line(layout, top - width);
     for x0 in [-strap - width, strap] {
-        layout.add(Layer::Metal1, Rect::new(x0, ground - width, x0 + width, top.y1 + endcap), Some(supply));
+        layout.add(Layer::Metal1, Rect::new(x0, ground - width, x0 + width, top + endcap), Some(supply));
     }
     // a channel wider than the ring reaches its corners along the top side
     if strap + width > ring.x1 {
@@ -143,23 +145,10 @@ fn bounds(r: &Rules, p: &Pitch, layout: &mut Layout, supply: &str, (y0, full, ha
         layout.add(Layer::Metal1, Rect::new(-strap - width, ground - side, ring.x0 + width, ground), Some(supply));
         layout.add(Layer::Metal1, Rect::new(ring.x1 - width, ground - side, strap + width, ground), Some(supply));
     }
-    Rect::new(-half, y0, half, top.y1)
-}
-
-// The supply on both metals between the innermost pair's tracks, so that no
-// run of one partner faces the other on both metals; it meets the bound
-// straps outside the channel like the bound lines
-fn centre_line(r: &Rules, p: &Pitch, layout: &mut Layout, supply: &str, centre: i64, half: i64) {
-    let width = line(r);
-    let endcap = r.metaln_endcap_via.max(r.metal1_endcap_via1);
-    let strap = half + r.metal1_space;
-    let (y0, y1) = (centre - width / 2, centre - width / 2 + width);
-    for layer in [Layer::Metal1, Layer::Metal2] {
-        layout.add(layer, Rect::new(-strap - width - endcap, y0, strap + width + endcap, y1), Some(supply));
-    }
-    for x in [-strap - width / 2, strap + width / 2] {
-        layout.add(Layer::Via1, Rect::new(x - p.via_half, centre - p.via_half, x + p.via_half, centre + p.via_half), Some(supply));
-    }
+    // the supply between the innermost pair's tracks, so that no run of one
+    // partner faces the other on both metals
+    line(layout, centre - width / 2);
+    Rect::new(-half, y0, half, top)
 }
 
 fn extend_trunk(layout: &mut Layout, r: &Rules, net: &str, x: i64, box_: Rect) {

@@ -221,14 +221,8 @@ impl Stack {
             // pSD of stacked rows is one region, because rows stack closer than the pSD space
             let implant: Vec<Rect> = layout.shapes[marks.0..].iter().filter(|s| s.layer == Layer::PSd).map(|s| s.rect).collect();
             if let Some(region) = bounding_box(implant.iter()).filter(|_| implant.len() > 1) {
-                let mut index = marks.0;
-                while index < layout.shapes.len() {
-                    if layout.shapes[index].layer == Layer::PSd {
-                        layout.shapes.remove(index);
-                    } else {
-                        index += 1;
-                    }
-                }
+                let section = layout.shapes.split_off(marks.0);
+                layout.shapes.extend(section.into_iter().filter(|s| s.layer != Layer::PSd));
                 layout.add(Layer::PSd, region, None);
             }
             let drawn = bounding_box(layout.shapes[marks.0..].iter().map(|s| &s.rect));
