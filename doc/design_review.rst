@@ -818,3 +818,45 @@ The figures below come from ``.ci/run`` on a clean clone of commit ``23e64eb``, 
      - layout
 
 The faults were caught as follows: ``n2_half_width`` by ``offset_prior_low``, ``sa0_sab0_short`` by LVS, ``poly_spacing_cut`` by DRC, ``output_ungated`` by ``hold``, ``cap_stub_sab0`` by ``cap_balance_net`` and ``metal1_pad_sa0`` by ``cap_balance_total``.
+
+9. Bad inputs of the fourth review
+==================================
+
+The fourth review ran a second batch of 40 bad inputs on commit ``2bed8ec``, aimed at the ``[mirror]`` table, the pattern grammar and the sizing's files. Twenty-seven were handled cleanly, 10 were accepted, 2 ended in a Python traceback and 1 wrote through a link to a file outside the output folder. The review's cases are kept outside the project, so the cases named below were written for each class of issue 26, under ``tests/cases/`` for the generator and in ``tests/sizing/`` for the sizing. Every refusal by the generator reads ``FILE:LINE: KEY: REASON`` with nothing written, and every refusal by the sizing reads ``sizing: FILE: DEVICE.FIELD: REASON`` or ``sizing: FILE: REASON``, exits with 1 and writes nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 7 27 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1, the ``[mirror]`` table checked only in part
+     - A net under ``own`` and in a pair, a pair listed twice in either order, a pair of a net with itself, a net of the cell left out and a net that is no net of the cell each built. A pair of three nets built as the pair of its first two, because a fixed-length array takes the first two entries of a longer list. ``checks/cap_balance.py`` refused some of these after extraction.
+     - high
+     - The description's check reads the table before anything is drawn. Every net named in ``pairs``, ``own``, ``shield`` and ``apart`` is a net of the cell, every net of the cell is listed once across ``pairs`` and ``own``, a pair names two different nets, a pin is paired only with a pin, and ``apart`` names two different nets. Each pair is read as a list and its length checked. ``pins``, ``pairs``, ``own`` and ``apart`` are held to 4762 nets, four terminals of each of 1190 devices and the nets of the two guards, before any check compares their entries.
+     - ``pairs_and_own_map_every_net_once``, ``shields_and_nets_kept_apart`` and ``net_lists_past_their_bounds`` in ``tests/bad_descriptions.rs``, on ``refuse_mirror_pair_unknown``, ``refuse_mirror_own_unknown``, ``refuse_mirror_shield_unknown``, ``refuse_mirror_in_both``, ``refuse_mirror_pair_twice``, ``refuse_mirror_pair_turned``, ``refuse_mirror_pair_self``, ``refuse_mirror_pair_three``, ``refuse_mirror_pair_one``, ``refuse_mirror_own_twice``, ``refuse_mirror_paired_twice``, ``refuse_mirror_undeclared``, ``refuse_mirror_pin_inner``, ``refuse_mirror_apart_same`` and ``refuse_mirror_apart_three``, and lists one net past the bound and at it.
+   * - 2, a cross pattern drawn as a plain row
+     - A pair with the pattern ``AB/BA`` in a cell without ``[mirror]`` built, the slot code read the separator as a slot of the second device, and the GDS held six fingers of MB against four in the SPICE view, which only LVS saw.
+     - high
+     - The cross is drawn only for a common-source group centred alone in a row of a mirrored cell, and any other place is refused at the group's pattern. The sweep below also found the cross accepted for a pass pair (R1 and R2) centred in the amplifier, where it shares one source on the axis between BL and BLB and drew a Via1 that joins no metal; a cross now needs both devices on one source. Rows that the floorplan would read in part are refused too: ``centre``, ``left`` and ``right`` in a cell without ``[mirror]``, and more than one centred item in a row of a mirrored cell, of which only the first was drawn.
+     - ``every_pattern_that_builds_draws_its_fingers`` in ``tests/patterns.rs`` builds every pattern of up to six letters over ``A``, ``B`` and ``/`` at six finger counts and two dummy counts on ``pair_n``, ``pass_pair_p`` and both groups of the amplifier, and compares each device of the SPICE view with the gates of the GDS view. With the new refusal of the cross taken out, it fails on ``pair_n`` with six fingers of MB against four. ``rows_place_only_what_their_floorplan_draws`` covers ``refuse_cross_plain``, ``refuse_cross_in_side_slots``, ``refuse_cross_with_sides``, ``refuse_cross_pass``, ``refuse_centre_two``, ``refuse_plain_centre`` and ``refuse_mirror_items``.
+   * - 3, bad sizes files
+     - A width given as a string ended in a Python traceback, a NaN or negative value reached the generator, and a width that the generator refused was reported against a scratch description in a temporary folder.
+     - medium
+     - One reader checks every entry of a sizes file (``w`` and ``l`` finite numbers above zero with at most four decimals, ``fingers`` a whole number above zero, no other field, no key given twice, every device of the form and no other) and refuses with the file, the device and the field. The descriptions that the sizing reads are checked alike. The generator's refusal of a written description is named against the sizes file that gave it, by device and field, with the generator's reason after ``thicket:``, and so is a GDS past the amplifier's 25 KB. A garbled ``results.pickle`` under ``report --reuse`` is refused.
+     - ``tests/sizing/test_sizes_file.py``: 6 values of the wrong type, 6 out of range and one integer width that is read, 6 faults of devices and fields, 5 malformed files, a garbled and a missing file, 4 sizes that the generator refuses and 2 of its messages, 8 bad, garbled or missing descriptions, the GDS limit and 3 garbled results.
+   * - 4, the sizing wrote through links
+     - ``python -m sizing write --out`` at a link wrote into the file outside the output folder that the link named.
+     - medium
+     - Every output of the sizing goes to a fresh temporary file beside its target, opened with ``O_EXCL`` and ``O_NOFOLLOW``, synced and renamed into place. A target that is a folder or a link is refused before any run, the link is left as it is, and a failure removes the temporary file and the folders made for it. The generator's own writer replaces a link at a view instead of refusing it, so the two differ there.
+     - ``tests/sizing/test_output.py``: 8 tests of the writer (a file replaced, folders made, a folder and an outside link refused, a link at the temporary name, failures at the sync and the rename, ``search.save``) and 7 of the commands (``write`` at a folder, a link and a path under a file, and ``search``, ``report``, ``python -m sizing.characterise`` and ``python -m sizing.offset`` at a folder).
+   * - 5, refusals of ``w`` and ``l`` placed at their table
+     - A NaN, infinite, negative or zero length, or one finer than a nanometre, was refused at the line of the device's table.
+     - low
+     - Each such refusal names ``device.NAME.w`` or ``device.NAME.l`` and the line of that key.
+     - ``numbers_past_their_bounds`` on ``refuse_w_nan`` and ``refuse_l_infinite``, and ``lengths_are_refused_at_their_own_key`` on ``refuse_w_negative``, ``refuse_l_zero`` and ``refuse_w_fraction``.
+
+No case written for this issue fails.

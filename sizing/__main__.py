@@ -7,7 +7,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import amplifier, kit, ngspice, offset, report, search, wiring
+from . import amplifier, kit, ngspice, offset, output, report, search, wiring
 
 ROOT        = Path(__file__).resolve().parent.parent
 DESCRIPTION = ROOT / "cells" / "sense_amp.toml"
@@ -32,26 +32,47 @@ def header(arguments, form=FORM):
     ]
 
 
+# thicket's refusal of the sizes is named against the file that gave them
+def checked(form, sizes, header, source, prefix=""):
+    text = amplifier.description(form, sizes, header)
+    try:
+        amplifier.schematic(text)
+    except amplifier.Refusal as refusal:
+        raise refusal.of_sizes(source, prefix) from None
+    except amplifier.FormError as error:
+        raise amplifier.FormError(f"{source}: {error}") from None
+    return text
+
+
 def run_search(options):
+    best = Path(options.out) / "best.json"
+    output.check(best)
     corners = kit.read_corners(options.limits)
     pairs = wiring.read(options.netlist, options.description)
-    start = search.load(options.start).sizes if options.start else amplifier.read_sizes(options.description)
+    if options.start:
+        start = search.load(options.start, FORM).sizes
+        checked(FORM, start, ["sizing start"], options.start)
+    else:
+        start = amplifier.read_sizes(options.description, FORM)
+        checked(FORM, start, ["sizing start"], options.description, "device.")
     point = search.descend(FORM, start, pairs, corners, options.out, options.workers,
                            log=lambda line: print(line, flush=True))
-    search.save(point, Path(options.out) / "best.json")
-    print(f"sizes = {Path(options.out) / 'best.json'}")
+    search.save(point, best)
+    print(f"sizes = {best}")
     return 0
 
 
 def run_write(options, arguments):
-    point = search.load(options.sizes)
     form = amplifier.FORMS.get(options.form)
     if form is None:
         raise amplifier.FormError(f"no form {options.form}; the forms are {', '.join(amplifier.FORMS)}")
-    text = amplifier.description(form, point.sizes, header(arguments, form))
+    output.check(options.out)
+    point = search.load(options.sizes, form)
     if form is FORM:
-        amplifier.schematic(text)
-    Path(options.out).write_text(text)
+        text = checked(form, point.sizes, header(arguments, form), options.sizes)
+    else:
+        text = amplifier.description(form, point.sizes, header(arguments, form))
+    output.write(options.out, text)
     print(f"written = {options.out}")
     return 0
 
@@ -91,7 +112,7 @@ def main(arguments=None):
             return run_write(options, arguments)
         return run_report(options)
     except (kit.KitError, ngspice.SimError, wiring.WiringError, amplifier.FormError, search.SearchError,
-            report.ReportError, offset.OffsetError) as error:
+            report.ReportError, offset.OffsetError, output.OutputError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
 

@@ -3,9 +3,12 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
+import json
+import math
 import re
 import subprocess
 import tempfile
+import tomllib
 from pathlib import Path
 
 from . import wiring
@@ -261,47 +264,227 @@ def description(form, sizes, header):
     return "\n".join(lines).rstrip() + "\n"
 
 
-def read_sizes(path):
-    """Sizes of every device of a description file."""
-    import tomllib
+# ============================================================================
+# Sizes files
+# ============================================================================
+
+FIELDS = ("w", "l", "fingers")
+
+# Descriptions carry sizes at four decimals, so a finer value is refused
+# rather than rounded into a size other than the one the file gives.
+DECIMALS = 4
+
+
+def _shown(value):
+    if isinstance(value, dict):
+        return "a table"
+    if isinstance(value, list):
+        return "a list"
+    try:
+        return json.dumps(value)
+    except (TypeError, ValueError):
+        return repr(value)
+
+
+def _field(entry, field):
+    """The value of `field` of one device's entry, or the reason it is refused."""
+    if field not in entry:
+        return None, "missing"
+    value = entry[field]
+    if field == "fingers":
+        if isinstance(value, bool) or not isinstance(value, int):
+            return None, f"{_shown(value)} is not a whole number"
+        if value <= 0:
+            return None, f"{value} is not above zero"
+        return value, None
+
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        return None, f"{_shown(value)} is not a number"
+    try:
+        number = float(value)
+    except OverflowError:
+        return None, f"{value} is out of range"
+    if not math.isfinite(number):
+        return None, f"{_shown(number)} is not finite"
+    if number <= 0:
+        return None, f"{_shown(value)} is not above zero"
+    if abs(round(number, DECIMALS) - number) > 1e-9 * max(1.0, number):
+        return None, f"{_shown(value)} is finer than {10 ** -DECIMALS:g} um"
+    return number, None
+
+
+def _size(entry, where, extra=True):
+    """One device's Size from its entry, refused as `where` and the field.
+    Fields other than the size's own are refused when `extra` is false."""
+    if not isinstance(entry, dict):
+        raise FormError(f"{where}: is {_shown(entry)}, not a table of w, l and fingers")
+    twice = getattr(entry, "twice", [])
+    if twice:
+        raise FormError(f"{where}.{twice[0]}: given twice")
+    if not extra:
+        for field in entry:
+            if field not in FIELDS:
+                raise FormError(f"{where}.{field}: not a field of a size ({', '.join(FIELDS)})")
+    values = []
+    for field in FIELDS:
+        value, reason = _field(entry, field)
+        if reason:
+            raise FormError(f"{where}.{field}: {reason}")
+        values.append(value)
+    return Size(*values)
+
+
+def _against_form(sizes, form, prefix):
+    if form is None:
+        return
+    names = [device[0] for device in form.devices]
+    for name in sizes:
+        if name not in names:
+            raise FormError(f"{prefix}{name}: not a device of form {form.name}")
+    for name in names:
+        if name not in sizes:
+            raise FormError(f"{prefix}{name}: no size for the device")
+
+
+class _Table(dict):
+    """A JSON object that keeps the keys given more than once, which json
+    would otherwise let the last one win."""
+
+    def __init__(self, pairs):
+        super().__init__(pairs)
+        keys = [key for key, _ in pairs]
+        self.twice = [key for index, key in enumerate(keys) if key in keys[:index]]
+
+
+def read_sizes_json(path, form=None):
+    """Sizes and figures of a search's JSON, each entry checked. With a form,
+    every device of the form and no other must be sized."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise FormError(f"{path}: cannot be read ({getattr(error, 'strerror', None) or error})") from None
+    try:
+        data = json.loads(text, object_pairs_hook=_Table)
+    except ValueError as error:
+        raise FormError(f"{path}: not JSON ({error})") from None
+    if not isinstance(data, dict):
+        raise FormError(f"{path}: is {_shown(data)}, not a table of sizes and figures")
+    for table in ("sizes", "figures"):
+        if table not in data:
+            raise FormError(f'{path}: no "{table}" table')
+        if not isinstance(data[table], dict):
+            raise FormError(f'{path}: "{table}" is {_shown(data[table])}, not a table')
+    twice = data.twice + data["sizes"].twice
+    if twice:
+        raise FormError(f"{path}: {twice[0]}: given twice")
+
+    try:
+        sizes = {name: _size(entry, name, extra=False) for name, entry in data["sizes"].items()}
+        _against_form(sizes, form, "")
+    except FormError as error:
+        raise FormError(f"{path}: {error}") from None
+    return sizes, data["figures"]
+
+
+def read_sizes(path, form=None):
+    """Sizes of every device of a description file, each checked. With a
+    form, every device of the form and no other must be sized."""
     try:
         data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+    except (OSError, UnicodeDecodeError) as error:
+        raise FormError(f"{path}: cannot be read ({getattr(error, 'strerror', None) or error})") from None
+    except ValueError as error:
+        raise FormError(f"{path}: not TOML ({error})") from None
+
+    devices = data.get("device", [])
+    if not isinstance(devices, list):
+        raise FormError(f'{path}: "device" is {_shown(devices)}, not a list of tables')
+    sizes = {}
+    try:
+        for index, device in enumerate(devices, 1):
+            if not isinstance(device, dict):
+                raise FormError(f"device {index}: is {_shown(device)}, not a table")
+            name = device.get("name")
+            if not isinstance(name, str):
+                raise FormError(f"device {index}: " + ("no name" if name is None else f"name {_shown(name)} is not a string"))
+            if name in sizes:
+                raise FormError(f"device.{name}: named twice")
+            sizes[name] = _size(device, f"device.{name}")
+        _against_form(sizes, form, "device.")
+    except FormError as error:
         raise FormError(f"{path}: {error}") from None
-    return {device["name"]: Size(float(device["w"]), float(device["l"]), int(device["fingers"]))
-            for device in data.get("device", [])}
+    return sizes
 
 
 # ============================================================================
 # Schematic with wiring
 # ============================================================================
 
-def _build(text, folder=None):
+class Refusal(FormError):
+    """thicket's refusal of a description, kept as its line, key and reason
+    so that it can be named against the file that gave the text."""
+
+    def __init__(self, line, key, reason):
+        self.line, self.key, self.reason = line, key, reason
+        super().__init__(f"thicket refused the description: {key + ': ' if key else ''}{reason}")
+
+    def of_description(self, path):
+        """The refusal against the description `path` whose own text was built."""
+        place = f"{path}:{self.line}" if self.line else str(path)
+        return FormError(f"{place}: {self.key + ': ' if self.key else ''}thicket: {self.reason}")
+
+    def of_sizes(self, path, prefix=""):
+        """The refusal against the sizes file `path` that the description was
+        written from, by the device and field where thicket names one."""
+        match = re.fullmatch(r"device\.([^.\s]+)(?:\.(\w+))?", self.key)
+        if match and match[2] in (None, *FIELDS):
+            where = prefix + ".".join(part for part in match.groups() if part)
+        elif self.key:
+            where = f"{self.key} of the description written from it"
+        else:
+            where = "the description written from it"
+        return FormError(f"{path}: {where}: thicket: {self.reason}")
+
+
+def _refusal(stderr, path, scratch):
+    # thicket names the scratch file, which is gone by the time this is read
+    text = stderr.strip()
+    match = re.fullmatch(rf"thicket: {re.escape(str(path))}(?::(\d+))?: (?:([\w.\[\]-]+): )?(.*)", text)
+    if match:
+        return Refusal(int(match[1]) if match[1] else None, match[2] or "", match[3])
+    text = text.removeprefix("thicket: ").replace(str(path), "the description").replace(str(scratch), "the scratch folder")
+    return Refusal(None, "", text or "no message")
+
+
+def _build(text, folder=None, source=None):
     """The SPICE view and the GDS size in bytes that the generator writes
-    for a description."""
+    for a description. A refusal is named against `source`, the description
+    file whose text this is, when it is given."""
     if not THICKET.is_file():
         raise FormError(f"{THICKET} is not built; run make first")
     with tempfile.TemporaryDirectory(dir=folder) as scratch:
-        source = Path(scratch) / "sense_amp.toml"
-        source.write_text(text)
-        result = subprocess.run([str(THICKET), "build", str(source), "--out", scratch], capture_output=True, text=True)
+        path = Path(scratch) / "sense_amp.toml"
+        path.write_text(text)
+        result = subprocess.run([str(THICKET), "build", str(path), "--out", scratch], capture_output=True, text=True)
         if result.returncode != 0:
-            raise FormError(f"thicket refused the description: {result.stderr.strip()}")
+            refusal = _refusal(result.stderr, path, scratch)
+            raise refusal if source is None else refusal.of_description(source)
         return (Path(scratch) / "spice" / "sense_amp.spice").read_text(), (Path(scratch) / "gds" / "sense_amp.gds").stat().st_size
 
 
-def gds_size(text, folder=None):
+def gds_size(text, folder=None, source=None):
     """Bytes of the GDS that the generator writes for a description."""
-    return _build(text, folder)[1]
+    return _build(text, folder, source)[1]
 
 
-def schematic(text, pairs=None, folder=None):
+def schematic(text, pairs=None, folder=None, source=None):
     """The generator's SPICE view of a description, with the wiring of
     `pairs` added as capacitors inside the subcircuit. A description whose
     GDS would reach the amplifier's limit is refused."""
-    spice, size = _build(text, folder)
+    spice, size = _build(text, folder, source)
     if size >= GDS_LIMIT:
-        raise FormError(f"the GDS would be {size} bytes, over the amplifier's {GDS_LIMIT}")
+        place = f"{source}: " if source else ""
+        raise FormError(f"{place}the GDS would be {size} bytes, over the amplifier's {GDS_LIMIT}")
     if not pairs:
         return spice
     nets = set(re.findall(r"\b([A-Za-z]\w*)\b", spice))

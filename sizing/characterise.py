@@ -5,13 +5,14 @@
 import argparse
 import csv
 import dataclasses
+import io
 import sys
 import time
 from pathlib import Path
 
 import numpy
 
-from . import kit, ngspice
+from . import kit, ngspice, output
 
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 FIGURES = ("id", "gm", "gds", "vth", "cgg", "cgd", "cgs", "cdd", "cdb", "csb")
@@ -163,13 +164,12 @@ def table(corners, path, folder, mos_list=tuple(DEVICES), ws=WIDTHS, ls=LENGTHS,
     for (mos, w, l, vgs_list, vds, corner), found in zip(plans, ngspice.run_many(jobs, workers)):
         rows += _rows(mos, w, l, fingers, vgs_list, vds, corner, found)
 
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(COLUMNS)
-        for row in rows:
-            writer.writerow([_cell(row[column]) for column in COLUMNS])
+    text = io.StringIO(newline="")
+    writer = csv.writer(text)
+    writer.writerow(COLUMNS)
+    for row in rows:
+        writer.writerow([_cell(row[column]) for column in COLUMNS])
+    output.write(path, text.getvalue())
     return rows
 
 
@@ -214,11 +214,12 @@ def main(arguments=None):
 
     start = time.monotonic()
     try:
+        output.check(options.out)
         corners = kit.read_corners(options.corners)
         rows = table(corners, options.out, options.work, workers=options.workers)
         report = summary(rows, corners, options.work, options.workers)
-    except (kit.KitError, ngspice.SimError) as error:
-        print(f"error: {error}", file=sys.stderr)
+    except (kit.KitError, ngspice.SimError, output.OutputError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
         return 1
     print(report)
     print(f"{len(rows)} rows in {options.out}, {time.monotonic() - start:.1f} s")

@@ -4,6 +4,7 @@
 
 import argparse
 import csv
+import io
 import math
 import re
 import sys
@@ -13,7 +14,7 @@ from typing import NamedTuple
 
 import numpy
 
-from . import amplifier, benches, kit, ngspice, wiring
+from . import amplifier, benches, kit, ngspice, output, wiring
 
 ROOT    = Path(__file__).resolve().parent.parent
 LIMITS  = ROOT / "signoff" / "thicket.limits.toml"
@@ -251,13 +252,12 @@ def monte_carlo(cells, corner, folder, samples=64, first_seed=1, workers=3):
 
 
 def write_samples(path, result):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(("seed", *FIGURES))
-        for seed, low, high in zip(result.seeds, result.low, result.high):
-            writer.writerow((int(seed), f"{low:.4f}", f"{high:.4f}"))
+    text = io.StringIO(newline="")
+    writer = csv.writer(text)
+    writer.writerow(("seed", *FIGURES))
+    for seed, low, high in zip(result.seeds, result.low, result.high):
+        writer.writerow((int(seed), f"{low:.4f}", f"{high:.4f}"))
+    output.write(path, text.getvalue())
 
 
 # ============================================================================
@@ -308,10 +308,12 @@ def main(arguments=None):
         if options.corner not in corners:
             raise OffsetError(f"{options.corners}: no corner {options.corner}")
         corner = corners[options.corner]
+        samples = out / f"offset_{corner.name}_samples.csv"
+        output.check(samples)
         sizes = amplifier.read_sizes(options.description)
         pairs = wiring.read(options.netlist, options.description)
         out.mkdir(parents=True, exist_ok=True)
-        cells = amplifier.schematic(Path(options.description).read_text(), pairs, folder=out)
+        cells = amplifier.schematic(Path(options.description).read_text(), pairs, folder=out, source=options.description)
 
         start = time.monotonic()
         sens = sensitivities(cells, corner, out / "sensitivities", options.step, workers=workers)
@@ -319,12 +321,12 @@ def main(arguments=None):
         middle = time.monotonic()
         result = monte_carlo(cells, corner, out / "monte_carlo", options.samples, options.first_seed, workers)
         end = time.monotonic()
-    except (OffsetError, kit.KitError, ngspice.SimError, amplifier.FormError, wiring.WiringError) as error:
-        print(f"error: {error}", file=sys.stderr)
+        write_samples(samples, result)
+    except (OffsetError, kit.KitError, ngspice.SimError, amplifier.FormError, wiring.WiringError,
+            output.OutputError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
         return 1
 
-    samples = out / f"offset_{corner.name}_samples.csv"
-    write_samples(samples, result)
     lines = _lines(corner, sens, prediction, result)
     lines += [("sensitivity_s", f"{middle - start:.1f}"), ("monte_carlo_s", f"{end - middle:.1f}"),
               ("samples_csv", str(samples))]

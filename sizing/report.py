@@ -9,7 +9,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from . import amplifier, benches, kit, models, ngspice, offset, search, standby, wiring
+from . import amplifier, benches, kit, models, ngspice, offset, output, search, standby, wiring
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -72,10 +72,10 @@ def collect(form, options):
             raise ReportError(f"{options.limits}: no corner {name}")
     extracted = _text(options.netlist, "extracted netlist")
     description = _text(options.description, "description")
-    sizes = amplifier.read_sizes(options.description)
+    sizes = amplifier.read_sizes(options.description, form)
     pairs = wiring.read(options.netlist, options.description)
     result = Results(corners, sizes, pairs, wiring.totals(pairs))
-    schematic = amplifier.schematic(description, pairs)
+    schematic = amplifier.schematic(description, pairs, source=options.description)
     tt = by_name["tt"]
     hot = benches.corner_at(tt, 1.32, 125)
 
@@ -159,12 +159,18 @@ def _fj(joules):
 def write(form, options, path):
     # the runs take minutes, so their results are kept for a second rendering
     kept = Path(options.runs) / "results.pickle"
+    output.check(path)
     if options.reuse and kept.is_file():
-        result = pickle.loads(kept.read_bytes())
+        try:
+            result = pickle.loads(kept.read_bytes())
+        except (OSError, pickle.UnpicklingError, EOFError, AttributeError, ImportError, ValueError) as error:
+            raise ReportError(f"{kept}: cannot be read as the results of an earlier run ({error})") from None
+        if not isinstance(result, Results):
+            raise ReportError(f"{kept}: holds no results of an earlier run")
     else:
+        output.check(kept)
         result = collect(form, options)
-        kept.parent.mkdir(parents=True, exist_ok=True)
-        kept.write_bytes(pickle.dumps(result))
+        output.write(kept, pickle.dumps(result))
     # --reuse renders the same runs again, so the command that made them is named
     command = "python -m sizing report " + " ".join(shlex.quote(argument) for argument in sys.argv[2:] if argument != "--reuse")
     runs = Path(options.runs)
@@ -214,9 +220,10 @@ def write(form, options, path):
                      f"{result.totals.get('SA0', 0.0):.2f}", "`cells/sense_amp.toml`"))
         header = ("Form", *(f"Delay {corner.name} (ps)" for corner in result.corners), "Energy tt 1.2 V (fJ)",
                   "Energy tt 1.32 V 125 C (fJ)", "SA0 wiring (fF)", "GDS (bytes)")
-        sizes = {name: amplifier.gds_size(_text(source, f"description of form {name}"))
+        sizes = {name: amplifier.gds_size(_text(source, f"description of form {name}"), source=source)
                  for name, (_, _, source) in result.forms.items()}
-        sizes[f"{form.name} (chosen)"] = amplifier.gds_size(_text(options.description, "description"))
+        sizes[f"{form.name} (chosen)"] = amplifier.gds_size(_text(options.description, "description"),
+                                                           source=options.description)
         lines += _table(header, [(*row[:-1], sizes[row[0]]) for row in rows])
         say("")
         reasons = ROOT / "sizing" / "forms" / "reasons.csv"
@@ -371,5 +378,4 @@ def write(form, options, path):
     say(f"SA0 and SAB0 couple to each other by {coupled:.2f} fF.")
     say("")
 
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(lines).rstrip() + "\n")
+    output.write(path, "\n".join(lines).rstrip() + "\n")

@@ -6,7 +6,7 @@ import dataclasses
 import json
 from pathlib import Path
 
-from . import amplifier, benches, ngspice
+from . import amplifier, benches, ngspice, output
 
 # Sizing targets: delay to the later output at ss_hot and energy at tt,
 # 1.32 V, 125 C, each 15 % under its bound
@@ -165,17 +165,11 @@ def descend(form, sizes, pairs, corners, folder, workers, log=print, target=DELA
 
 def save(point, path):
     data = {"sizes": {name: dataclasses.asdict(size) for name, size in point.sizes.items()}, "figures": point.figures}
-    Path(path).write_text(json.dumps(data, indent=1) + "\n")
+    output.write(path, json.dumps(data, indent=1) + "\n")
 
 
-def load(path):
-    try:
-        data = json.loads(Path(path).read_text())
-    except OSError as error:
-        raise SearchError(f"{path}: cannot be read ({error.strerror})") from None
-    except json.JSONDecodeError as error:
-        raise SearchError(f"{path}: not JSON ({error})") from None
-    try:
-        return Point({name: amplifier.Size(**size) for name, size in data["sizes"].items()}, data["figures"])
-    except (KeyError, TypeError, AttributeError) as error:
-        raise SearchError(f"{path}: not sizes and figures of a search ({error})") from None
+def load(path, form):
+    """The sizes and figures of a search's JSON, every device of `form` sized
+    and each size checked."""
+    sizes, figures = amplifier.read_sizes_json(path, form)
+    return Point(sizes, figures)

@@ -53,8 +53,8 @@ fn numbers_past_their_bounds() {
         ("refuse_l_metres", 30, "device.M1.l", "l 2200000 um passes"),
         ("refuse_fingers_max", 31, "device.M1.fingers", "101 fingers pass the kit's 100 gates of one sg13_lv_nmos"),
         ("refuse_fingers_huge", 31, "device.M1.fingers", "100000 fingers pass"),
-        ("refuse_w_nan", 26, "device.M1", "w and l must be finite lengths"),
-        ("refuse_l_infinite", 26, "device.M1", "w and l must be finite lengths"),
+        ("refuse_w_nan", 29, "device.M1.w", "w NaN is no finite length in um"),
+        ("refuse_l_infinite", 30, "device.M1.l", "l inf is no finite length in um"),
         ("refuse_dummies_max", 60, "group.pair.dummies", "596 dummies at each end pass the 595"),
         ("refuse_dummies_huge", 60, "group.pair.dummies", "100000 dummies at each end pass the 595"),
         ("refuse_instances", 71, "group.pair.dummies", "the cell reaches 1191 devices and dummies, past the 1190"),
@@ -183,6 +183,88 @@ fn shields_and_nets_kept_apart() {
         ("refuse_mirror_shield_three", 42, "mirror.shield", "3 shields are given"),
         ("refuse_mirror_shield_twice", 42, "mirror.shield", "shield VDD is given twice"),
         ("refuse_mirror_apart_unused", 43, "mirror.apart", "net RESET kept apart is on no device"),
+        ("refuse_mirror_shield_unknown", 42, "mirror.shield", "shield VGUARD is no net of the cell"),
+        ("refuse_mirror_apart_same", 43, "mirror.apart", "SAEN is kept apart from itself"),
+        ("refuse_mirror_apart_three", 43, "mirror.apart", "a pair names exactly two nets, and [\"SAEN\", \"SAENB\", \"TAIL\"] names 3"),
+    ]);
+}
+
+// Every net of the cell once across pairs and own, and nothing else there
+#[test]
+fn pairs_and_own_map_every_net_once() {
+    refused_at(&[
+        ("refuse_mirror_pair_unknown", 40, "mirror.pairs", "X is no net of the cell"),
+        ("refuse_mirror_own_unknown", 41, "mirror.own", "RESET is no net of the cell"),
+        ("refuse_mirror_in_both", 41, "mirror.own", "SA0 is paired with SAB0 and also listed under own"),
+        ("refuse_mirror_pair_twice", 40, "mirror.pairs", "the pair of Q1 and Q2 is listed twice"),
+        ("refuse_mirror_pair_turned", 40, "mirror.pairs", "the pair of Q2 and Q1 is listed twice"),
+        ("refuse_mirror_pair_self", 40, "mirror.pairs", "the pair of TAIL with itself"),
+        ("refuse_mirror_pair_three", 40, "mirror.pairs", "a pair names exactly two nets, and [\"Q1\", \"Q2\", \"TAIL\"] names 3"),
+        ("refuse_mirror_pair_one", 40, "mirror.pairs", "a pair names exactly two nets, and [\"Q1\"] names 1"),
+        ("refuse_mirror_own_twice", 41, "mirror.own", "VSS is listed twice under own"),
+        ("refuse_mirror_paired_twice", 40, "mirror.pairs", "SA0 is paired with both SAB0 and Q1"),
+        ("refuse_mirror_undeclared", 41, "mirror.own", "net Q1 of the cell is in no pair and not under own"),
+        ("refuse_mirror_pin_inner", 40, "mirror.pairs", "pin BL is paired with SA0, which is no pin"),
+    ]);
+}
+
+// Lists of nets one past the bound, and at it, where they meet the next check
+#[test]
+fn net_lists_past_their_bounds() {
+    let tech = thicket::tech::Tech::load(&thicket::pdk_root().unwrap(), "ihp-sg13g2").unwrap();
+    let bound = thicket::desc::check::MAX_NETS;
+    let base = std::fs::read_to_string(root().join("tests/cases/refuse_mirror_shield_twice.toml")).unwrap().replace("shield = [\"VDD\", \"VDD\"]", "shield = [\"VDD\"]");
+    let own = "own    = [\"SAEN\", \"SAENB\", \"TAIL\", \"VDD\", \"VSS\"]";
+    let pairs = "pairs  = [[\"BL\", \"BLB\"], [\"SA0\", \"SAB0\"], [\"OUT\", \"OUTB\"], [\"S\", \"SB\"], [\"Z1\", \"Z2\"], [\"Q1\", \"Q2\"]]";
+    let pin = "[[pin]]\nname      = \"BL\"\ndirection = \"inout\"\n";
+    let names = |count: usize| (0..count).map(|index| format!("\"X{index}\"")).collect::<Vec<_>>();
+    let twins = |count: usize| names(count).iter().map(|n| format!("[{n}, {n}]")).collect::<Vec<_>>().join(", ");
+    // the amplifier's other six pins stay
+    let pins = |count: usize| (0..count).map(|index| format!("[[pin]]\nname = \"X{index}\"\ndirection = \"inout\"\n")).collect::<String>();
+    let cases = [
+        (own, format!("own    = [{}]", names(bound + 1).join(", ")), "mirror.own", 41, bound + 1),
+        (own, format!("own    = [{}]", names(bound).join(", ")), "mirror.own", 41, bound),
+        (pairs, format!("pairs  = [{}]", twins(bound / 2 + 1)), "mirror.pairs", 40, bound + 2),
+        (pairs, format!("pairs  = [{}]", twins(bound / 2)), "mirror.pairs", 40, bound),
+        (pin, pins(bound + 1 - 6), "pin", 0, bound + 1),
+        (pin, pins(bound - 6), "pin", 0, bound),
+    ];
+    for (old, new, key, line, count) in cases {
+        assert!(base.contains(old));
+        let description = thicket::desc::Description::parse(&base.replacen(old, &new, 1), "long.toml").unwrap();
+        let error = description.check(&tech).unwrap_err();
+        let past = count > bound;
+        assert_eq!(error.reason.contains(&format!("{count} nets are listed, past the {bound}")), past, "{count} nets: {error}");
+        if past {
+            assert_eq!(error.key, key, "{error}");
+        }
+        if line > 0 {
+            assert_eq!((error.key.as_str(), error.line), (key, Some(line)), "{error}");
+        }
+    }
+}
+
+// A cross only where it is drawn as one, and row slots only as the cell's floorplan reads them
+#[test]
+fn rows_place_only_what_their_floorplan_draws() {
+    refused_at(&[
+        ("refuse_cross_plain", 59, "group.pair.pattern", "pattern \"AB/BA\" is a two-row cross, drawn only for a group centred alone in a row of a mirrored cell (row[0] places pair otherwise)"),
+        ("refuse_cross_in_side_slots", 323, "group.n_pair.pattern", "(row[1] places n_pair otherwise)"),
+        ("refuse_cross_with_sides", 323, "group.n_pair.pattern", "(row[1] places n_pair otherwise)"),
+        ("refuse_cross_pass", 335, "group.pass.pattern", "a two-row cross shares one source on the axis, and R1 and R2 have sources BL and BLB"),
+        ("refuse_centre_two", 339, "row[0].centre", "2 items are centred; the axis takes one device or group"),
+        ("refuse_plain_centre", 62, "row[0]", "a cell without [mirror] places its devices in items"),
+        ("refuse_mirror_items", 330, "row[4]", "a mirrored cell places its devices in centre, left and right, not items"),
+    ]);
+}
+
+// A refusal of w or l names the line of that key
+#[test]
+fn lengths_are_refused_at_their_own_key() {
+    refused_at(&[
+        ("refuse_w_negative", 29, "device.M1.w", "w -1 um is no positive length"),
+        ("refuse_l_zero", 30, "device.M1.l", "l 0 um is no positive length"),
+        ("refuse_w_fraction", 29, "device.M1.w", "w 1.0005 um is not a whole number of nanometres"),
     ]);
 }
 

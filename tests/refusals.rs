@@ -227,11 +227,6 @@ fn cross_with_one_finger_per_slot() {
 }
 
 #[test]
-fn mirrored_cell_with_a_plain_row() {
-    refused("refuse_mirror_items", "row[4]", "a mirrored cell places its devices in centre, left and right", None);
-}
-
-#[test]
 fn crossing_without_a_pmos_section() {
     refused("refuse_mirror_one_section", "mirror.pairs", "lacks one of them", None);
 }

@@ -4,7 +4,7 @@
 
 use std::collections::{BTreeMap, BTreeSet};
 
-use super::{CROSS, VIEW_LIMIT, CellKind, Description, Device, Group, GuardKind, MosType, is_name, name_rule};
+use super::{CROSS, VIEW_LIMIT, CellKind, Description, Device, Group, GuardKind, MosType, Row, is_name, name_rule};
 use crate::Error;
 use crate::tech::{Rules, Tech};
 
@@ -22,9 +22,13 @@ pub const DUMMY_PREFIX: &str = "DUM_";
 // Nets that ngspice takes as its global ground
 pub const GLOBAL_NETS: [&str; 2] = ["0", "gnd"];
 
+// Four terminals of every device and the nets of the two guards
+pub const MAX_NETS: usize = 4 * MAX_INSTANCES + 2;
+
 impl Description {
     pub fn check(&self, tech: &Tech) -> Result<(), Error> {
         self.check_kit()?;
+        self.check_lists()?;
         self.check_names(tech)?;
         self.check_counts(&tech.rules)?;
         let pins = self.check_pins()?;
@@ -34,18 +38,76 @@ impl Description {
         self.check_guards()?;
         let grouped = self.check_groups()?;
         self.check_rows(&grouped)?;
-        self.check_routing()?;
-        self.check_nets(&pins)
+        self.check_nets(&pins)?;
+        self.check_mirror()
     }
 
-    // Shields are supply nets that map onto themselves, and nets kept apart are the cell's own
-    fn check_routing(&self) -> Result<(), Error> {
+    // List lengths, before any check compares their entries
+    fn check_lists(&self) -> Result<(), Error> {
+        if self.devices.len() > MAX_INSTANCES {
+            return Err(self.refuse("device", format!("the cell holds {} devices, past the {MAX_INSTANCES} that a SPICE view under {VIEW_LIMIT} bytes can list", self.devices.len())));
+        }
+        let mut lists = vec![("pin", self.pins.len())];
+        if let Some(mirror) = &self.mirror {
+            lists.extend([("mirror.pairs", 2 * mirror.pairs.len()), ("mirror.own", mirror.own.len()), ("mirror.apart", 2 * mirror.apart.len())]);
+        }
+        for (key, count) in lists {
+            if count > MAX_NETS {
+                return Err(self.refuse(key, format!("{count} nets are listed, past the {MAX_NETS} that a cell of at most {MAX_INSTANCES} devices can have")));
+            }
+        }
+        Ok(())
+    }
+
+    // ========================================================================
+    // Mirror declarations
+    // ========================================================================
+
+    // Every net of the cell maps onto itself or onto one partner, shields are
+    // supply nets that map onto themselves, and nets kept apart are two of the cell's own
+    fn check_mirror(&self) -> Result<(), Error> {
         let Some(mirror) = &self.mirror else { return Ok(()) };
-        let used = |net: &str| self.devices.iter().any(|d| [&d.d, &d.g, &d.s, &d.b].iter().any(|n| n.as_str() == net));
+        let nets = self.nets();
+
+        // each net once across pairs and own
+        let mut first: BTreeMap<&str, Place> = BTreeMap::new();
+        let listed = mirror.pairs.iter().flat_map(|[a, b]| [(a, Place::Pair(b)), (b, Place::Pair(a))]);
+        let listed = listed.chain(mirror.own.iter().map(|net| (net, Place::Own)));
+        for (net, place) in listed {
+            let key = match place {
+                Place::Pair(_) => "mirror.pairs",
+                Place::Own => "mirror.own",
+            };
+            if !nets.contains(net.as_str()) {
+                return Err(self.refuse(key, format!("{net} is no net of the cell")));
+            }
+            if let Place::Pair(partner) = place {
+                if partner == net {
+                    return Err(self.refuse(key, format!("the pair of {net} with itself; a net that maps onto itself is listed under own")));
+                }
+                let pin = |name: &str| self.pins.iter().any(|p| p.name == name);
+                if pin(net) && !pin(partner) {
+                    return Err(self.refuse(key, format!("pin {net} is paired with {partner}, which is no pin; the mirror maps pins onto pins")));
+                }
+            }
+            let Some(earlier) = first.insert(net, place) else { continue };
+            let reason = match (earlier, place) {
+                (Place::Pair(a), Place::Pair(b)) if a == b => format!("the pair of {net} and {a} is listed twice"),
+                (Place::Pair(a), Place::Pair(b)) => format!("{net} is paired with both {a} and {b}"),
+                (Place::Pair(a), Place::Own) => format!("{net} is paired with {a} and also listed under own"),
+                (Place::Own, _) => format!("{net} is listed twice under own"),
+            };
+            return Err(self.refuse(key, reason));
+        }
+
+        // shields
         if mirror.shield.len() > 2 {
             return Err(self.refuse("mirror.shield", format!("{} shields are given; one goes between the partners and a second beside the axis", mirror.shield.len())));
         }
         for (index, net) in mirror.shield.iter().enumerate() {
+            if !nets.contains(net.as_str()) {
+                return Err(self.refuse("mirror.shield", format!("shield {net} is no net of the cell")));
+            }
             if !mirror.own.contains(net) {
                 return Err(self.refuse("mirror.shield", format!("shield {net} is not listed under own, so it does not map onto itself")));
             }
@@ -56,12 +118,31 @@ impl Description {
                 return Err(self.refuse("mirror.shield", format!("shield {net} is given twice")));
             }
         }
-        for net in mirror.apart.iter().flatten() {
-            if !used(net) {
-                return Err(self.refuse("mirror.apart", format!("net {net} kept apart is on no device")));
+
+        // nets kept apart
+        let used = |net: &str| self.devices.iter().any(|d| [&d.d, &d.g, &d.s, &d.b].iter().any(|n| n.as_str() == net));
+        for [a, b] in &mirror.apart {
+            if a == b {
+                return Err(self.refuse("mirror.apart", format!("{a} is kept apart from itself; apart names two different nets")));
+            }
+            for net in [a, b] {
+                if !used(net) {
+                    return Err(self.refuse("mirror.apart", format!("net {net} kept apart is on no device")));
+                }
             }
         }
+
+        // every net mapped
+        if let Some(net) = nets.iter().find(|net| !first.contains_key(*net)) {
+            return Err(self.refuse("mirror.own", format!("net {net} of the cell is in no pair and not under own, so the mirror does not map it")));
+        }
         Ok(())
+    }
+
+    // Nets of the cell: its pins, the terminals of its devices and the nets of its guards
+    fn nets(&self) -> BTreeSet<&str> {
+        let terminals = self.devices.iter().flat_map(|d| [d.d.as_str(), d.g.as_str(), d.s.as_str(), d.b.as_str()]);
+        self.pins.iter().map(|p| p.name.as_str()).chain(terminals).chain(self.guards.iter().map(|g| g.net.as_str())).collect()
     }
 
     // ========================================================================
@@ -173,10 +254,10 @@ impl Description {
             if device.fingers > limit.fingers {
                 return Err(self.refuse(format!("{key}.fingers"), format!("{} fingers pass the kit's {} gates of one {model}", device.fingers, limit.fingers)));
             }
-            if !(device.w.is_finite() && device.l.is_finite()) {
-                return Err(self.refuse(key, "w and l must be finite lengths in um".into()));
-            }
             for (name, value, most) in [("w", device.w, limit.w), ("l", device.l, limit.l)] {
+                if !value.is_finite() {
+                    return Err(self.refuse(format!("{key}.{name}"), format!("{name} {value} is no finite length in um")));
+                }
                 if value * 1000.0 > most as f64 + 1e-6 {
                     return Err(self.refuse(format!("{key}.{name}"), format!("{name} {value} um passes the kit's largest {} um of one {model}", most as f64 / 1000.0)));
                 }
@@ -193,9 +274,6 @@ impl Description {
             if instances > MAX_INSTANCES {
                 return Err(self.refuse(key, format!("the cell reaches {instances} devices and dummies, past the {MAX_INSTANCES} that a SPICE view under {} bytes can list", VIEW_LIMIT)));
             }
-        }
-        if instances > MAX_INSTANCES {
-            return Err(self.refuse("device", format!("the cell holds {instances} devices, past the {MAX_INSTANCES} that a SPICE view under {} bytes can list", VIEW_LIMIT)));
         }
         Ok(())
     }
@@ -231,14 +309,17 @@ impl Description {
         if device.fingers == 0 {
             return Err(self.refuse(format!("{key}.fingers"), "zero fingers; a device needs at least one".into()));
         }
+        for (name, value) in [("w", device.w), ("l", device.l)] {
+            let nm = (value * 1000.0).round();
+            if !value.is_finite() || nm <= 0.0 {
+                return Err(self.refuse(format!("{key}.{name}"), format!("{name} {value} um is no positive length")));
+            }
+            if (value * 1000.0 - nm).abs() > 1e-6 {
+                return Err(self.refuse(format!("{key}.{name}"), format!("{name} {value} um is not a whole number of nanometres")));
+            }
+        }
         let w = (device.w * 1000.0).round() as i64;
         let l = (device.l * 1000.0).round() as i64;
-        if !(device.w.is_finite() && device.l.is_finite()) || w <= 0 || l <= 0 {
-            return Err(self.refuse(key, "w and l must be positive lengths in um".into()));
-        }
-        if ((device.w * 1000.0) - w as f64).abs() > 1e-6 || ((device.l * 1000.0) - l as f64).abs() > 1e-6 {
-            return Err(self.refuse(key, "w and l must be whole nanometres".into()));
-        }
         if w < rules.activ_width {
             return Err(self.refuse(
                 format!("{key}.w"),
@@ -283,32 +364,32 @@ impl Description {
     }
 
     fn check_guards(&self) -> Result<(), Error> {
-    for (index, guard) in self.guards.iter().enumerate() {
-        if self.guards[..index].iter().any(|g| g.diffusion == guard.diffusion) {
-            return Err(self.refuse(format!("guard[{index}]"), format!("a second {:?} guard; each diffusion type takes one ring or tap", guard.diffusion)));
-        }
-    }
-    for device in &self.devices {
-        let tied = self.guards.iter().any(|g| g.diffusion.biases() == device.mos && g.net == device.b);
-        if !tied {
-            return Err(self.refuse(
-                format!("device.{}.b", device.name),
-                format!("bulk {} has no {} tie on that net; every bulk needs one", device.b, match device.mos {
-                    crate::desc::MosType::Nmos => "p+ substrate",
-                    crate::desc::MosType::Pmos => "n+ well",
-                }),
-            ));
-        }
-    }
-    if self.cell.kind == CellKind::Analog {
-        for mos in [MosType::Nmos, MosType::Pmos] {
-            let present = self.devices.iter().any(|d| d.mos == mos);
-            let ring = self.guards.iter().any(|g| g.kind == GuardKind::Ring && g.diffusion.biases() == mos);
-            if present && !ring {
-                return Err(self.refuse("guard", format!("an analog cell needs a guard ring around its {mos:?} devices")));
+        for (index, guard) in self.guards.iter().enumerate() {
+            if self.guards[..index].iter().any(|g| g.diffusion == guard.diffusion) {
+                return Err(self.refuse(format!("guard[{index}]"), format!("a second {:?} guard; each diffusion type takes one ring or tap", guard.diffusion)));
             }
         }
-    }
+        for device in &self.devices {
+            let tied = self.guards.iter().any(|g| g.diffusion.biases() == device.mos && g.net == device.b);
+            if !tied {
+                return Err(self.refuse(
+                    format!("device.{}.b", device.name),
+                    format!("bulk {} has no {} tie on that net; every bulk needs one", device.b, match device.mos {
+                        crate::desc::MosType::Nmos => "p+ substrate",
+                        crate::desc::MosType::Pmos => "n+ well",
+                    }),
+                ));
+            }
+        }
+        if self.cell.kind == CellKind::Analog {
+            for mos in [MosType::Nmos, MosType::Pmos] {
+                let present = self.devices.iter().any(|d| d.mos == mos);
+                let ring = self.guards.iter().any(|g| g.kind == GuardKind::Ring && g.diffusion.biases() == mos);
+                if present && !ring {
+                    return Err(self.refuse("guard", format!("an analog cell needs a guard ring around its {mos:?} devices")));
+                }
+            }
+        }
 
         Ok(())
     }
@@ -369,14 +450,17 @@ impl Description {
             ));
         }
         if group.pattern == CROSS {
-            if a.s == b.s && (a.fingers % 4 != 0) {
+            if a.s != b.s {
+                return Err(self.refuse(
+                    format!("{key}.pattern"),
+                    format!("a two-row cross shares one source on the axis, and {} and {} have sources {} and {}", a.name, b.name, a.s, b.s),
+                ));
+            }
+            if a.fingers % 4 != 0 {
                 return Err(self.refuse(
                     format!("{key}.pattern"),
                     format!("a two-row cross gives each slot half of {} fingers; a common-source pair needs an even count per slot", a.fingers),
                 ));
-            }
-            if a.fingers % 2 != 0 {
-                return Err(self.refuse(format!("{key}.pattern"), format!("a two-row cross needs an even finger count, not {}", a.fingers)));
             }
             return Ok(());
         }
@@ -419,63 +503,99 @@ impl Description {
     }
 
     fn check_rows(&self, grouped: &BTreeMap<&str, &str>) -> Result<(), Error> {
-    // rows place every device exactly once; a device named in both mirrored slots is split across the axis
-    let mut placed: BTreeSet<&str> = BTreeSet::new();
-    for (index, row) in self.rows.iter().enumerate() {
-        let mut types = BTreeSet::new();
-        let split = |item: &String, at: usize| row.left.get(at) == Some(item) && row.right.get(at) == Some(item);
-        let members = row.items.iter().chain(&row.centre).chain(&row.left).chain(row.right.iter().enumerate().filter(|(at, item)| !split(item, *at)).map(|(_, item)| item));
-        for item in members {
-            let members: Vec<&str> = if let Some(group) = self.group(item) {
-                group.devices.iter().map(|s| s.as_str()).collect()
-            } else if self.device(item).is_some() {
-                if grouped.contains_key(item.as_str()) {
-                    return Err(self.refuse(format!("row[{index}].items"), format!("{item} belongs to group {}; place the group", grouped[item.as_str()])));
+        // rows place every device exactly once; a device named in both mirrored slots is split across the axis
+        let mut placed: BTreeSet<&str> = BTreeSet::new();
+        for (index, row) in self.rows.iter().enumerate() {
+            self.check_row_slots(index, row)?;
+            let mut types = BTreeSet::new();
+            let split = |item: &String, at: usize| row.left.get(at) == Some(item) && row.right.get(at) == Some(item);
+            let members = row.items.iter().chain(&row.centre).chain(&row.left).chain(row.right.iter().enumerate().filter(|(at, item)| !split(item, *at)).map(|(_, item)| item));
+            for item in members {
+                let members: Vec<&str> = if let Some(group) = self.group(item) {
+                    group.devices.iter().map(|s| s.as_str()).collect()
+                } else if self.device(item).is_some() {
+                    if grouped.contains_key(item.as_str()) {
+                        return Err(self.refuse(format!("row[{index}].items"), format!("{item} belongs to group {}; place the group", grouped[item.as_str()])));
+                    }
+                    vec![item.as_str()]
+                } else {
+                    return Err(self.refuse(format!("row[{index}].items"), format!("no device or group named {item}")));
+                };
+                for name in members {
+                    if !placed.insert(name) {
+                        return Err(self.refuse(format!("row[{index}].items"), format!("{name} is placed twice")));
+                    }
+                    types.insert(self.device(name).unwrap().mos);
                 }
-                vec![item.as_str()]
-            } else {
-                return Err(self.refuse(format!("row[{index}].items"), format!("no device or group named {item}")));
-            };
-            for name in members {
-                if !placed.insert(name) {
-                    return Err(self.refuse(format!("row[{index}].items"), format!("{name} is placed twice")));
-                }
-                types.insert(self.device(name).unwrap().mos);
+            }
+            if types.len() > 1 {
+                return Err(self.refuse(format!("row[{index}]"), "a row holds one device type".into()));
             }
         }
-        if types.len() > 1 {
-            return Err(self.refuse(format!("row[{index}]"), "a row holds one device type".into()));
+        for device in &self.devices {
+            if !placed.contains(device.name.as_str()) {
+                return Err(self.refuse(format!("device.{}", device.name), "the device is in no row".into()));
+            }
         }
-    }
-    for device in &self.devices {
-        if !placed.contains(device.name.as_str()) {
-            return Err(self.refuse(format!("device.{}", device.name), "the device is in no row".into()));
-        }
+
+        Ok(())
     }
 
+    // Slots that the floorplan of the cell draws: items in a plain cell, one
+    // centre item and mirrored sides in a mirrored cell, and a cross only
+    // alone in the centre, where it is drawn as two rows
+    fn check_row_slots(&self, index: usize, row: &Row) -> Result<(), Error> {
+        let key = format!("row[{index}]");
+        let sides = !(row.centre.is_empty() && row.left.is_empty() && row.right.is_empty());
+        if self.mirror.is_some() && !row.items.is_empty() {
+            return Err(self.refuse(key, "a mirrored cell places its devices in centre, left and right, not items".into()));
+        }
+        if self.mirror.is_none() && sides {
+            return Err(self.refuse(key, "centre, left and right are slots about a mirror axis; a cell without [mirror] places its devices in items".into()));
+        }
+        if row.centre.len() > 1 {
+            return Err(self.refuse(format!("{key}.centre"), format!("{} items are centred; the axis takes one device or group", row.centre.len())));
+        }
+        let slots = row.items.iter().chain(&row.centre).chain(&row.left).chain(&row.right);
+        for group in slots.filter_map(|item| self.group(item)).filter(|g| g.pattern == CROSS) {
+            let alone = row.centre.len() == 1 && row.left.is_empty() && row.right.is_empty();
+            if !(alone && row.centre[0] == group.name) {
+                return Err(self.refuse(
+                    format!("group.{}.pattern", group.name),
+                    format!("pattern {CROSS:?} is a two-row cross, drawn only for a group centred alone in a row of a mirrored cell ({key} places {} otherwise)", group.name),
+                ));
+            }
+        }
         Ok(())
     }
 
     fn check_nets(&self, pins: &BTreeSet<&str>) -> Result<(), Error> {
-    // every net reaches something
-    let mut uses: BTreeMap<&str, Vec<String>> = BTreeMap::new();
-    for pin in &self.pins {
-        uses.entry(pin.name.as_str()).or_default().push(format!("pin {}", pin.name));
-    }
-    for guard in &self.guards {
-        uses.entry(guard.net.as_str()).or_default().push("a guard".into());
-    }
-    for device in &self.devices {
-        for (terminal, net) in [("d", &device.d), ("g", &device.g), ("s", &device.s), ("b", &device.b)] {
-            uses.entry(net.as_str()).or_default().push(format!("device {} terminal {terminal}", device.name));
+        // every net reaches something
+        let mut uses: BTreeMap<&str, Vec<String>> = BTreeMap::new();
+        for pin in &self.pins {
+            uses.entry(pin.name.as_str()).or_default().push(format!("pin {}", pin.name));
         }
-    }
-    for (net, places) in &uses {
-        if places.len() < 2 {
-            let key = if pins.contains(net) { format!("pin.{net}") } else { format!("net.{net}") };
-            return Err(self.refuse(key, format!("net {net} reaches nothing beyond {}", places[0])));
+        for guard in &self.guards {
+            uses.entry(guard.net.as_str()).or_default().push("a guard".into());
         }
-    }
+        for device in &self.devices {
+            for (terminal, net) in [("d", &device.d), ("g", &device.g), ("s", &device.s), ("b", &device.b)] {
+                uses.entry(net.as_str()).or_default().push(format!("device {} terminal {terminal}", device.name));
+            }
+        }
+        for (net, places) in &uses {
+            if places.len() < 2 {
+                let key = if pins.contains(net) { format!("pin.{net}") } else { format!("net.{net}") };
+                return Err(self.refuse(key, format!("net {net} reaches nothing beyond {}", places[0])));
+            }
+        }
         Ok(())
     }
+}
+
+// Where a net is first listed under [mirror]: in a pair, with its partner, or under own
+#[derive(Clone, Copy)]
+enum Place<'a> {
+    Pair(&'a str),
+    Own,
 }

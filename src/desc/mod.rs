@@ -5,7 +5,8 @@
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use serde::Deserialize;
+use serde::de::Error as _;
+use serde::{Deserialize, Deserializer};
 use toml::de::{DeTable, DeValue};
 
 pub mod check;
@@ -155,6 +156,7 @@ pub struct Row {
 #[serde(deny_unknown_fields)]
 pub struct Mirror {
     pub axis: Axis,
+    #[serde(deserialize_with = "two_nets")]
     pub pairs: Vec<[String; 2]>,
     #[serde(default)]
     pub own: Vec<String>,
@@ -163,8 +165,18 @@ pub struct Mirror {
     #[serde(default)]
     pub shield: Vec<String>,
     // pairs of nets whose trunks never take neighbouring slots
-    #[serde(default)]
+    #[serde(default, deserialize_with = "two_nets")]
     pub apart: Vec<[String; 2]>,
+}
+
+// A fixed-length array would take the first two nets of a longer list and
+// drop the rest, so each list is read whole and its length checked
+fn two_nets<'de, D: Deserializer<'de>>(deserializer: D) -> Result<Vec<[String; 2]>, D::Error> {
+    let lists = Vec::<Vec<String>>::deserialize(deserializer)?;
+    lists
+        .into_iter()
+        .map(|list| <[String; 2]>::try_from(list).map_err(|list| D::Error::custom(format!("a pair names exactly two nets, and {list:?} names {}", list.len()))))
+        .collect()
 }
 
 // Mirrored cells are drawn about a vertical axis only, the left half being the BL side

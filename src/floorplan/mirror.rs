@@ -77,9 +77,6 @@ fn half_rows(desc: &Description, mirror: &Mirror, left: bool) -> Result<Vec<Vec<
     let mut rows = Vec::new();
     for (index, row) in desc.rows.iter().enumerate() {
         let refuse = |reason: String| Error::new(desc.source.clone(), format!("row[{index}]"), reason);
-        if !row.items.is_empty() {
-            return Err(refuse("a mirrored cell places its devices in centre, left and right, not items".into()));
-        }
         if let Some(group) = row.centre.iter().find_map(|item| desc.group(item).filter(|g| g.pattern == CROSS)) {
             let count = group.dummies as usize;
             let base = if left { 0 } else { 2 * count };

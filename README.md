@@ -33,6 +33,7 @@ The bounds of a description are checked before anything is drawn. They are liste
 | `fingers` of a device | 100 | the kit's largest gate count (`nmos_maxNG`, `pmos_maxNG`) |
 | `dummies` of a group, at each end | 595 | half of the instance bound, as a group adds two dummies or more for each one asked |
 | devices and dummies of a cell | 1190 | one SPICE line of 43 bytes or more each, and the SPICE view must stay under 50 KB |
+| pins, and nets listed under `pairs`, `own` or `apart` of `[mirror]` | 4762 | four terminals of each of 1190 devices and the nets of the two guards |
 | every name | 64 characters | file names of the views stay far inside the 255 bytes of common file systems |
 
 Every name (cell, block, pin, device, group and net) starts with a letter and holds letters, digits and underscores only. Names are also checked as SPICE reads them, without regard to case. Two nets, devices, groups or cells of one batch that differ only in case are refused, as are a group named like a device, a net named `0` or `gnd`, a cell named like a subcircuit or model of the kit's MOS library, and a device whose name begins with `DUM_`, which the generated dummies take. GDS coordinates are 32-bit, and a point beyond them is refused, never wrapped. The cases are in `tests/cases/` and their tests in `tests/bad_descriptions.rs` and `tests/refusals.rs`.
@@ -67,6 +68,8 @@ The sizing package `sizing/` chooses the amplifier's sizes from the kit's models
 
 A search step scales one group of devices (the pairs, the tail, the pull-downs, the pull-ups, both drivers together, the inverters or the SAENB inverter) by 1.5, 1.2, 0.83 or 0.67. While the delay to the later output at ss_hot misses its target of 255 ps, the step that saves the most delay for its energy at tt, 1.32 V and 125 C is taken; once the target is met, steps that lower the energy and keep the delay are taken. A candidate whose GDS would reach the amplifier's 25 KB, or which the generator refuses, is dropped. The wiring grows with the devices, so each search starts from the extraction of the sizes before it, and the sizes are kept once the extracted delay meets the target (`docs/sizing.md`, Section 3). `sizing/sizes.json` holds the chosen sizes, and `sizing/forms/` the sizes of the output stages that were compared and rejected. The extracted netlist comes from `signoff run signoff/thicket.toml --only drc,lvs,pex`, in `build/signoff/thicket/netlists/sense_amp.spice`, and must be copied out before the next run empties that folder.
 
+A sizes file is read entry by entry before anything runs. Each device of the form must have `w` and `l` as finite numbers above zero in um, at most four decimals, and `fingers` as a whole number above zero, with no other field and no key given twice. A refusal reads `sizing: FILE: DEVICE.FIELD: REASON`, or `sizing: FILE: REASON` for a missing, unreadable or garbled file, and exits with 1. A size that the generator refuses is named the same way against the sizes file that gave it, with the generator's reason after `thicket:`. Descriptions read by the sizing are checked alike, keyed as the generator keys them (`device.N1.w`). Every file that the sizing writes (descriptions, `best.json`, `docs/sizing.md`, the kept results and the CSV tables) goes to a fresh temporary file beside its target, opened so that it follows no link, and is renamed into place once written. A target that is a folder or a link is refused before any run, with nothing written and the link left as it is.
+
 The energy and standby probes `benches/energy_probe.sp` and `benches/standby_probe.sp` measure the extracted amplifier with `signoff sim signoff/crosscheck.toml energy_probe --corner tt` and likewise, until the locked rows `energy` and `standby` have benches of their own.
 
 ## 3. Sign-off
@@ -92,7 +95,7 @@ The locked row `delay` is served by `benches/delay.sp`. It reads data 1 after a 
 
 The partners come from the `[mirror]` table of the description, and the command refuses any extracted net that has no declared partner. Magic extracts one netlist for every corner, so `signoff` runs the command once (`no_corners`). The planted faults are `n2_half_width` (`offset_prior_low`), `sa0_sab0_short` (LVS), `poly_spacing_cut` (DRC), `output_ungated` (`hold`), `cap_stub_sab0` (`cap_balance_net`) and `metal1_pad_sa0` (`cap_balance_total`).
 
-The sense amplifier is drawn mirror-symmetric about a vertical axis. Its description declares the axis (vertical) and the net pairs that the mirror exchanges, each row lists the slots of each half from the axis outward, and the right half is built from its own devices with their nets exchanged. The two halves share the heights of each row and the contacts on the axis, so a description whose halves differ, such as the copy of the fault `n2_half_width`, still builds, passes DRC and LVS and reaches the offset rows. Partner nets cross the axis in one channel between the two sections, where each pair's second track is the first turned about the channel centre with Metal1 and Metal2 exchanged, and a line of the substrate ring's net runs on the centre between the innermost pair's tracks. `shield` under `[mirror]` names the supply whose trunk lies between the trunks of the first crossing pair, with a free slot on each side, and `apart` names nets whose trunks never take neighbouring slots. The amplifier puts VDD between SA0 and SAB0 and keeps SAEN and SAENB apart. Tests hold the netlist of every description to its exchange, and the emitted GDS to its mirror image outside the channel and to its turn inside it.
+The sense amplifier is drawn mirror-symmetric about a vertical axis. Its description declares the axis (vertical) and the net pairs that the mirror exchanges, each row lists the slots of each half from the axis outward, and the right half is built from its own devices with their nets exchanged. Every net of the cell is listed exactly once under `[mirror]`, in a pair of two different nets or under `own`, a pin is paired only with a pin, and `apart` names two different nets. A row of a mirrored cell centres at most one device or group on the axis, and a cell without `[mirror]` places its devices in `items` only. The two-row cross `AB/BA` is drawn only for a common-source group centred alone in a row of a mirrored cell, and a description that places it anywhere else is refused, because the slot code of a plain row would read the row separator as a slot of the second device. `tests/patterns.rs` builds every pattern of up to six letters over `A`, `B` and `/`, at six finger counts and two dummy counts, on the pair cells and on both groups of the amplifier, and requires each description that builds to draw every device with exactly its fingers, width and length. The two halves share the heights of each row and the contacts on the axis, so a description whose halves differ, such as the copy of the fault `n2_half_width`, still builds, passes DRC and LVS and reaches the offset rows. Partner nets cross the axis in one channel between the two sections, where each pair's second track is the first turned about the channel centre with Metal1 and Metal2 exchanged, and a line of the substrate ring's net runs on the centre between the innermost pair's tracks. `shield` under `[mirror]` names the supply whose trunk lies between the trunks of the first crossing pair, with a free slot on each side, and `apart` names nets whose trunks never take neighbouring slots. The amplifier puts VDD between SA0 and SAB0 and keeps SAEN and SAENB apart. Tests hold the netlist of every description to its exchange, and the emitted GDS to its mirror image outside the channel and to its turn inside it.
 
 The Rust tests hold the views of every cell to four invariants, read back from the emitted files as another tool would read them. Devices are compared one by one between the SPICE view and the gates of the GDS view, matched groups are measured in the GDS (pattern, end dummies, drain area, drain perimeter and neighbouring gates), and every gate must have a tie on its bulk net and, in an analog cell, lie inside a closed and contacted ring on that net. Each gate poly carries its device's name as GDS property 1, which DRC and LVS ignore. The test `swapped_widths_fault_is_caught` applies `tests/faults/spice_widths_swapped.patch` to a copy of the crate, builds it in `target/fault-copies` and requires the device comparison to fail.
 
