@@ -107,30 +107,31 @@ The library's modules import only modules below them, in the order geometry, tec
 
 ## 4. CI time
 
-The times below are from `.ci/run` on a clean clone of commit `23e64eb` with an empty HOME, held to two cores with `taskset -c 0,1`, on 2026-12-25. The sign-off checks run side by side, so their times add up to more than their share of the run. The bench and fault times are read from the first and last files of each folder under `build/signoff/thicket/`. The virtual environment of the sizing tests is made before `make check` starts, and its time is not in the table.
+The times below are from `.ci/run` on a clean clone of commit `fb95a28` with an empty HOME, held to two cores with `taskset -c 0,1`, on 2026-12-26. The sign-off checks run side by side, so their times add up to more than their share of the run. The bench and fault times are read from the first and last files of each folder under `build/signoff/thicket/`. The virtual environment of the sizing tests is made before `make check` starts, and its time is not in the table.
 
 | Step | Seconds |
 |---|---|
-| cargo build, release | 50 |
-| cargo test, compile | 25 |
-| cargo test, `swapped_widths_fault_is_caught` (builds a patched copy of the crate) | 51 |
-| cargo test, the 14 tests of `tests/views.rs` | 5 |
+| cargo build, release | 59 |
+| cargo test, compile | 35 |
+| cargo test, `swapped_widths_fault_is_caught` (builds a patched copy of the crate) | 63 |
+| cargo test, the 14 tests of `tests/views.rs` | 6 |
 | cargo test, the 11 tests of `tests/offset_bench.rs` and the 10 of `tests/delay_bench.rs` (ngspice runs on stand-ins) | 1 |
-| cargo test, the other 172 tests | 3 |
-| pytest, the 122 tests of `tests/sizing/` | 18 |
-| signoff drc (11 cells) | 17 |
-| signoff lvs | 4 |
-| signoff pex | 5 |
+| cargo test, the pattern sweep of `tests/patterns.rs` | 3 |
+| cargo test, the other 175 tests | 5 |
+| pytest, the 181 tests of `tests/sizing/` | 33 |
+| signoff drc (11 cells) | 23 |
+| signoff lvs | 6 |
+| signoff pex | 7 |
 | signoff lef | 0 |
-| signoff spec | 330 |
-| of which the offset bench (30 samples and one run without mismatch at each of three corners) | 322 |
-| of which the hold bench (one run at each corner) | 12 |
-| of which the delay bench (one run at each corner) | 5 |
-| signoff faults (6 faults, each rebuilt with `make`) | 619 |
-| of which `n2_half_width` (the copy's `offset_prior_low`, 90 samples) | 617 |
-| whole `.ci/run` (`make check`) | 1103 |
+| signoff spec | 416 |
+| of which the offset bench (30 samples and one run without mismatch at each of three corners) | 405 |
+| of which the hold bench (one run at each corner) | 14 |
+| of which the delay bench (one run at each corner) | 9 |
+| signoff faults (6 faults, each rebuilt with `make`) | 825 |
+| of which `n2_half_width` (the copy's `offset_prior_low`, 90 samples) | 822 |
+| whole `.ci/run` (`make check`) | 1448 |
 
-The offset bench and the fault that it guards take 939 s, 85 % of the run. The fault copies keep `target/`, so only the thicket crate is compiled again. Run `make check` with the same `CARGO_HOME` as the build, because another one makes every fault copy compile all dependencies again, which took the faults from 27 s to 128 s before the offset fault was added. Leave `CARGO_TARGET_DIR` unset as well, because the fault copies then build into that shared folder while `make` in each copy runs the copy's own, unpatched `target/release/thicket`, and the layout faults go uncaught.
+The offset bench and the fault that it guards take 1227 s, 85 % of the run. The same steps took 322 and 617 s of 1103 s on commit `23e64eb`. The views of all 11 cells built by commits `2bed8ec` and `fb95a28` are byte-identical and the benches did not change, so the longer run comes from the machine. The fault copies keep `target/`, so only the thicket crate is compiled again. Run `make check` with the same `CARGO_HOME` as the build, because another one makes every fault copy compile all dependencies again, which took the faults from 27 s to 128 s before the offset fault was added. Leave `CARGO_TARGET_DIR` unset as well, because the fault copies then build into that shared folder while `make` in each copy runs the copy's own, unpatched `target/release/thicket`, and the layout faults go uncaught.
 
 ## 5. Layout
 
