@@ -7,7 +7,7 @@ use crate::desc::MosType;
 use crate::geom::Rect;
 use crate::layout::Layout;
 use crate::primitive::mos::{Mos, Terminal, contact_rows};
-use crate::primitive::{Island, Net, Pitch, snap_down, snap_up};
+use crate::primitive::{Island, Net, Pitch, snap_up};
 use crate::tech::{Layer, Rules};
 
 // Extent of each layer above or below the active, as an offset from its bottom edge
@@ -79,12 +79,15 @@ fn diffusion_nets(islands: &[Island], trunk_nets: &[Net], tied: Option<&str>) ->
     nets
 }
 
+// One tap for each run of neighbouring gates on one net, whose pads join into one strap
 fn gate_nets(islands: &[Island], trunk_nets: &[Net]) -> Vec<Net> {
-    let taps: Vec<Terminal> = islands
-        .iter()
-        .flat_map(|i| i.units.iter().flat_map(|u| std::iter::repeat_n(u.gate.clone(), u.gates())))
-        .map(|net| Terminal { net, x: 0, strap: Rect::new(0, 0, 0, 0) })
-        .collect();
+    let mut taps: Vec<Terminal> = Vec::new();
+    for island in islands {
+        let gates: Vec<&Net> = island.units.iter().flat_map(|u| std::iter::repeat_n(&u.gate, u.gates())).collect();
+        for run in gates.chunk_by(|a, b| a == b) {
+            taps.push(Terminal { net: run[0].clone(), x: 0, strap: Rect::new(0, 0, 0, 0) });
+        }
+    }
     channel_nets(&taps, trunk_nets)
 }
 
@@ -106,21 +109,21 @@ pub fn plan<'a>(r: &Rules, p: &Pitch, islands: &'a [Island], mirrored: &[Island]
     let top_nets: Vec<Net> = gate_nets(islands, trunk_nets).into_iter().filter(|n| Some(n) != end_gate.as_ref()).collect();
     let both = || islands.iter().chain(mirrored);
     let widths: Vec<i64> = both().flat_map(|i| i.units.iter().map(|u| u.finger_width)).collect();
-    let narrowest = *widths.iter().min().unwrap();
     let tallest = both().map(|i| i.body_width(p)).max().unwrap();
-    let first_bottom = snap_down(narrowest / 2, r.grid);
-    // gate pads clear the tallest strap by the Metal1 space
-    let strap_top = both().map(|i| contact_rows(r, i.body_width(p)).last().unwrap() + r.cont_size + r.metal1_endcap).max().unwrap();
-    let via_top = if bottom_nets.is_empty() { strap_top } else { first_bottom + p.via1_pad_y };
-    let pad_y = snap_up((tallest + p.pad_gap).max(strap_top.max(via_top) + r.metal1_space), r.grid);
+    // source and drain vias sit below the active, whose Metal1 is the contact column alone
+    let first_bottom = -p.via1_pad_y;
+    // gate pads start past the gate's end cap and clear the tallest column by the Metal1 space
+    let finger_top = widths.iter().map(|&width| p.finger_offset(width) + width).max().unwrap();
+    let metal_below_pad = (p.gate_metal / 2 - r.poly_over_cont - r.cont_size / 2).max(0);
+    let pad_y = snap_up((finger_top + r.poly_endcap).max(tallest + p.pad_gap).max(tallest + r.metal1_space + metal_below_pad), r.grid);
     let first_top = pad_y + r.poly_over_cont + r.cont_size / 2;
 
-    // straps reach their area rule downwards
+    // columns reach their area rule downwards
     let strap_low = widths
         .iter()
         .map(|&width| {
             let rows = contact_rows(r, p.body(width));
-            let top = rows.last().unwrap() + r.cont_size + r.metal1_endcap;
+            let top = (rows.last().unwrap() + r.cont_size + r.metal1_endcap).max(p.finger_offset(width) + width);
             (rows[0] - r.metal1_endcap).min(top - p.strap_min)
         })
         .min()

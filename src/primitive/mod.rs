@@ -108,7 +108,6 @@ pub struct Pitch {
     pub via1_pad_x: i64,
     pub via1_pad_y: i64,
     pub gate_metal: i64,
-    pub strap_width: i64,
     pub ring_margin: i64,
     pub ring_width: i64,
     pub section_gap: i64,
@@ -116,6 +115,7 @@ pub struct Pitch {
     pub strap_min: i64,
     pub metal_min: i64,
     pub empty_ring: i64,
+    grid: i64,
 }
 
 impl Pitch {
@@ -144,19 +144,19 @@ impl Pitch {
             via_half,
             via1_pad_x: via_half + r.metal1_over_via1,
             via1_pad_y,
-            // a square gate pad on Metal1 that meets the area rule and holds a via
-            strap_width: r.metal1_width.max(r.via1_size + 2 * r.metal1_over_via1),
             gate_metal: snap_up(((r.metal1_area as f64).sqrt()).ceil() as i64, 2 * r.grid).max(r.via1_size + 2 * r.metal1_endcap_via1),
             ring_margin,
             ring_width,
             section_gap: 2 * r.nwell_over_ntap.max(r.nwell_ptap_space) + 2 * r.nwell_width,
             stack_pad: stack_side / 2 + stack_side % 2,
+            // a contact column's Metal1 is as wide as the contact
             strap_min: {
-                let width = r.metal1_width.max(r.via1_size + 2 * r.metal1_over_via1);
+                let width = r.metal1_width.max(r.cont_size + 2 * r.metal1_over_cont);
                 snap_up((r.metal1_area + width - 1) / width, r.grid)
             },
             metal_min: snap_up((r.metaln_area + r.metaln_width - 1) / r.metaln_width, r.grid),
             empty_ring: 5 * ring_width,
+            grid: r.grid,
         }
     }
 
@@ -169,6 +169,11 @@ impl Pitch {
 
     pub fn body(&self, finger_width: i64) -> i64 {
         finger_width.max(self.contacted)
+    }
+
+    // A finger narrower than its contact column sits in the column's middle, as the kit's MOS cell centres it
+    pub fn finger_offset(&self, finger_width: i64) -> i64 {
+        snap_down((self.body(finger_width) - finger_width) / 2, self.grid)
     }
 }
 

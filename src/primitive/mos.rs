@@ -40,9 +40,10 @@ pub fn gate_rects(p: &Pitch, island: &Island, x_start: i64, active_y: i64) -> Ve
     let mut rects = Vec::new();
     for (index, unit) in island.units.iter().enumerate() {
         let gap = p.contact_gap(unit.finger_width);
+        let y = active_y + p.finger_offset(unit.finger_width);
         for _ in 0..unit.gates() {
             cursor += gap;
-            rects.push((index, Rect::new(cursor, active_y, cursor + unit.length, active_y + unit.finger_width)));
+            rects.push((index, Rect::new(cursor, y, cursor + unit.length, y + unit.finger_width)));
             cursor += unit.length + gap + p.cont;
         }
     }
@@ -74,21 +75,30 @@ fn draw_island(layout: &mut Layout, r: &Rules, p: &Pitch, island: &Island, x_sta
     let active = Rect::new(x_start, active_y, x_end, active_y + island.body_width(p));
 
     // gates, poly pads and gate contacts
-    let mut gate_taps = Vec::new();
+    let mut pads: Vec<(Net, i64, Rect, Rect)> = Vec::new();
     for (index, rect) in &gates {
         let unit = &island.units[*index];
         let rect = *rect;
         layout.add(Layer::Activ, rect, None);
         let centre = rect.center_x();
         let pad_half = (p.pad / 2).max(rect.width() / 2);
-        layout.add(Layer::GatPoly, Rect::new(rect.x0, active_y - r.poly_endcap, rect.x1, pad_y), Some(&unit.gate));
-        layout.add(Layer::GatPoly, Rect::new(centre - pad_half, pad_y, centre + pad_half, pad_y + p.pad), Some(&unit.gate));
+        layout.add(Layer::GatPoly, Rect::new(rect.x0, rect.y0 - r.poly_endcap, rect.x1, pad_y), Some(&unit.gate));
         let cont = Rect::new(centre - r.cont_size / 2, pad_y + r.poly_over_cont, centre + r.cont_size / 2, pad_y + r.poly_over_cont + r.cont_size);
         layout.add(Layer::Cont, cont, Some(&unit.gate));
+        let poly = Rect::new(centre - pad_half, pad_y, centre + pad_half, pad_y + p.pad);
         let metal = Rect::new(centre - p.gate_metal / 2, cont.center_y() - p.gate_metal / 2, centre + p.gate_metal / 2, cont.center_y() + p.gate_metal / 2);
-        layout.add(Layer::Metal1, metal, Some(&unit.gate));
-        gate_taps.push(Terminal { net: unit.gate.clone(), x: centre, strap: metal });
+        pads.push((unit.gate.clone(), centre, poly, metal));
         layout.gates.push(Gate { device: unit.device.clone(), dummy: unit.dummy, mos: unit.mos, rect, net: unit.gate.to_string() });
+    }
+
+    // neighbouring pads of one gate net form one strap on poly and on Metal1, reached at its first gate
+    let mut gate_taps = Vec::new();
+    for run in pads.chunk_by(|a, b| a.0 == b.0) {
+        let (net, centre, poly, metal) = run[0].clone();
+        let (last_poly, last_metal) = (run[run.len() - 1].2, run[run.len() - 1].3);
+        layout.add(Layer::GatPoly, poly.union(&last_poly), Some(&net));
+        layout.add(Layer::Metal1, metal.union(&last_metal), Some(&net));
+        gate_taps.push(Terminal { net, x: centre, strap: metal });
     }
 
     // source and drain columns
@@ -98,8 +108,9 @@ fn draw_island(layout: &mut Layout, r: &Rules, p: &Pitch, island: &Island, x_sta
         let right = if index == gates.len() { x_end } else { gates[index].1.x0 };
         let width_left = (index > 0).then(|| gates[index - 1].1.height());
         let width_right = gates.get(index).map(|g| g.1.height());
-        for part in diffusion_parts(r, p, (left, right), (width_left, width_right)) {
-            layout.add(Layer::Activ, Rect::new(part.0, active_y, part.1, active_y + part.2), None);
+        let parts = diffusion_parts(r, p, (left, right), (width_left, width_right));
+        for part in &parts {
+            layout.add(Layer::Activ, part.shift(0, active_y), None);
         }
         let mut narrowest = width_left.into_iter().chain(width_right).min().unwrap();
         if index == gates.len() {
@@ -113,13 +124,12 @@ fn draw_island(layout: &mut Layout, r: &Rules, p: &Pitch, island: &Island, x_sta
         for y in &contacts {
             layout.add(Layer::Cont, Rect::new(cont_x0, active_y + y, cont_x0 + r.cont_size, active_y + y + r.cont_size), Some(net));
         }
-        // the strap stops short of the active's top edge, to keep its space to the gate pads
-        let low = contacts[0] - r.metal1_endcap;
-        let high = contacts.last().unwrap() + r.cont_size + r.metal1_endcap;
-        // as wide as a Via1 pad, so that strap, link and pad merge into one shape
-        let half = p.strap_width / 2;
-        let centre = cont_x0 + r.cont_size / 2;
-        let strap = Rect::new(centre - half, active_y + low, centre + half, active_y + high);
+        // Metal1 over the contacts and the whole column, as the kit's MOS cell draws it
+        let widest = width_left.into_iter().chain(width_right).max().unwrap();
+        let finger = p.finger_offset(widest);
+        let low = (contacts[0] - r.metal1_endcap).min(finger);
+        let high = (contacts.last().unwrap() + r.cont_size + r.metal1_endcap).max(finger + widest);
+        let strap = Rect::new(cont_x0 - r.metal1_over_cont, active_y + low, cont_x0 + r.cont_size + r.metal1_over_cont, active_y + high);
         layout.add(Layer::Metal1, strap, Some(net));
         diffusion.push(Terminal { net: net.clone(), x: strap.center_x(), strap });
     }
@@ -128,21 +138,26 @@ fn draw_island(layout: &mut Layout, r: &Rules, p: &Pitch, island: &Island, x_sta
 
 // A contact column takes the width of its wider gate, or of a contact with
 // its enclosure where both are narrower, and steps down to each narrower gate
-// the poly-to-active space before it, as (x0, x1, width) parts
-fn diffusion_parts(r: &Rules, p: &Pitch, (left, right): (i64, i64), (width_left, width_right): (Option<i64>, Option<i64>)) -> Vec<(i64, i64, i64)> {
+// the poly-to-active space before it. Parts are relative to the active's
+// bottom edge, the column itself last.
+fn diffusion_parts(r: &Rules, p: &Pitch, (left, right): (i64, i64), (width_left, width_right): (Option<i64>, Option<i64>)) -> Vec<Rect> {
     let widths: Vec<i64> = width_left.into_iter().chain(width_right).collect();
     let narrowest = *widths.iter().min().unwrap();
     let body = widths.iter().copied().max().unwrap().max(p.body(narrowest));
+    let step = |x0: i64, x1: i64, width: i64| {
+        let y = p.finger_offset(width);
+        Rect::new(x0, y, x1, y + width)
+    };
     let mut parts = Vec::new();
     let (mut x0, mut x1) = (left, right);
     if let Some(width) = width_left.filter(|&w| w < body) {
-        parts.push((left, left + r.poly_activ_space, width));
+        parts.push(step(left, left + r.poly_activ_space, width));
         x0 = left + r.poly_activ_space;
     }
     if let Some(width) = width_right.filter(|&w| w < body) {
-        parts.push((right - r.poly_activ_space, right, width));
+        parts.push(step(right - r.poly_activ_space, right, width));
         x1 = right - r.poly_activ_space;
     }
-    parts.push((x0, x1, body));
+    parts.push(Rect::new(x0, 0, x1, body));
     parts
 }
