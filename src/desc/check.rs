@@ -4,7 +4,7 @@
 
 use std::collections::{BTreeMap, BTreeSet};
 
-use super::{CROSS, VIEW_LIMIT, CellKind, Description, Device, Group, GuardKind, MosType, Row, is_name, name_rule};
+use super::{CROSS, VIEW_LIMIT, CellKind, Description, Device, Group, GroupKind, GuardKind, MosType, Row, Strap, is_name, name_rule};
 use crate::Error;
 use crate::tech::{Rules, Tech};
 
@@ -25,6 +25,9 @@ pub const GLOBAL_NETS: [&str; 2] = ["0", "gnd"];
 // Four terminals of every device and the nets of the two guards
 pub const MAX_NETS: usize = 4 * MAX_INSTANCES + 2;
 
+// Columns of a strap row; its GDS view stays under the view limit at this count
+pub const MAX_COLUMNS: u32 = 128;
+
 impl Description {
     pub fn check(&self, tech: &Tech) -> Result<(), Error> {
         self.check_kit()?;
@@ -35,8 +38,9 @@ impl Description {
         for device in &self.devices {
             self.check_device(device, &tech.rules)?;
         }
-        self.check_guards()?;
+        self.check_strap(&pins, &tech.rules)?;
         let grouped = self.check_groups()?;
+        self.check_guards()?;
         self.check_rows(&grouped)?;
         self.check_nets(&pins)?;
         self.check_mirror()
@@ -142,7 +146,8 @@ impl Description {
     // Nets of the cell: its pins, the terminals of its devices and the nets of its guards
     fn nets(&self) -> BTreeSet<&str> {
         let terminals = self.devices.iter().flat_map(|d| [d.d.as_str(), d.g.as_str(), d.s.as_str(), d.b.as_str()]);
-        self.pins.iter().map(|p| p.name.as_str()).chain(terminals).chain(self.guards.iter().map(|g| g.net.as_str())).collect()
+        let straps = self.strap.iter().flat_map(|s| [s.ground.as_str(), s.power.as_str()]);
+        self.pins.iter().map(|p| p.name.as_str()).chain(terminals).chain(self.guards.iter().map(|g| g.net.as_str())).chain(straps).collect()
     }
 
     // ========================================================================
@@ -203,6 +208,10 @@ impl Description {
         }
         for (index, guard) in self.guards.iter().enumerate() {
             nets.push((format!("guard[{index}].net"), &guard.net));
+        }
+        if let Some(strap) = &self.strap {
+            nets.push(("strap.ground".to_string(), &strap.ground));
+            nets.push(("strap.power".to_string(), &strap.power));
         }
         if let Some(mirror) = &self.mirror {
             for net in mirror.pairs.iter().flatten() {
@@ -273,6 +282,21 @@ impl Description {
             instances += 2 * rows * group.dummies as usize;
             if instances > MAX_INSTANCES {
                 return Err(self.refuse(key, format!("the cell reaches {instances} devices and dummies, past the {MAX_INSTANCES} that a SPICE view under {} bytes can list", VIEW_LIMIT)));
+            }
+        }
+        if let Some(strap) = &self.strap {
+            if strap.columns > MAX_COLUMNS {
+                return Err(self.refuse("strap.columns", format!("{} columns pass the {MAX_COLUMNS} that a strap row's GDS view under {VIEW_LIMIT} bytes can hold", strap.columns)));
+            }
+            let most = longest_pitch(rules);
+            if !strap.pitch.is_finite() {
+                return Err(self.refuse("strap.pitch", format!("pitch {} is no finite length in um", strap.pitch)));
+            }
+            if strap.pitch * 1000.0 > most as f64 + 1e-6 {
+                return Err(self.refuse(
+                    "strap.pitch",
+                    format!("pitch {} um passes the {} um at which every point of a column stays within the kit's latch-up distance of its taps (LU.a, LU.b)", strap.pitch, most as f64 / 1000.0),
+                ));
             }
         }
         Ok(())
@@ -370,7 +394,11 @@ impl Description {
             }
         }
         for device in &self.devices {
-            let tied = self.guards.iter().any(|g| g.diffusion.biases() == device.mos && g.net == device.b);
+            let strapped = self.strap.as_ref().is_some_and(|strap| match device.mos {
+                MosType::Nmos => strap.ground == device.b,
+                MosType::Pmos => strap.power == device.b,
+            });
+            let tied = strapped || self.guards.iter().any(|g| g.diffusion.biases() == device.mos && g.net == device.b);
             if !tied {
                 return Err(self.refuse(
                     format!("device.{}.b", device.name),
@@ -424,6 +452,9 @@ impl Description {
     }
 
     fn check_group(&self, group: &Group) -> Result<(), Error> {
+        if group.kind == GroupKind::Mirror {
+            return self.check_current_mirror(group);
+        }
         let key = format!("group.{}", group.name);
         let a = self.device(&group.devices[0]).unwrap();
         let b = self.device(&group.devices[1]).unwrap();
@@ -502,6 +533,220 @@ impl Description {
         Ok(())
     }
 
+    // ========================================================================
+    // Current mirrors
+    // ========================================================================
+
+    // A diode-connected reference and an output that differ in finger count
+    // only, drawn in one row of equal unit slots about one centroid
+    fn check_current_mirror(&self, group: &Group) -> Result<(), Error> {
+        let key = format!("group.{}", group.name);
+        let reference = self.device(&group.devices[0]).unwrap();
+        let output = self.device(&group.devices[1]).unwrap();
+        if self.mirror.is_some() {
+            return Err(self.refuse(format!("{key}.kind"), format!("a current mirror is drawn in a plain row, which a cell with [mirror] does not have ({} is such a group)", group.name)));
+        }
+        if reference.d != reference.g {
+            return Err(self.refuse(
+                format!("{key}.devices"),
+                format!("{}, the first device of a current mirror, has drain {} and gate {}; the reference must be diode-connected", reference.name, reference.d, reference.g),
+            ));
+        }
+        if output.d == reference.d {
+            return Err(self.refuse(format!("{key}.devices"), format!("{} has its drain on {}, the drain of the reference, so it is a second diode and no output", output.name, output.d)));
+        }
+
+        // alike but for the finger count
+        let um = |nm: i64| format!("{} um", nm as f64 / 1000.0);
+        let length = |device: &Device| (device.l * 1000.0).round() as i64;
+        let differences = [
+            ("type", reference.mos != output.mos, reference.mos.model().to_string(), output.mos.model().to_string()),
+            ("gate", reference.g != output.g, reference.g.clone(), output.g.clone()),
+            ("source", reference.s != output.s, reference.s.clone(), output.s.clone()),
+            ("bulk", reference.b != output.b, reference.b.clone(), output.b.clone()),
+            ("finger width", self.finger_width(reference) != self.finger_width(output), um(self.finger_width(reference)), um(self.finger_width(output))),
+            ("length", length(reference) != length(output), um(length(reference)), um(length(output))),
+        ];
+        if let Some((what, _, a, b)) = differences.iter().find(|difference| difference.1) {
+            return Err(self.refuse(key, format!("{} and {} differ in {what} ({a} and {b}); the devices of a current mirror differ in finger count only", reference.name, output.name)));
+        }
+        if group.dummies == 0 {
+            return Err(self.refuse(format!("{key}.dummies"), "no end dummies; a matched group needs at least one dummy at each end".into()));
+        }
+
+        // unit slots about one centroid
+        let pattern = &group.pattern;
+        let pattern_key = format!("{key}.pattern");
+        if pattern.is_empty() || pattern.chars().any(|c| c != 'A' && c != 'B') {
+            return Err(self.refuse(pattern_key, format!("pattern {pattern:?} must be made of A and B; a current mirror is drawn in one row of unit slots")));
+        }
+        let slots = |letter: char| pattern.chars().filter(|&c| c == letter).count() as u32;
+        let (slots_a, slots_b) = (slots('A'), slots('B'));
+        if slots_a == 0 || slots_b == 0 {
+            return Err(self.refuse(pattern_key, format!("pattern {pattern:?} must give both A and B a slot")));
+        }
+        for (device, count) in [(reference, slots_a), (output, slots_b)] {
+            if device.fingers % count != 0 {
+                return Err(self.refuse(pattern_key, format!("{count} slots of {} in {pattern:?} do not divide its {} fingers", device.name, device.fingers)));
+            }
+        }
+        let (unit_a, unit_b) = (reference.fingers / slots_a, output.fingers / slots_b);
+        if unit_a != unit_b {
+            return Err(self.refuse(
+                pattern_key,
+                format!(
+                    "{pattern:?} gives {} slots of {unit_a} fingers and {} slots of {unit_b}; the finger counts of a current mirror are whole numbers of one unit",
+                    reference.name, output.name
+                ),
+            ));
+        }
+        let index_sum = |letter: char| -> u32 { pattern.char_indices().filter(|&(_, c)| c == letter).map(|(i, _)| i as u32).sum() };
+        if index_sum('A') * slots_b != index_sum('B') * slots_a {
+            let centre = |letter: char, count: u32| index_sum(letter) as f64 / count as f64;
+            return Err(self.refuse(
+                pattern_key,
+                format!(
+                    "pattern {pattern:?} is not common-centroid; the slots of {} centre on slot {} and those of {} on slot {}",
+                    reference.name,
+                    centre('A', slots_a),
+                    output.name,
+                    centre('B', slots_b)
+                ),
+            ));
+        }
+        if unit_a % 2 != 0 {
+            return Err(self.refuse(
+                pattern_key,
+                format!("{pattern:?} gives each slot {unit_a} finger(s); a current mirror shares its source, so a slot needs an even count to keep its drain an inner diffusion"),
+            ));
+        }
+        Ok(())
+    }
+
+    // ========================================================================
+    // Strap rows
+    // ========================================================================
+
+    // Pitch and well window against the tap and well rules, and the two nets
+    fn check_strap(&self, pins: &BTreeSet<&str>, r: &Rules) -> Result<(), Error> {
+        let Some(strap) = &self.strap else { return Ok(()) };
+        if strap.columns == 0 {
+            return Err(self.refuse("strap.columns", "zero columns; a strap row needs at least one".into()));
+        }
+        let least = StrapLeast::new(r);
+        let um = |nm: i64| nm as f64 / 1000.0;
+        let pitch = self.strap_length("strap.pitch", "pitch", strap.pitch, r)?;
+        if pitch <= 0 {
+            return Err(self.refuse("strap.pitch", format!("pitch {} um is no positive length", strap.pitch)));
+        }
+        if pitch < least.pitch() {
+            return Err(self.refuse(
+                "strap.pitch",
+                format!(
+                    "pitch {} um is under the {} um that a well window of {} um (NW.a, NW.e, Act.d) and {} um on each side for half a substrate tap and its space to the well (pSD.k, NW.f) need",
+                    strap.pitch,
+                    um(least.pitch()),
+                    um(least.window),
+                    um(least.side)
+                ),
+            ));
+        }
+
+        // well window
+        if strap.well.len() != 2 {
+            return Err(self.refuse("strap.well", format!("the well window is given as [x0, x1] in um, and {} numbers are given", strap.well.len())));
+        }
+        let x0 = self.strap_length("strap.well", "well edge", strap.well[0], r)?;
+        let x1 = self.strap_length("strap.well", "well edge", strap.well[1], r)?;
+        let window = format!("well window [{}, {}] um", strap.well[0], strap.well[1]);
+        if x0 >= x1 {
+            return Err(self.refuse("strap.well", format!("{window} is empty; its left edge comes first")));
+        }
+        if x0 < 0 || x1 > pitch {
+            return Err(self.refuse("strap.well", format!("{window} reaches outside the column, which runs from 0 to {} um", strap.pitch)));
+        }
+        if x1 - x0 < least.window {
+            return Err(self.refuse(
+                "strap.well",
+                format!("{window} is {} um wide, under the {} um that the n-well needs round a well tap (NW.a, NW.e, Act.d)", um(x1 - x0), um(least.window)),
+            ));
+        }
+        for (side, room) in [("left", x0), ("right", pitch - x1)] {
+            if room < least.side {
+                return Err(self.refuse(
+                    "strap.well",
+                    format!(
+                        "{window} leaves {} um to the {side} column boundary, under the {} um that half a substrate tap and its space to the well need (pSD.k, NW.f)",
+                        um(room),
+                        um(least.side)
+                    ),
+                ));
+            }
+        }
+
+        // nets
+        for (key, net) in [("strap.ground", &strap.ground), ("strap.power", &strap.power)] {
+            if !pins.contains(net.as_str()) {
+                return Err(self.refuse(key, format!("net {net} of the strap row is no pin of the cell")));
+            }
+        }
+        if strap.ground == strap.power {
+            return Err(self.refuse("strap.power", format!("ground and power are both {}; the substrate and well taps would short them", strap.power)));
+        }
+        self.check_strap_cell(strap)
+    }
+
+    // A strap cell holds its strap row and, for LVS, at most one device of
+    // each type, whose drain, gate and source are labelled as pins where they
+    // are drawn and so must be pins of their own
+    fn check_strap_cell(&self, strap: &Strap) -> Result<(), Error> {
+        if !self.guards.is_empty() {
+            return Err(self.refuse("guard[0]", "the strap row ties a strap cell; a guard has no place beside it".into()));
+        }
+        if let Some(group) = self.groups.first() {
+            return Err(self.refuse(format!("group.{}", group.name), format!("a strap cell draws its devices one by one; group {} has no place in it", group.name)));
+        }
+        if self.mirror.is_some() {
+            return Err(self.refuse("mirror", "a strap cell is drawn without a mirror axis".into()));
+        }
+        for (index, device) in self.devices.iter().enumerate() {
+            let key = format!("device.{}", device.name);
+            if let Some(first) = self.devices[..index].iter().find(|d| d.mos == device.mos) {
+                return Err(self.refuse(key, format!("{} is a second {} beside {}; a strap cell holds one device of each type", device.name, device.mos.model(), first.name)));
+            }
+            for (terminal, net) in [("d", &device.d), ("g", &device.g), ("s", &device.s)] {
+                let rule = "a strap cell labels every drain, gate and source as a pin of its own";
+                if !self.pins.iter().any(|p| &p.name == net) {
+                    return Err(self.refuse(format!("{key}.{terminal}"), format!("net {net} is no pin; {rule}")));
+                }
+                if *net == strap.ground || *net == strap.power {
+                    return Err(self.refuse(format!("{key}.{terminal}"), format!("net {net} is a net of the strap row; {rule}")));
+                }
+                let uses = self.devices.iter().flat_map(|d| [&d.d, &d.g, &d.s]).filter(|n| *n == net).count();
+                if uses > 1 {
+                    return Err(self.refuse(format!("{key}.{terminal}"), format!("net {net} reaches {uses} terminals; {rule}")));
+                }
+            }
+        }
+        Ok(())
+    }
+
+    // A length of the strap table in nm, finite, whole and on the grid
+    fn strap_length(&self, key: &str, what: &str, value: f64, r: &Rules) -> Result<i64, Error> {
+        if !value.is_finite() {
+            return Err(self.refuse(key, format!("{what} {value} is no finite length in um")));
+        }
+        let nm = (value * 1000.0).round();
+        if (value * 1000.0 - nm).abs() > 1e-6 {
+            return Err(self.refuse(key, format!("{what} {value} um is not a whole number of nanometres")));
+        }
+        let nm = nm as i64;
+        if nm % r.grid != 0 {
+            return Err(self.refuse(key, format!("{what} {value} um is off the {} um grid", r.grid as f64 / 1000.0)));
+        }
+        Ok(nm)
+    }
+
     fn check_rows(&self, grouped: &BTreeMap<&str, &str>) -> Result<(), Error> {
         // rows place every device exactly once; a device named in both mirrored slots is split across the axis
         let mut placed: BTreeSet<&str> = BTreeSet::new();
@@ -578,6 +823,11 @@ impl Description {
         for guard in &self.guards {
             uses.entry(guard.net.as_str()).or_default().push("a guard".into());
         }
+        if let Some(strap) = &self.strap {
+            for net in [&strap.ground, &strap.power] {
+                uses.entry(net.as_str()).or_default().push("the strap row".into());
+            }
+        }
         for device in &self.devices {
             for (terminal, net) in [("d", &device.d), ("g", &device.g), ("s", &device.s), ("b", &device.b)] {
                 uses.entry(net.as_str()).or_default().push(format!("device {} terminal {terminal}", device.name));
@@ -591,6 +841,50 @@ impl Description {
         }
         Ok(())
     }
+}
+
+// ============================================================================
+// Least sizes of a strap row
+// ============================================================================
+
+// Narrowest well window, and least room from a column boundary to the
+// window, that hold taps of one contact row under the kit's rules
+pub struct StrapLeast {
+    pub window: i64,
+    pub side: i64,
+}
+
+impl StrapLeast {
+    pub fn new(r: &Rules) -> StrapLeast {
+        let tap = r.cont_size + 2 * r.activ_over_cont;
+        // a well tap one contact high meets the active area rule by its length
+        let well_tap = round_up(tap.max(divide_up(r.activ_area, tap)), r.grid);
+        // a substrate tap meets the pSD area rule with its implant, and its half lands on the grid
+        let implant = tap + 2 * r.psd_over_ptap;
+        let substrate_tap = tap.max(divide_up(r.activ_area, tap)).max(divide_up(r.psd_area, implant) - 2 * r.psd_over_ptap);
+        StrapLeast {
+            window: r.nwell_width.max(well_tap + 2 * r.nwell_over_ntap),
+            side: round_up(substrate_tap, 2 * r.grid) / 2 + r.nwell_ptap_space,
+        }
+    }
+
+    pub fn pitch(&self) -> i64 {
+        self.window + 2 * self.side
+    }
+}
+
+// Every point of a column lies within half a pitch of its taps across the
+// row, so the pitch keeps that half within the kit's latch-up distances
+pub fn longest_pitch(r: &Rules) -> i64 {
+    2 * r.latchup_tie.min(r.latchup_substrate)
+}
+
+fn divide_up(value: i64, by: i64) -> i64 {
+    (value + by - 1) / by
+}
+
+fn round_up(value: i64, step: i64) -> i64 {
+    divide_up(value, step) * step
 }
 
 // Where a net is first listed under [mirror]: in a pair, with its partner, or under own

@@ -35,6 +35,8 @@ pub struct Description {
     pub guards: Vec<Guard>,
     #[serde(default)]
     pub mirror: Option<Mirror>,
+    #[serde(default)]
+    pub strap: Option<Strap>,
     // The file as given, for refusals
     #[serde(skip)]
     pub source: String,
@@ -127,9 +129,22 @@ pub struct Device {
 #[serde(deny_unknown_fields)]
 pub struct Group {
     pub name: String,
+    #[serde(default)]
+    pub kind: GroupKind,
     pub devices: Vec<String>,
     pub pattern: String,
     pub dummies: u32,
+}
+
+// A matched group holds two equal devices. A current mirror holds a
+// diode-connected reference and an output whose fingers are a whole number
+// of the reference's unit slots.
+#[derive(Clone, Copy, Debug, Default, Deserialize, PartialEq, Eq)]
+#[serde(rename_all = "lowercase")]
+pub enum GroupKind {
+    #[default]
+    Matched,
+    Mirror,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -204,6 +219,19 @@ impl Mirror {
     }
 }
 
+// A row of substrate and well taps at the column pitch of an array. The
+// well window runs from well[0] to well[1] within each column, in um from the
+// column's left boundary; the p+ taps sit on the boundaries.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Strap {
+    pub columns: u32,
+    pub pitch: f64,
+    pub well: Vec<f64>,
+    pub ground: String,
+    pub power: String,
+}
+
 #[derive(Clone, Copy, Debug, Deserialize, PartialEq, Eq)]
 #[serde(rename_all = "lowercase")]
 pub enum GuardKind {
@@ -273,6 +301,10 @@ impl Description {
         }
         for (index, guard) in self.guards.iter().enumerate() {
             uses.push((guard.net.clone(), format!("guard[{index}].net")));
+        }
+        if let Some(strap) = &self.strap {
+            uses.push((strap.ground.clone(), "strap.ground".into()));
+            uses.push((strap.power.clone(), "strap.power".into()));
         }
         let mut first: BTreeMap<String, usize> = BTreeMap::new();
         for (net, key) in uses {

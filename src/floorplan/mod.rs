@@ -6,15 +6,18 @@ mod crossing;
 mod mirror;
 mod route;
 mod row;
+mod strap;
 
 use crate::Error;
 use crate::desc::{Description, Diffusion, GuardKind, MosType};
 use crate::geom::{Rect, bounding_box};
 use crate::layout::{Instance, Layout, Ring};
+use crate::desc::GroupKind;
 use crate::primitive::guard_ring::GuardRing;
-use crate::primitive::tap::Tap;
+use crate::primitive::mirror::CurrentMirror;
 use crate::primitive::pair::Pair;
 use crate::primitive::pass_pair::PassPair;
+use crate::primitive::tap::Tap;
 use crate::primitive::{Island, Net, Pitch, Unit, chain, snap_down};
 use crate::tech::{Layer, Tech};
 use row::RowGeometry;
@@ -33,6 +36,9 @@ pub fn draw(desc: &Description, tech: &Tech) -> Result<Layout, Error> {
     if desc.mirror.is_some() {
         return mirror::build(desc, tech);
     }
+    if desc.strap.is_some() {
+        return strap::build(desc, tech);
+    }
     let rows: Vec<Vec<Island>> = desc.rows.iter().map(|row| chain(plain_units(desc, &row.items))).collect();
     let mut layout = Layout::new(&desc.cell.name);
     let stack = Stack { half: false, self_nets: Vec::new(), inner_trunks: Vec::new(), shields: Vec::new(), section_gap: None };
@@ -47,7 +53,11 @@ fn plain_units(desc: &Description, items: &[String]) -> Vec<Unit> {
         if let Some(group) = desc.group(item) {
             let a = desc.device(&group.devices[0]).unwrap();
             let b = desc.device(&group.devices[1]).unwrap();
-            units.extend(if a.s == b.s { Pair { desc, group }.plain() } else { PassPair { desc, group }.plain() });
+            units.extend(match group.kind {
+                GroupKind::Mirror => CurrentMirror { desc, group }.plain(),
+                GroupKind::Matched if a.s == b.s => Pair { desc, group }.plain(),
+                GroupKind::Matched => PassPair { desc, group }.plain(),
+            });
         } else {
             let device = desc.device(item).unwrap();
             units.push(Unit::of(desc, device, crate::primitive::alternate(&device.s, &device.d, device.fingers), true));

@@ -3,9 +3,11 @@
 // ----------------------------------------------------------------------------
 
 pub mod guard_ring;
+pub mod mirror;
 pub mod mos;
 pub mod pair;
 pub mod pass_pair;
+pub mod strap_row;
 pub mod tap;
 
 use std::fmt;
