@@ -381,3 +381,59 @@ fn devices_past_the_instance_bound() {
         }
     }
 }
+
+// ============================================================================
+// Current mirrors and strap rows
+// ============================================================================
+
+#[test]
+fn current_mirror_refusals_are_placed() {
+    refused_at(&[
+        ("refuse_mirror_not_diode", 47, "group.mirror.devices", "MREF, the first device of a current mirror, has drain IREF and gate"),
+        ("refuse_mirror_second_diode", 47, "group.mirror.devices", "MOUT has its drain on IREF, the drain of the reference, so it is a"),
+        ("refuse_mirror_length", 44, "group.mirror", "MREF and MOUT differ in length (0.5 um and 0.6 um); the devices of a"),
+        ("refuse_mirror_finger_width", 44, "group.mirror", "MREF and MOUT differ in finger width (1 um and 1.1 um); the devices"),
+        ("refuse_mirror_source", 44, "group.mirror", "MREF and MOUT differ in source (VSS and OUT); the devices of a"),
+        ("refuse_mirror_off_centre", 48, "group.mirror.pattern", "pattern \"ABB\" is not common-centroid; the slots of MREF centre on"),
+        ("refuse_mirror_units", 48, "group.mirror.pattern", "\"BBABB\" gives MREF slots of 2 fingers and MOUT slots of 1; the finger"),
+        ("refuse_mirror_slots_divide", 48, "group.mirror.pattern", "3 slots of MOUT in \"BBAB\" do not divide its 4 fingers"),
+        ("refuse_mirror_odd_unit", 48, "group.mirror.pattern", "\"BAB\" gives each slot 1 finger(s); a current mirror shares its"),
+        ("refuse_mirror_no_dummies", 49, "group.mirror.dummies", "no end dummies; a matched group needs at least one dummy at each end"),
+        ("refuse_mirror_letter", 48, "group.mirror.pattern", "pattern \"BCB\" must be made of A and B; a current mirror is drawn in"),
+        ("refuse_mirror_one_side", 48, "group.mirror.pattern", "pattern \"AA\" must give both A and B a slot"),
+        ("refuse_mirror_kind", 46, "group.mirror.kind", "unknown variant `current`, expected `matched` or `mirror`"),
+    ]);
+}
+
+#[test]
+fn strap_row_refusals_are_placed() {
+    refused_at(&[
+        ("refuse_strap_columns_zero", 71, "strap.columns", "zero columns; a strap row needs at least one"),
+        ("refuse_strap_columns_max", 71, "strap.columns", "121 columns pass the 120 that keep a strap row's GDS view under 51200"),
+        ("refuse_strap_pitch_long", 72, "strap.pitch", "pitch 40.005 um passes the 40 um at which every point of a column"),
+        ("refuse_strap_pitch_short", 72, "strap.pitch", "pitch 2.005 um is under the 2.01 um that a well window of 0.89 um"),
+        ("refuse_strap_pitch_grid", 72, "strap.pitch", "pitch 2.962 um is off the 0.005 um grid"),
+        ("refuse_strap_well_three", 73, "strap.well", "the well window is given as [x0, x1] in um, and 3 numbers are given"),
+        ("refuse_strap_well_empty", 73, "strap.well", "well window [2.08, 0.88] um is empty; its left edge comes first"),
+        ("refuse_strap_well_outside", 73, "strap.well", "well window [0.88, 3] um reaches outside the column, which runs from"),
+        ("refuse_strap_well_narrow", 73, "strap.well", "well window [0.88, 1.765] um is 0.885 um wide, under the 0.89 um that"),
+        ("refuse_strap_well_left", 73, "strap.well", "well window [0.555, 2.08] um leaves 0.555 um to the left column"),
+        ("refuse_strap_well_right", 73, "strap.well", "well window [0.88, 2.405] um leaves 0.555 um to the right column"),
+        ("refuse_strap_net_not_pin", 74, "strap.ground", "net VSUB of the strap row is no pin of the cell"),
+        ("refuse_strap_same_nets", 75, "strap.power", "ground and power are both VDD; the substrate and well taps would"),
+        ("refuse_strap_guard", 70, "guard[0]", "the strap row ties a strap cell; a guard has no place beside it"),
+        ("refuse_strap_two_nmos", 53, "device.MP", "MP is a second sg13_lv_nmos beside MN; a strap cell holds one device"),
+        ("refuse_strap_terminal_rail", 50, "device.MN.s", "net VSS is a net of the strap row; a strap cell labels every drain,"),
+    ]);
+}
+
+// The least pitch and window, the longest pitch and the most columns build
+#[test]
+fn strap_rows_at_their_bounds_build() {
+    for name in ["case_strap_at_least", "case_strap_pitch_at_max", "case_strap_columns_at_max"] {
+        let out = scratch(name);
+        let (ok, message) = thicket_in(&root(), &[&case(name)], &out);
+        assert!(ok, "{name}: {message}");
+        assert!(out.join("gds").join(format!("{name}.gds")).is_file(), "{name}: no GDS");
+    }
+}

@@ -250,6 +250,24 @@ fn matched_groups_refuse_a_wider_drain_in_both_orders() {
     }
 }
 
+// The same bump on the current mirror, whose drains are compared per finger
+#[test]
+fn current_mirror_refuses_a_wider_drain_in_both_orders() {
+    let built = one("mirror_n");
+    assert!(groups(&built, &built.views.gds).is_ok());
+    let extracted = extraction(&built, &built.views.gds);
+    let activ = drawing(&built.tech, Layer::Activ);
+    for (device, drain) in [("MREF", "IREF"), ("MOUT", "OUT")] {
+        let net = extracted.labels[drain];
+        let gate = extracted.gates.iter().find(|g| g.device.as_deref() == Some(device)).unwrap();
+        let piece = extracted.beside(gate).find(|p| p.net == net).unwrap().rect;
+        let bump = Rect::new(piece.x0 + 10, piece.y1, piece.x1 - 10, piece.y1 + 100);
+        let gds = edit_gds(&built.views.gds, |elements| elements.push(rectangle(activ, bump)));
+        let error = groups(&built, &gds).unwrap_err();
+        assert!(error.contains("drains differ per finger"), "{device}: {error}");
+    }
+}
+
 // ============================================================================
 // Invariant 3 refuses, on edited copies of the emitted GDS
 // ============================================================================

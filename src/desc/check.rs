@@ -25,8 +25,9 @@ pub const GLOBAL_NETS: [&str; 2] = ["0", "gnd"];
 // Four terminals of every device and the nets of the two guards
 pub const MAX_NETS: usize = 4 * MAX_INSTANCES + 2;
 
-// Columns of a strap row; its GDS view stays under the view limit at this count
-pub const MAX_COLUMNS: u32 = 128;
+// Columns of a strap row. A column takes 380 bytes of GDS, so this count
+// leaves about 5 KB of the view limit for the cell's devices.
+pub const MAX_COLUMNS: u32 = 120;
 
 impl Description {
     pub fn check(&self, tech: &Tech) -> Result<(), Error> {
@@ -286,7 +287,7 @@ impl Description {
         }
         if let Some(strap) = &self.strap {
             if strap.columns > MAX_COLUMNS {
-                return Err(self.refuse("strap.columns", format!("{} columns pass the {MAX_COLUMNS} that a strap row's GDS view under {VIEW_LIMIT} bytes can hold", strap.columns)));
+                return Err(self.refuse("strap.columns", format!("{} columns pass the {MAX_COLUMNS} that keep a strap row's GDS view under {VIEW_LIMIT} bytes with room for its devices", strap.columns)));
             }
             let most = longest_pitch(rules);
             if !strap.pitch.is_finite() {

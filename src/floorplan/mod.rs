@@ -9,10 +9,9 @@ mod row;
 mod strap;
 
 use crate::Error;
-use crate::desc::{Description, Diffusion, GuardKind, MosType};
+use crate::desc::{Description, Diffusion, GroupKind, GuardKind, MosType};
 use crate::geom::{Rect, bounding_box};
 use crate::layout::{Instance, Layout, Ring};
-use crate::desc::GroupKind;
 use crate::primitive::guard_ring::GuardRing;
 use crate::primitive::mirror::CurrentMirror;
 use crate::primitive::pair::Pair;

@@ -55,11 +55,11 @@ pub fn build(desc: &Description, tech: &Tech) -> Result<Layout, Error> {
         let placed = row::draw(&mut layout, r, &p, plan, start, active_y);
         if islands[0].mos() == MosType::Pmos {
             let active = Rect::new(start, active_y, start + width, active_y + islands[0].body_width(&p));
-            let box_ = active.grow(r.nwell_over_pactiv);
-            layout.add(Layer::NWell, box_, Some(&strap.power));
-            let neck_x = (box_.x0.max(window.x0), box_.x1.min(window.x1));
-            layout.add(Layer::NWell, Rect::new(neck_x.0, window.y1, neck_x.1, box_.y0), Some(&strap.power));
-            x = box_.x1 + r.nwell_ntap_space;
+            let well_box = active.grow(r.nwell_over_pactiv);
+            layout.add(Layer::NWell, well_box, Some(&strap.power));
+            let neck_x = (well_box.x0.max(window.x0), well_box.x1.min(window.x1));
+            layout.add(Layer::NWell, Rect::new(neck_x.0, window.y1, neck_x.1, well_box.y0), Some(&strap.power));
+            x = well_box.x1 + r.nwell_ntap_space;
         }
 
         // straps reach the Metal1 area rule downwards, as the row plan allows for

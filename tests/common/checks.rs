@@ -4,7 +4,7 @@
 
 use std::collections::{BTreeMap, BTreeSet};
 
-use thicket::desc::{Description, Diffusion, Group, MosType};
+use thicket::desc::{Description, Diffusion, Group, GroupKind, MosType};
 use thicket::geom::Rect;
 use thicket::tech::{Layer, Tech};
 
@@ -121,11 +121,25 @@ fn check_group(desc: &Description, group: &Group, extraction: &Extraction, circu
         check_group_row(desc, group, extraction, *height, part).map_err(|e| format!("row at {:.3} um: {e}", height.0 as f64 / 1000.0))?;
     }
 
-    // drains alike in area, perimeter and neighbours
+    // drains alike in area, perimeter and neighbours, per finger in a current mirror
     let mut profiles = Vec::new();
     for name in &group.devices {
         let device = spice_device(circuit, name).ok_or(format!("{name} is not in the SPICE view"))?;
         profiles.push(drain_profile(desc, group, extraction, names, device)?);
+    }
+    if group.kind == GroupKind::Mirror {
+        let fingers: Vec<i64> = group.devices.iter().map(|name| gates_of(extraction, name).len() as i64).collect();
+        let scaled = |profile: &Profile, by: i64| -> (i64, i64, Vec<&'static str>) {
+            (profile.0 * by, profile.1 * by, profile.2.iter().flat_map(|n| std::iter::repeat_n(*n, by as usize)).collect())
+        };
+        let (a, b) = (scaled(&profiles[0], fingers[1]), scaled(&profiles[1], fingers[0]));
+        if a != b {
+            return Err(format!(
+                "drains differ per finger, {} {:?} on {} gates against {} {:?} on {} gates (area nm^2, perimeter nm, neighbours)",
+                group.devices[0], profiles[0], fingers[0], group.devices[1], profiles[1], fingers[1]
+            ));
+        }
+        return Ok(());
     }
     if profiles[0] != profiles[1] {
         return Err(format!(

@@ -141,8 +141,12 @@ pub fn check_pins(spice: &str, gds: &[u8], lef: &str, tech: &Tech) -> Result<(),
     if ports.len() != circuit.ports.len() {
         return Err("a SPICE port is listed twice".into());
     }
-    let text_layer = tech.gds_layer(Layer::Metal3, Purpose::Text).map_err(|e| e.to_string())?;
-    let labels: BTreeSet<String> = gds_labels(gds)?.into_iter().filter(|(_, l, t)| (*l, *t) == text_layer).map(|(s, _, _)| s).collect();
+    // pins are labelled on the pin purpose of their metal, inner nets on the text purpose only
+    let mut pin_layers = Vec::new();
+    for layer in [Layer::Metal1, Layer::Metal2, Layer::Metal3] {
+        pin_layers.push(tech.gds_layer(layer, Purpose::Pin).map_err(|e| e.to_string())?);
+    }
+    let labels: BTreeSet<String> = gds_labels(gds)?.into_iter().filter(|(_, l, t)| pin_layers.contains(&(*l, *t))).map(|(s, _, _)| s).collect();
     // lef21 reads only files; one folder per call, because tests run this in parallel threads
     static CALLS: AtomicUsize = AtomicUsize::new(0);
     let call = CALLS.fetch_add(1, Ordering::Relaxed);
