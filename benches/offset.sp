@@ -62,7 +62,10 @@ BRES RES 0 V = (time > 4.15e-9) * (time < tend - 30e-12) * abs(v(x1.sa0) - v(x1.
 RSA0  x1.sa0  0 1T
 RSAB0 x1.sab0 0 1T
 
-.option klu
+* The trapezoidal rule is damped slightly (xmu 0.45 against 0.5). Undamped,
+* one extracted SA0 node rang at the SAEN edge until the step fell to 5e-23 s
+* in a copy with N2 at half width (ff_cold, sample 8).
+.option klu xmu=0.45
 
 .control
 set num_threads=1

@@ -1,35 +1,6 @@
 # ----------------------------------------------------------------------------
-# guard_ring.py : every MOS gate inside a closed guard ring on its supply
+# guard_ring.py : MOS gates inside closed guard rings on their supply
 # ----------------------------------------------------------------------------
-#
-# A KLayout script, run with the klayout binary (its Python module is not in
-# the project's virtual environment):
-#
-#     klayout -zz -r checks/guard_ring.py -rd gds="A.gds B.gds" [-rd vss=VSS] [-rd vdd=VDD]
-#
-# gds is a list of GDS files, parted by white space. Each top cell of each file
-# is checked on its shapes read through every level of its hierarchy:
-#
-#   p+ tap    Activ under pSD, outside NWell
-#   n+ tap    Activ not under pSD, inside NWell
-#   ring      a merged tap shape that encloses a hole
-#   nmos gate GatPoly over Activ, outside NWell: inside a closed p+ ring on vss
-#   pmos gate GatPoly over Activ, inside NWell: inside a closed n+ ring on vdd
-#
-# The net of a ring is the set of labels on the metal that its contacts reach,
-# followed from Metal1 up through every via layer of the kit; a label on a
-# drawing, pin, text or label layer of a metal names the metal under its
-# point. A ring is on vss only when vss is the one label that its net carries.
-# A gate takes its device name from GDS property 1 of the gate poly over it.
-#
-# Layer numbers are read by name from $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/
-# tech/sg13g2.lyp at run time. Every line printed starts "guard_ring: ".
-#
-# Exit status: 0 when every gate of every cell is enclosed, 1 when a gate is
-# not or a cell holds no gate, 2 when the check cannot run (no PDK_ROOT, a
-# layer missing from the kit's layer file, a GDS file missing or unreadable).
-# KLayout turns an uncaught exception into status 1 but exits 0 on
-# sys.exit("text") or sys.exit(True), so only integers are passed to it.
 
 import os
 import sys
@@ -38,18 +9,19 @@ import xml.etree.ElementTree as ElementTree
 import pya
 
 NAME = "guard_ring"
-LYP = os.path.join("ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
+LYP  = os.path.join("ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
-# Conductors from Metal1 upward, each via joining the metal before it to the one after
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+# conductors from Metal1 up, each via between its neighbours
+METALS         = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+VIAS           = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 LABEL_PURPOSES = ["drawing", "pin", "text", "label"]
-BASE = ["Activ", "GatPoly", "pSD", "NWell", "Cont"]
+BASE           = ["Activ", "GatPoly", "pSD", "NWell", "Cont"]
 
-# A ring that a gap of up to twice this many um opens is reported as a ring with a gap
+# gaps up to twice this width are reported as a ring with a gap
 GAP_CLOSE_UM = 1.0
 
-FAIL = 1
+# exit status
+FAIL       = 1
 CANNOT_RUN = 2
 
 
@@ -109,7 +81,7 @@ def lyp_path():
 # ============================================================================
 
 class Shapes:
-    """The flat shapes of one top cell, by kit layer name."""
+    """Flat shapes of one top cell, by kit layer name."""
 
     def __init__(self, layout, top, layers):
         self.layout, self.top, self.dbu = layout, top, layout.dbu
@@ -136,16 +108,17 @@ class Shapes:
         found = []
         if name not in self.index:
             return found
-        it = self.top.begin_shapes_rec(self.index[name])
-        while not it.at_end():
-            shape = it.shape()
+        cursor = self.top.begin_shapes_rec(self.index[name])
+        while not cursor.at_end():
+            shape = cursor.shape()
             if shape.is_box() or shape.is_polygon() or shape.is_path():
+                # device name in GDS property 1
                 device = shape.property(1)
                 if device is None:
                     device = shape.property("1")
-                polygon = shape.polygon.transformed(it.trans())
+                polygon = shape.polygon.transformed(cursor.trans())
                 found.append((polygon, None if device is None else str(device)))
-            it.next()
+            cursor.next()
         return found
 
 
@@ -168,7 +141,7 @@ def read_gds(path):
 # ============================================================================
 
 class Ring:
-    """A merged tap shape that encloses at least one hole."""
+    """Merged tap shape with at least one hole."""
 
     def __init__(self, kind, polygon):
         self.kind = kind
@@ -177,7 +150,7 @@ class Ring:
         for number in range(polygon.holes()):
             hole = pya.Polygon(list(polygon.each_point_hole(number)))
             self.holes.append(pya.Region(hole))
-        self.names = None      # labels of its net; None when it is not contacted on Metal1
+        self.names = None      # labels of its net, None when Metal1 does not contact it
 
     def encloses(self, gate):
         return any(not gate.inside(hole).is_empty() for hole in self.holes)
@@ -187,7 +160,7 @@ class Ring:
 
 
 class Nets:
-    """Metal connectivity and labels, followed from the contacts of a tap shape."""
+    """Metal connectivity and labels, followed up from the contacts of a tap shape."""
 
     def __init__(self, shapes):
         self.cont = shapes.region("Cont.drawing")
@@ -201,20 +174,24 @@ class Nets:
             self.labels.append(texts)
 
     def names(self, tap):
-        """The labels on the net of a tap shape, or None when no Metal1 contacts it."""
+        """Labels on the net of a tap shape, or None when no Metal1 contacts it."""
         contacts = self.cont.interacting(tap)
         reached = [pya.Region() for _ in self.metals]
         reached[0] = self.metals[0].interacting(contacts)
         if reached[0].is_empty():
             return None
+
+        # grow through the vias until no metal is added
         count = -1
-        while count != sum(r.count() for r in reached):
-            count = sum(r.count() for r in reached)
-            for k, via in enumerate(self.vias):
-                up = self.metals[k + 1].interacting(via.interacting(reached[k]))
-                down = self.metals[k].interacting(via.interacting(reached[k + 1]))
-                reached[k + 1] = (reached[k + 1] + up).merged()
-                reached[k] = (reached[k] + down).merged()
+        while count != sum(region.count() for region in reached):
+            count = sum(region.count() for region in reached)
+            for level, via in enumerate(self.vias):
+                up = self.metals[level + 1].interacting(via.interacting(reached[level]))
+                down = self.metals[level].interacting(via.interacting(reached[level + 1]))
+                reached[level + 1] = (reached[level + 1] + up).merged()
+                reached[level] = (reached[level] + down).merged()
+
+        # a label names the metal under its point
         names = set()
         for texts, region in zip(self.labels, reached):
             if not region.is_empty():
@@ -225,6 +202,8 @@ class Nets:
 def taps(shapes):
     activ, psd, nwell = shapes.region("Activ.drawing"), shapes.region("pSD.drawing"), shapes.region("NWell.drawing")
     poly = shapes.region("GatPoly.drawing")
+
+    # p+ outside NWell, n+ inside, neither under gate poly
     ptap = ((activ & psd) - nwell) - poly
     ntap = ((activ - psd) & nwell) - poly
     return {"p": ptap, "n": ntap}
@@ -242,12 +221,15 @@ def find_rings(tap_regions, nets):
 
 
 def near_gap(tap, gate, close):
-    """True when tap diffusion almost surrounds the gate: one shape's box holds
-    it, or a hole round it appears once gaps up to 2 * close are closed."""
+    """True when tap diffusion almost surrounds the gate."""
     box = gate.bbox()
+
+    # one tap shape whose box holds the gate
     for polygon in tap.each():
         if polygon.bbox().contains(box.p1) and polygon.bbox().contains(box.p2):
             return True
+
+    # a hole round the gate once gaps up to 2 * close are shut
     for polygon in tap.sized(close).each():
         for number in range(polygon.holes()):
             hole = pya.Region(pya.Polygon(list(polygon.each_point_hole(number))))
@@ -277,12 +259,17 @@ def judge(gate, mos, rings, tap, supply, close):
     diffusion = "p" if mos == "nmos" else "n"
     around = [ring for ring in rings if ring.kind == diffusion and ring.encloses(gate)]
     want = f"not inside a closed {diffusion}+ ring on {supply}"
+
+    # on the supply only when that is the net's one label
     if any(ring.names == {supply} for ring in around):
         return None
+
     if not around:
         if near_gap(tap, gate, close):
             return f"{want}: the {diffusion}+ ring around it has a gap"
         return f"{want}: no {diffusion}+ ring around it"
+
+    # innermost ring gives the reason
     ring = min(around, key=lambda r: r.hole_area(gate))
     closed = f"the closed {diffusion}+ ring around it"
     if ring.names is None:
@@ -295,7 +282,7 @@ def judge(gate, mos, rings, tap, supply, close):
 
 
 def check_cell(layout, top, layers, vss, vdd):
-    """Report lines of one top cell and whether it passes."""
+    """Report lines of one top cell, and whether it passes."""
     shapes = Shapes(layout, top, layers)
     activ, nwell = shapes.region("Activ.drawing"), shapes.region("NWell.drawing")
     poly_shapes = shapes.named_polygons("GatPoly.drawing")
@@ -317,6 +304,8 @@ def check_cell(layout, top, layers, vss, vdd):
         gate = pya.Region(polygon)
         names = sorted({name for poly, name in poly_shapes
                         if name and poly.bbox().overlaps(polygon.bbox()) and not (pya.Region(poly) & gate).is_empty()})
+
+        # pmos inside NWell, nmos outside
         in_well = not (gate & nwell).is_empty()
         out_well = not (gate - nwell).is_empty()
         if in_well and out_well:
@@ -325,14 +314,17 @@ def check_cell(layout, top, layers, vss, vdd):
             continue
         mos = "pmos" if in_well else "nmos"
         supply = vdd if in_well else vss
+
         reason = judge(gate, mos, rings, tap_regions["n" if in_well else "p"], supply, close)
         if reason:
             say(f"{cell}: {gate_text(mos, gate, names, shapes.dbu)} is {reason}")
             failed += 1
+
     if failed:
         say(f"{cell}: {failed} of {total} gates not enclosed")
         return False
-    say(f"{cell}: {total} gates enclosed")
+    noun = "gate" if total == 1 else "gates"
+    say(f"{cell}: {total} {noun} enclosed")
     return True
 
 
@@ -378,4 +370,7 @@ except Exception as _error:
     say(f"the check could not run: {type(_error).__name__}: {_error}")
     _status = CANNOT_RUN
 sys.stdout.flush()
+
+# Only an integer is passed to sys.exit. KLayout turns an uncaught exception
+# into status 1 but exits 0 on sys.exit("text") or sys.exit(True).
 sys.exit(int(_status))

@@ -1,21 +1,6 @@
 # ----------------------------------------------------------------------------
 # pcell_peer.py : mos primitive against the kit's SG13_dev PCells
 # ----------------------------------------------------------------------------
-#
-# Activ, GatPoly and Cont are compared within the PCell's bounding box over
-# those layers and Metal1, which takes in the 0.18 um gate end caps. Metal1 is
-# compared within the bounding box of the PCell's Metal1: the link that
-# carries each source and drain column down to its Via1 pad must cross the
-# band of a narrow finger that the PCell leaves empty below its column, and
-# the gate pads lie above it.
-#
-# Run with KLAYOUT_PATH set to the kit's KLayout folder, otherwise SG13_dev is
-# not loaded and the check fails:
-#
-#     klayout -zz -r checks/pcell_peer.py -rd thicket=target/release/thicket
-#
-# -rd work=DIR keeps the descriptions and views there instead of a temporary
-# folder that is removed at the end.
 
 import os
 import re
@@ -32,7 +17,7 @@ LYP     = "tech/sg13g2.lyp"
 LAYERS  = ("Activ", "GatPoly", "Cont", "Metal1")
 DBU     = 0.001
 
-# W total um, L um, fingers; each size is compared as nmos and as pmos
+# total W (um), L (um) and fingers, each drawn as nmos and as pmos
 SIZES = [
     (0.15,  0.13, 1),     # narrowest finger (KN1, KP1)
     (0.29,  0.13, 1),     # just under a contact with its enclosure
@@ -55,6 +40,8 @@ SIZES = [
     (5.62,  0.13, 4),     # N1
     (6.0,   0.13, 4),     # N3
     (10.0,  0.13, 4),     # seven contacts in each column
+    (2.0,   0.5,  2),     # MREF of mirror_n
+    (4.0,   0.5,  4),     # MOUT of mirror_n
 ]
 
 # nmos in a p ring on VSS, pmos in an n ring on VDD
@@ -133,7 +120,7 @@ def kit_library():
 
 
 def kit_layers():
-    """{NAME: (layer, datatype)} of the drawing layers compared, from the kit's layer properties."""
+    """{NAME: (layer, datatype)} of the compared drawing layers, from the kit's layer file."""
     folders = [p for p in os.environ.get("KLAYOUT_PATH", "").split(os.pathsep) if p]
     files = [os.path.join(folder, LYP) for folder in folders if os.path.isfile(os.path.join(folder, LYP))]
     if not files:
@@ -166,8 +153,8 @@ def kit_layers():
 def regions_of(layout, cell, layers):
     regions = {}
     for name, (layer, datatype) in layers.items():
-        # shapes are copied out, because a region made on an iterator reads the
-        # layout lazily and comes back empty once the layout is collected
+        # The shapes are copied into the region. A region built on a shape
+        # iterator reads the layout lazily and is empty once the layout is freed.
         index = layout.find_layer(layer, datatype)
         region = pya.Region()
         if index is not None:
@@ -231,16 +218,20 @@ def compare(kit, peer):
     if kit_active.empty():
         return ["Activ: empty in the PCell"]
 
-    # the device's active is the one that GatPoly crosses; the ring's lies elsewhere
+    # device active under GatPoly, not the ring's
     actives = peer["Activ"].overlapping(peer["GatPoly"])
     if actives.count() != 1:
         return [f"Activ: {actives.count()} actives under GatPoly in the thicket cell, not one"]
     shift = pya.Trans(kit_active.left - actives.bbox().left, kit_active.bottom - actives.bbox().bottom)
 
+    # window of the PCell's four layers, gate end caps included
     footprint = pya.Box()
     for name in LAYERS:
         footprint += kit[name].bbox()
 
+    # Metal1 is compared within the PCell's own Metal1 only. The thicket cell
+    # runs a link from each column down to its Via1 pad through the band that
+    # the PCell leaves empty below a narrow finger, and its gate pads lie above.
     messages = []
     for name in LAYERS:
         window = pya.Region(kit["Metal1"].bbox() if name == "Metal1" else footprint)
@@ -274,6 +265,7 @@ def main():
         stop(f"thicket binary {thicket} not found or not executable")
     thicket = os.path.abspath(thicket)
 
+    # -rd work=DIR keeps the descriptions and views
     work = setting("work")
     keep = work is not None
     if keep:

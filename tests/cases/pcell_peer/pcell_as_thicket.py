@@ -1,33 +1,57 @@
 # ----------------------------------------------------------------------------
-# pcell_as_thicket.py : the kit's PCell written as a thicket view
+# pcell_as_thicket.py : the kit's PCells written as thicket views
 # ----------------------------------------------------------------------------
 
+# All views are written in one KLayout run, ahead of the check. Started once
+# for each device, KLayout with the kit loaded would take about 100 s.
+
+import ast
 import os
-import re
 import sys
 
 import pya
 
-text = open(description).read()
-# first of each key: the cell's name, then the device's fields
-values = {}
-for key in ("name", "type", "w", "l", "fingers"):
-    found = re.search(rf'^{key} *= *"?([^"\n]*)"?$', text, re.M)
-    if found is None:
-        print(f"pcell_as_thicket: {description}: no {key}", file=sys.stderr)
-        sys.exit(1)
-    values[key] = found[1]
+LIBRARY = "SG13_dev"
+OFFSET  = pya.Trans(1234, -5678)
 
-stream = pya.Layout()
-stream.dbu = 0.001
-device = stream.create_cell(values["type"], "SG13_dev", {"w": values["w"] + "u", "l": values["l"] + "u", "ng": values["fingers"]})
-if device is None:
-    print("pcell_as_thicket: library SG13_dev not loaded", file=sys.stderr)
+
+def fail(message):
+    print(f"pcell_as_thicket: {message}", file=sys.stderr)
+    sys.stderr.flush()
     sys.exit(1)
 
-# the cell is placed off the origin, to show that the comparison aligns it
-top = stream.create_cell(values["name"])
-top.insert(pya.CellInstArray(device.cell_index(), pya.Trans(1234, -5678)))
-top.flatten(True)
-os.makedirs(os.path.dirname(gds), exist_ok=True)
-stream.write(gds)
+
+# arguments
+check, views = globals().get("check"), globals().get("views")
+if not check or not views:
+    fail("pass -rd check=PATH -rd views=DIR")
+
+# sizes of the check
+try:
+    tree = ast.parse(open(check).read())
+except (OSError, SyntaxError) as error:
+    fail(f"{check}: unreadable: {error}")
+sizes = [ast.literal_eval(node.value) for node in tree.body
+         if isinstance(node, ast.Assign) and any(getattr(target, "id", None) == "SIZES" for target in node.targets)]
+if len(sizes) != 1:
+    fail(f"{check}: SIZES assigned {len(sizes)} times, not once")
+
+# one view for each size and type
+os.makedirs(views, exist_ok=True)
+for w, l, fingers in sizes[0]:
+    for mos in ("nmos", "pmos"):
+        # The name copies the cell name of checks/pcell_peer.py. When the
+        # check names its cells otherwise, the stand-in finds no view and fails.
+        name = f"peer_{mos}_w{w}_l{l}_f{fingers}".replace(".", "p")
+
+        stream = pya.Layout()
+        stream.dbu = 0.001
+        device = stream.create_cell(mos, LIBRARY, {"w": f"{w}u", "l": f"{l}u", "ng": str(fingers)})
+        if device is None:
+            fail(f"library {LIBRARY} not loaded")
+
+        # placed off the origin, which the comparison must undo
+        top = stream.create_cell(name)
+        top.insert(pya.CellInstArray(device.cell_index(), OFFSET))
+        top.flatten(True)
+        stream.write(os.path.join(views, f"{name}.gds"))

@@ -1,17 +1,15 @@
 #!/bin/sh
 # ----------------------------------------------------------------------------
-# stand_in_thicket.sh : thicket stand-in with one defect
+# stand_in_thicket.sh : thicket stand-in for the PCell comparison tests
 # ----------------------------------------------------------------------------
-#
-# Called as thicket build DESCRIPTION --out DIR. PCELL_PEER_THICKET picks the
-# defect, and THICKET_REAL is the generator that no_cont and truncated run
-# first. The mode pcell has no defect and writes the kit's own PCell.
 
 description=$2
 out=$4
 name=$(basename "$description" .toml)
 gds=$out/gds/$name.gds
+here=$(dirname "$0")
 
+# mode from PCELL_PEER_THICKET, real generator in THICKET_REAL
 case $PCELL_PEER_THICKET in
     refuses)
         echo "thicket: $description:1: cell.name: stand-in refusal" >&2
@@ -26,10 +24,16 @@ case $PCELL_PEER_THICKET in
         size=$(wc -c < "$gds")
         head -c $((size / 2)) "$gds" > "$gds.half" && mv "$gds.half" "$gds" ;;
     pcell)
-        klayout -zz -r "$(dirname "$0")/pcell_as_thicket.py" -rd description="$description" -rd gds="$gds" ;;
+        # no defect: the kit's PCell, from the views of pcell_as_thicket.py
+        view=$PCELL_PEER_VIEWS/$name.gds
+        if [ ! -f "$view" ]; then
+            echo "stand-in thicket: no view $view (PCELL_PEER_VIEWS)" >&2
+            exit 1
+        fi
+        mkdir -p "$out/gds" && cp "$view" "$gds" ;;
     no_cont)
         "$THICKET_REAL" build "$description" --out "$out" || exit 1
-        klayout -zz -r "$(dirname "$0")/strip_layer.py" -rd gds="$gds" -rd layer=6/0 ;;
+        python3 "$here/strip_layer.py" "$gds" 6/0 ;;
     *)
         echo "stand-in thicket: PCELL_PEER_THICKET must be refuses, no_gds, garbled, truncated, pcell or no_cont" >&2
         exit 2 ;;

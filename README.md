@@ -10,9 +10,9 @@ The following tools must be on the machine. The kit is read from `$PDK_ROOT/ihp-
 |---|---|
 | Rust (cargo) | the generator and its tests |
 | `signoff` | the sign-off: DRC, LVS, extraction, LEF and the specification rows |
-| KLayout, Magic, netgen, ngspice | called by `signoff`; ngspice also by the bench tests |
+| KLayout, Magic, netgen, ngspice | called by `signoff`; ngspice also by the bench tests, and KLayout by the guard ring check and the PCell comparison |
 | GNU make, patch | the build, and the planted faults |
-| Python 3.11 or later | the capacitance balance check, `checks/cap_balance.py` |
+| Python 3.11 or later | the capacitance balance check `checks/cap_balance.py`, and the cell list of `make check-rings` |
 | numpy, scipy, pytest | the sizing package `sizing/` and its tests; `.ci/run` installs them into a virtual environment under `$TMPDIR` |
 
 Two commands do all the work on a fresh machine.
@@ -20,7 +20,7 @@ Two commands do all the work on a fresh machine.
 | Command | Does |
 |---|---|
 | `make` | builds every cell into `build/spice`, `build/gds` and `build/lef`, and merges the cells of each block into `build/BLOCK.spice`, `.gds` and `.lef` (`build/primitives.gds`, `build/sense_amp.gds`) |
-| `make check` | runs the Rust tests, the sizing tests (`$(PYTHON) -m pytest tests/sizing`, `PYTHON` defaulting to `python3`) and then `signoff run signoff/thicket.toml` |
+| `make check` | runs the Rust tests, the Python tests (`$(PYTHON) -m pytest tests/sizing tests/checks`, `PYTHON` defaulting to `python3`), `make check-rings`, `make check-pcell` and then `signoff run signoff/thicket.toml` |
 
 `thicket build cells/NAME.toml --out build` builds single cells. A description that cannot be built is refused as `FILE:LINE: KEY: REASON`, the line being that of the key (a net, which has no key, is placed at its first use), and nothing is written. Every view of every cell of a batch, and the manifest, goes first to a fresh temporary file beside its target, created so that it never writes through a link, and all are renamed into place only when every one is written. A failure removes the temporary files and the folders the batch made. The SPICE header names the description relative to the project root, the nearest folder above it that holds `Cargo.toml`, so one description gives the same bytes from any working folder. Each build writes `build/cells.manifest`, which lists every cell of the build with its block, and `thicket merge --out build` writes one library for each block listed there, so a single-cell build followed by a merge gives a block of that cell alone until the next `make`. A cell belongs to the block named by `block` under `[cell]`. Without that key, test cells go to `primitives` and any other cell to a block of its own name. The merge refuses a block file of 50 KB or more and then writes nothing.
 
@@ -34,6 +34,8 @@ The bounds of a description are checked before anything is drawn. They are liste
 | `dummies` of a group, at each end | 595 | half of the instance bound, as a group adds two dummies or more for each one asked |
 | devices and dummies of a cell | 1190 | one SPICE line of 43 bytes or more each, and the SPICE view must stay under 50 KB |
 | pins, and nets listed under `pairs`, `own` or `apart` of `[mirror]` | 4762 | four terminals of each of 1190 devices and the nets of the two guards |
+| `columns` of a strap row | 120 | a column takes 380 bytes of GDS, which leaves about 5 KB of the 50 KB view for the cell's devices |
+| `pitch` of a strap row | 40 um | every point of a column stays within the kit's latch-up distance (`LU.a`, `LU.b`) of its taps |
 | every name | 64 characters | file names of the views stay far inside the 255 bytes of common file systems |
 
 Every name (cell, block, pin, device, group and net) starts with a letter and holds letters, digits and underscores only. Names are also checked as SPICE reads them, without regard to case. Two nets, devices, groups or cells of one batch that differ only in case are refused, as are a group named like a device, a net named `0` or `gnd`, a cell named like a subcircuit or model of the kit's MOS library, and a device whose name begins with `DUM_`, which the generated dummies take. GDS coordinates are 32-bit, and a point beyond them is refused, never wrapped. The cases are in `tests/cases/` and their tests in `tests/bad_descriptions.rs` and `tests/refusals.rs`.
@@ -99,6 +101,12 @@ The sense amplifier is drawn mirror-symmetric about a vertical axis. Its descrip
 
 The Rust tests hold the views of every cell to four invariants, read back from the emitted files as another tool would read them. Devices are compared one by one between the SPICE view and the gates of the GDS view, matched groups are measured in the GDS (pattern, end dummies, drain area, drain perimeter and neighbouring gates), and every gate must have a tie on its bulk net and, in an analog cell, lie inside a closed and contacted ring on that net. Each gate poly carries its device's name as GDS property 1, which DRC and LVS ignore. The test `swapped_widths_fault_is_caught` applies `tests/faults/spice_widths_swapped.patch` to a copy of the crate, builds it in `target/fault-copies` and requires the device comparison to fail.
 
+The mos primitive draws its active, gate poly, contacts and source and drain Metal1 as the kit's `SG13_dev` nmos and pmos PCells draw them for the same W, L and fingers. Each source and drain column carries Metal1 one contact wide with the kit's end cover over the contacts, a finger narrower than a contact with its enclosure is centred in its contacted column, and the gate poly runs past the active to pads above it. Neighbouring gates on one net share one pad and one Metal1 strap, and the Via1 pads of the sources and drains lie below the active. `make check-pcell` runs `checks/pcell_peer.py` in KLayout with the kit's library loaded. It builds a one-device cell at each of 23 sizes as nmos and as pmos, places the PCell on the device's active, and requires the XOR of Activ, GatPoly and Cont to be empty within the PCell's bounding box and that of Metal1 within the box of the PCell's Metal1. The Metal1 window stops at the PCell's own Metal1 because the link from each column to its Via1 pad crosses the band that the PCell leaves empty below a narrow finger. The check fails when the library, a PCell or a compared layer is missing, and its tests in `tests/checks/test_pcell_peer.py` include `tests/faults/mos_contact_shifted.patch`, which moves one contact by 5 nm.
+
+`make check-rings` runs `checks/guard_ring.py` in KLayout on the GDS of every cell whose description says `kind = "analog"`, at present the amplifier. Every NMOS gate must lie inside a closed p+ ring on VSS and every PMOS gate inside a closed n+ ring on VDD, and the check names the cell and the gate that is not. The fault `guard_ring_removed` leaves the p+ ring out of the amplifier and is caught by `make check-rings`. The cases of its tests are shape lists under `tests/cases/guard_ring/`, which the tests write to GDS.
+
+A current mirror is a group with `kind = "mirror"`. It holds a diode-connected reference and an output that differ in finger count only. Each slot of its pattern holds one unit of an even number of fingers, drawn source, drain, source, so the ratio is the ratio of slot counts, and the pattern must be common-centroid. `mirror_n` is a 1:2 mirror at L = 0.5 um in the pattern BAB, and the invariant compares the drains of a mirror per finger. A strap row (`[strap]`) draws p+ substrate taps centred on the column boundaries and an n+ well tap in each column's well window, under a VSS and a VDD rail on Metal1. The least pitch and window follow from the well, implant and area rules (2.01 um with a 0.89 um window), and the longest pitch, 40 um, keeps every point of a column within the kit's 20 um latch-up distance of its taps. A strap cell may add one NMOS and one PMOS, whose drain, gate and source are pins of their own. `strap_row` has four columns at a provisional pitch of 2.96 um, that of the kit's SRAM cell, with such a pair above the row so that LVS sees a bulk on each rail. The bitcell will set the pitch. Strap rows at the least pitch, the longest pitch and 120 columns (`tests/cases/case_strap_*.toml`) passed DRC and LVS in a run of `signoff run --only drc,lvs` on a scratch configuration of commit `0675885`; that run is not repeated in CI.
+
 A test whose case is known to fail runs as a listed miss: it prints its result, does not fail the run, and has its row in `signoff/pending` until it passes. The one listed miss at present is `track_grown_across_the_axis_fails` in `tests/symmetry.rs`, a Metal2 track grown across the axis over the Metal2 of its own net, which leaves every drawn area unchanged and so passes the mirror test (design review table, Section 6.2).
 
 The library's modules import only modules below them, in the order geometry, technology, description, layout data, primitives, floorplan and emitters, and `tests/layering.rs` reads the sources to hold that order. Only `thicket::build` at the top of the crate joins the description to the floorplan.
@@ -138,7 +146,7 @@ The offset bench and the fault that it guards take 1227 s, 85 % of the run. The 
 | Folder | Contents |
 |---|---|
 | `src/` | the library: technology, description (`src/desc/`), primitives (`src/primitive/`), floorplans (`src/floorplan/`), layout data and emitters, and `src/bin/thicket.rs` |
-| `checks/` | the capacitance balance check that `signoff` runs as a command bench |
+| `checks/` | the capacitance balance check that `signoff` runs as a command bench, the guard ring check and the PCell comparison |
 | `cells/` | cell descriptions, of which `sense_amp.toml` is written by the sizing |
 | `sizing/` | the sizing package, the chosen sizes (`sizes.json`), the rejected output stages (`forms/`) and the record of the iterations (`iterations.csv`) |
 | `benches/` | ngspice decks that `signoff` runs on the extracted cells, and the probes that `signoff/crosscheck.toml` names |
