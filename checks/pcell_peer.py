@@ -42,6 +42,14 @@ SIZES = [
     (10.0,  0.13, 4),     # seven contacts in each column
     (2.0,   0.5,  2),     # MREF of mirror_n
     (4.0,   0.5,  4),     # MOUT of mirror_n
+    (0.2,   0.13, 1),     # narrow finger
+    (0.45,  0.15, 1),
+    (0.74,  0.13, 2),
+    (0.8,   0.13, 5),
+    (1.7,   0.2,  2),
+    (3.3,   0.45, 3),
+    (7.5,   2.0,  5),
+    (0.3,   10.0, 1),     # longest
 ]
 
 # nmos in a p ring on VSS, pmos in an n ring on VDD

@@ -57,7 +57,7 @@ The findings of the design review are listed below in its order.
      - A fault row with no fault under it fails the run, and a dropped row could not be listed again.
      - low
      - ``signoff/pending`` holds a subset of the locked rows. The row of a fault is restored from the locked list in the commit that adds the fault while it is not caught.
-     - The fault entries ``n2_half_width`` (spec:offset_prior_low), ``sa0_sab0_short`` (lvs), ``poly_spacing_cut`` (drc), ``output_ungated`` (spec:hold), ``cap_stub_sab0`` (spec:cap_balance_net) and ``metal1_pad_sa0`` (spec:cap_balance_total) must fail as stated, and none is listed as a miss. The fault not built is pending ``plan:fault:guard_ring_removed``.
+     - The fault entries ``n2_half_width`` (spec:offset_prior_low), ``sa0_sab0_short`` (lvs), ``poly_spacing_cut`` (drc), ``output_ungated`` (spec:hold), ``cap_stub_sab0`` (spec:cap_balance_net), ``metal1_pad_sa0`` (spec:cap_balance_total) and ``guard_ring_removed`` (``make check-rings``) must fail as stated, and none is listed as a miss.
    * - DR9, delay at ss_hot and energy at 1.32 V collide
      - The cheap delay fixes of the trial sizing left under 10 % of the energy limit for parasitics.
      - medium
@@ -187,7 +187,7 @@ The review of the first landing was recorded as issue 9, and each of its items w
      - ``signoff/pending`` named neither ``n2_half_width`` nor ``guard_ring_removed``.
      - low
      - ``plan:fault:n2_half_width`` and ``plan:fault:guard_ring_removed`` are taken from the locked list.
-     - The rows stand in ``signoff/pending``, which the run checks against the locked list. ``n2_half_width`` is built and caught, and its row has left the list (Section 5). ``plan:fault:guard_ring_removed`` remains.
+     - The rows stand in ``signoff/pending``, which the run checks against the locked list. ``n2_half_width`` and ``guard_ring_removed`` are built and caught, and their rows have left the list (Sections 5 and 10).``plan:fault:guard_ring_removed`` remains.
    * - 9, ring contacts deleted by the draw
      - Three edits each deleted one contact of a ring, and the run passed them.
      - low
@@ -461,7 +461,7 @@ The third review read the plan's facts on the extracted amplifier, the bitcell's
      - Thirty-two copies of ``bitcell_tile`` share no contact between rows. Placing the bare bitcell instead fails the tie invariant, because the bitcell has no tie by design.
      - medium
      - The array places the bare bitcell, mirrored into a two-by-two unit under one array reference, with strap rows above, below and after every fourth row. The bitcell is declared a leaf cell, whose ties are held in the tile and the array.
-     - Not built. The bitcell and its tile are issue 21, pending ``plan:primitive:bitcell``, ``plan:primitive:strap_row`` and ``plan:cell:bitcell_tile``. The array is pending ``plan:cell:array8x4``.
+     - Not built. The bitcell and its tile are issue 21, pending ``plan:primitive:bitcell`` and ``plan:cell:bitcell_tile``. The strap row is built (Section 10). The array is pending ``plan:cell:array8x4``.
    * - DR19, the write bench starts from an unset cell
      - The tile is symmetric, so a sweep of BL may start from either state or the metastable point and print a trip point near VDD or none at all.
      - medium
@@ -470,8 +470,8 @@ The third review read the plan's facts on the extracted amplifier, the bitcell's
    * - DR20, the bitcell is drawn on a primitive that the PCell comparison will change
      - The mos primitive's source and drain Metal1, gate pad reach and narrow finger placement differ from the kit's PCell, so a bitcell compacted around them must be redrawn when the comparison lands.
      - low
-     - The bitcell follows the PCell comparison, and its finger widths join the comparison's list of sizes.
-     - The comparison is issue 4, pending ``plan:check:pcell_peer``. The bitcell is issue 21, which is to be taken after it.
+     - The bitcell follows the PCell comparison, and its finger widths join the comparison's list of sizes. The primitive now draws the PCell's geometry (Section 10).
+     - ``make check-pcell`` and ``tests/checks/test_pcell_peer.py`` (Section 10). The bitcell is issue 21.
    * - DR21, survivors of a layout draw that a project test would catch stay listed
      - A draw of 33 layout edits (seed 9090) on the flattened amplifier of commit ``36422ef`` left two edits that passed DRC, LVS, extraction, the balance command and the offset bench without mismatch (Figures measured at the reviews, Section 3). The draw did not run the project's tests.
      - low
@@ -860,3 +860,140 @@ The fourth review ran a second batch of 40 bad inputs on commit ``2bed8ec``, aim
      - ``numbers_past_their_bounds`` on ``refuse_w_nan`` and ``refuse_l_infinite``, and ``lengths_are_refused_at_their_own_key`` on ``refuse_w_negative``, ``refuse_l_zero`` and ``refuse_w_fraction``.
 
 No case written for this issue fails.
+
+10. Primitives and layout checks of the second part
+===================================================
+
+Issue 4 brought the mos primitive to the geometry of the kit's PCell, added the current mirror and the strap row with their test cells ``mirror_n`` and ``strap_row``, and added the guard ring check and the PCell comparison. The findings met on the way are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 7 27 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1, the mos primitive against the PCell (DR20)
+     - At commit ``36422ef`` the source and drain Metal1 was 210 nm wide against the PCell's 160 nm, the gate poly reached its pad 75 nm past the active against the PCell's 180 nm end cap, and a 0.15 um finger sat on the lower edge of its contact column (Figures measured at the reviews, Section 3).
+     - medium
+     - Each source and drain column carries Metal1 one contact wide (``M1.c`` over the contact) from the first contact's end cover to the last one's, or over the whole finger where that is longer. A narrow finger is centred in its column, the gate pads lie beyond the PCell's end cap, and the Via1 pads of the sources and drains lie below the active. Finger widths off the 5 nm grid, such as 0.74 um over three fingers, are still refused.
+     - ``make check-pcell`` passes 62 devices (31 sizes as nmos and pmos, every device size of ``cells/``). In ``tests/checks/test_pcell_peer.py`` the copy built with ``tests/faults/mos_contact_shifted.patch`` fails at every device on Cont, and a missing library, a missing PCell, an empty layer and a garbled, truncated or missing view each fail.
+   * - 2, one pad for each gate passes the amplifier's GDS limit
+     - With a pad and a Metal1 strap for each gate at the PCell's end cap, the amplifier's GDS grew to 25890 bytes, past its limit of 25600.
+     - medium
+     - Neighbouring gates on one net share one poly pad and one Metal1 strap, which gives 25148 bytes.
+     - ``amplifier_gds_is_under_25_kb`` in ``tests/sizes.rs``.
+   * - 3, area of the amplifier
+     - The PCell's end cap and the Via1 pads below each row took the amplifier from 278.8 to 307.6 um^2.
+     - low
+     - None yet. The compact floorplan of the plan, Section 2.1, is the remedy.
+     - Pending ``review:amplifier_area``.
+   * - 4, the offset bench stops on a copy of the fault ``n2_half_width``
+     - In the run of commit ``73993f9`` the transient of ff_cold, sample 8, of the fault's copy stopped at 4.128 ns with a step of 5e-23 s at an extracted SA0 node, the row gave no figure and ``signoff`` counted the fault as not caught. The same deck without KLU stopped the same way.
+     - high
+     - The trapezoidal rule is damped with ``xmu`` 0.45 (Section 10.2).
+     - The fault ``n2_half_width`` in the run. All 90 transients of its copy at the three corners gave figures with the new setting (71.6 mV the least), run with ``ngspice -b`` on the model lines and extracted netlists of the run of commit ``73993f9``.
+   * - 5, weaknesses of the guard ring check
+     - A ring whose Metal1 is cut but whose diffusion is closed passes, a ring shorted to another net through GatPoly passes, a ring with two gaps is reported as no ring, a gate half under NWell is reported without the phrase of the other failures, and a path with a space cannot be read.
+     - medium
+     - None yet. The check reads the ring's diffusion and follows nets through metal only.
+     - Listed misses in ``tests/checks/test_guard_ring.py``, pending ``review:guard_ring_metal1_broken``, ``review:guard_ring_poly_short``, ``review:guard_ring_two_gaps``, ``review:guard_ring_gate_across_nwell`` and ``review:guard_ring_path_with_space``. The fault ``guard_ring_removed`` leaves 26 of the amplifier's 52 gates without a p+ ring and is caught by ``make check-rings``.
+   * - 6, a mirror's drains differ by its ratio
+     - Invariant 2 compared drain area, perimeter and neighbours of the two devices of a group as equal, so ``mirror_n`` failed with 380000 against 760000 nm^2.
+     - medium
+     - A current mirror's drains are compared per finger, each device's profile scaled by the other's gate count.
+     - ``matched_groups_hold`` and ``current_mirror_refuses_a_wider_drain_in_both_orders`` in ``tests/invariants.rs``.
+   * - 7, pins read on Metal3 only
+     - The pin invariant read GDS labels on the Metal3 text layer, so the strap row's pins on Metal1 were not found.
+     - low
+     - Pins are read on the pin purpose of Metal1 to Metal3, where inner nets carry no label.
+     - ``pins_agree_across_views`` in ``tests/invariants.rs``.
+   * - 8, bounds of the strap row
+     - A row of 128 columns with the test cell's devices came to 51860 bytes of GDS, past the view limit.
+     - low
+     - Rows are held to 120 columns, and the pitch and well window to the least that the well, implant and area rules allow (2.01 um with a 0.89 um window) and to the 40 um that keeps the latch-up distance. Rows at the least pitch, the longest pitch and 120 columns passed DRC and LVS in a run of ``signoff run --only drc,lvs`` on a scratch configuration of commit ``0675885``.
+     - ``strap_row_refusals_are_placed`` and ``strap_rows_at_their_bounds_build`` in ``tests/bad_descriptions.rs``, with ``current_mirror_refusals_are_placed`` for the mirror.
+
+10.1 Figures after extraction
+-----------------------------
+
+The figures below come from ``.ci/run`` on a clean clone of commit ``42d8d39``, with an empty HOME and two cores, on 2026-12-26, and are set beside those of commit ``23e64eb`` (Section 8.2). They are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 22 26
+
+   * - Row
+     - ``42d8d39``
+     - ``23e64eb``
+     - Where
+   * - ``offset_prior_low``
+     - 30.30 mV
+     - 24.85 mV
+     - ss_hot, 3 sigma bound of 30 samples
+   * - ``offset_prior_high``
+     - -30.54 mV
+     - 22.87 mV (ff_cold)
+     - ss_hot, 3 sigma bound of 30 samples
+   * - ``delay``
+     - 254.0 ps
+     - 249.4 ps
+     - ss_hot; 166.4 ps at tt and 114.2 ps at ff_cold
+   * - ``systematic_offset_low`` and ``systematic_offset_high``
+     - 2.31 mV and -2.23 mV
+     - 1.79 mV and -2.09 mV
+     - ss_hot
+   * - ``history`` (stretch)
+     - -2.27 mV, missed
+     - -1.94 mV
+     - ss_hot
+   * - ``hold``
+     - 0
+     - 0
+     - every corner
+   * - ``cap_balance_net`` and ``cap_balance_total``
+     - 0.000068 fF and 0.00008 fF
+     - 0.00004 fF and 0.000086 fF
+     - one extraction for every corner
+   * - ``area`` (stretch)
+     - 307.6 um^2
+     - 278.8 um^2
+     - layout
+
+The 52 devices of the two extractions (commits ``fb95a28`` and ``73993f9``, ``signoff run --only pex``) have the same W, L and source and drain areas and perimeters. The extracted capacitance grew on SA0 and SAB0 from 20.10 to 20.79 fF each and on OUT and OUTB from 15.72 to 16.73 fF each, the sums of the capacitors at each net's nodes. The rise of the offset bound by 5 mV at ss_hot has not been traced further. Every row of the specification is still met, and the stretch row ``history`` is pending as ``review:history_stretch``.
+
+The run's verdict was SIGNOFF OPEN, with DRC, LVS, PEX and LEF passing on all 13 cells, the faults passing 7 of 7 and only pending rows open. The faults were caught as follows: ``n2_half_width`` by ``offset_prior_low`` (139.3 mV at ff_cold), ``sa0_sab0_short`` by LVS, ``poly_spacing_cut`` by DRC on ``pair_n``, ``pair_p``, ``pass_pair_p`` and ``mirror_n``, ``output_ungated`` by ``hold``, ``cap_stub_sab0`` by ``cap_balance_net`` (0.093 fF), ``metal1_pad_sa0`` by ``cap_balance_total`` (0.017 fF) and ``guard_ring_removed`` by ``make check-rings``. The amplifier's DRC passed in the copy of ``poly_spacing_cut``, and why its widened pads keep their spacing there was not examined.
+
+10.2 Damped trapezoidal rule
+----------------------------
+
+The offset bench was run with ``ngspice -b`` on the model lines, seeds and extracted netlists that the run of commit ``73993f9`` wrote for the runs without mismatch and samples 1 to 3, plain and with ``xmu`` 0.45, against a 2 ps step limit as the reference. The figures at tt are listed in the following table, in mV after a low and after a high result.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - 2 ps reference
+     - 40 ps, plain
+     - 40 ps, ``xmu`` 0.45
+     - 40 ps, Gear
+   * - without mismatch
+     - 0.037, 0.037
+     - 0.110, -0.110
+     - 0.037, -0.037
+     - 0.476, -0.403
+   * - sample 1
+     - -0.769, -0.623
+     - -0.696, -0.696
+     - -0.769, -0.696
+     - -0.403, -0.989
+   * - sample 3
+     - 3.333, 3.259
+     - 3.479, 3.186
+     - 3.406, 3.259
+     - 3.772, 2.820
+
+The damped rule stays within one step of the bisection (0.073 mV) of the reference, as the plain rule does within two, while Gear moved the figures by up to 0.44 mV. At ss_hot and ff_cold, without mismatch and at sample 2, the damped rule moved the plain figures by at most two steps, 0.146 mV (ff_cold without mismatch after a low result, -0.256 plain and -0.403 damped), and took 4.9 to 7.0 s per sample against 4.9 to 6.5 s, two runs at a time. The 2 ps reference was run at tt only.
+

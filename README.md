@@ -68,7 +68,7 @@ The sizing package `sizing/` chooses the amplifier's sizes from the kit's models
 | `python -m sizing.characterise` | device tables of `sg13_lv_nmos` and `sg13_lv_pmos` at the three corners |
 | `python -m sizing.offset` | offset sensitivities, predicted sigma and a Monte Carlo at one corner |
 
-A search step scales one group of devices (the pairs, the tail, the pull-downs, the pull-ups, both drivers together, the inverters or the SAENB inverter) by 1.5, 1.2, 0.83 or 0.67. While the delay to the later output at ss_hot misses its target of 255 ps, the step that saves the most delay for its energy at tt, 1.32 V and 125 C is taken; once the target is met, steps that lower the energy and keep the delay are taken. A candidate whose GDS would reach the amplifier's 25 KB, or which the generator refuses, is dropped. The wiring grows with the devices, so each search starts from the extraction of the sizes before it, and the sizes are kept once the extracted delay meets the target (`docs/sizing.md`, Section 3). `sizing/sizes.json` holds the chosen sizes, and `sizing/forms/` the sizes of the output stages that were compared and rejected. The extracted netlist comes from `signoff run signoff/thicket.toml --only drc,lvs,pex`, in `build/signoff/thicket/netlists/sense_amp.spice`, and must be copied out before the next run empties that folder.
+A search step scales one group of devices (the pairs, the tail, the pull-downs, the pull-ups, both drivers together, the inverters or the SAENB inverter) by 1.5, 1.2, 0.83 or 0.67. While the delay to the later output at ss_hot misses its target of 255 ps, the step that saves the most delay for its energy at tt, 1.32 V and 125 C is taken; once the target is met, steps that lower the energy and keep the delay are taken. A candidate whose GDS would reach the amplifier's 25 KB, or which the generator refuses, is dropped. The wiring grows with the devices, so each search starts from the extraction of the sizes before it, and the sizes are kept once the extracted delay meets the target (`docs/sizing.md`, Section 3). `sizing/sizes.json` holds the chosen sizes, and `sizing/forms/` the sizes of the output stages that were compared and rejected. The extracted netlist comes from `signoff run signoff/thicket.toml --only drc,lvs,pex`, in `build/signoff/thicket/netlists/sense_amp.spice`, and must be copied out before the next run empties that folder. `docs/sizing.md` was last generated at commit `399146a`, on the layout before the mos primitive took the PCell's geometry, and has not been generated again since. The figures of the present layout are in the design review table, Section 10.
 
 A sizes file is read entry by entry before anything runs. Each device of the form must have `w` and `l` as finite numbers above zero in um, at most four decimals, and `fingers` as a whole number above zero, with no other field and no key given twice. A refusal reads `sizing: FILE: DEVICE.FIELD: REASON`, or `sizing: FILE: REASON` for a missing, unreadable or garbled file, and exits with 1. A size that the generator refuses is named the same way against the sizes file that gave it, with the generator's reason after `thicket:`. Descriptions read by the sizing are checked alike, keyed as the generator keys them (`device.N1.w`). Every file that the sizing writes (descriptions, `best.json`, `docs/sizing.md`, the kept results and the CSV tables) goes to a fresh temporary file beside its target, opened so that it follows no link, and is renamed into place once written. A target that is a folder or a link is refused before any run, with nothing written and the link left as it is.
 
@@ -93,7 +93,7 @@ The offset bench also serves the locked rows `offset_prior_low` and `offset_prio
 
 The sense amplifier's description `cells/sense_amp.toml` is written by the sizing package (Section 2). Its output stage drives both outputs at once. Inverters on SA0 and SAB0 make S and SB, S pulls OUT down through ND1 and its SAEN device NG1, and SA0 pulls OUTB up through PU1 and its SAENB device PG1, with the mirror images on the BLB side. A weak cross-coupled pair holds the result while SAEN is low, when the gating devices are off, so a write on the bitlines cannot reach the outputs. SA0 and SAB0 see the same gates in both held states, because S and SB are low and the pull-ups are off whenever SAEN is low.
 
-The locked row `delay` is served by `benches/delay.sp`. It reads data 1 after a full-swing sense of data 0 and data 0 after one of data 1, at 100 mV of differential, with OUT and OUTB required at their rails before each read. Each of the four delays runs from SAEN at 50 % to an output's 50 % crossing in its own direction, and `delay_ps` is the greatest, the later output of the slower read. An output that does not cross, crosses ahead of SAEN or crosses back stops the run without a figure. `tests/delay_bench.rs` runs the delay deck on stand-in outputs made of ideal sources. Set delays must read back within 0.1 ps, each of the four delays must be taken as the greatest in turn, and a stuck, reverting, early or swapped output, a prior state off its rail and a missing or garbled cell must each fail. The NAND2 latch of commit `36422ef` took 694 ps at tt, 1133 ps at ss_hot and 450 ps at ff_cold to its later output (design review table, Section 6.4). The present amplifier takes 163 ps at tt, 249 ps at ss_hot and 112 ps at ff_cold (`docs/sizing.md`, Section 4), and the row is met.
+The locked row `delay` is served by `benches/delay.sp`. It reads data 1 after a full-swing sense of data 0 and data 0 after one of data 1, at 100 mV of differential, with OUT and OUTB required at their rails before each read. Each of the four delays runs from SAEN at 50 % to an output's 50 % crossing in its own direction, and `delay_ps` is the greatest, the later output of the slower read. An output that does not cross, crosses ahead of SAEN or crosses back stops the run without a figure. `tests/delay_bench.rs` runs the delay deck on stand-in outputs made of ideal sources. Set delays must read back within 0.1 ps, each of the four delays must be taken as the greatest in turn, and a stuck, reverting, early or swapped output, a prior state off its rail and a missing or garbled cell must each fail. The NAND2 latch of commit `36422ef` took 694 ps at tt, 1133 ps at ss_hot and 450 ps at ff_cold to its later output (design review table, Section 6.4). The present amplifier takes 166 ps at tt, 254 ps at ss_hot and 114 ps at ff_cold in the `.ci/run` of commit `42d8d39`, and the row is met. The 163, 249 and 112 ps of `docs/sizing.md`, Section 4, were measured on the layout before the mos primitive took the PCell's geometry (design review table, Section 10).
 
 The partners come from the `[mirror]` table of the description, and the command refuses any extracted net that has no declared partner. Magic extracts one netlist for every corner, so `signoff` runs the command once (`no_corners`). The planted faults are `n2_half_width` (`offset_prior_low`), `sa0_sab0_short` (LVS), `poly_spacing_cut` (DRC), `output_ungated` (`hold`), `cap_stub_sab0` (`cap_balance_net`) and `metal1_pad_sa0` (`cap_balance_total`).
 
@@ -101,7 +101,7 @@ The sense amplifier is drawn mirror-symmetric about a vertical axis. Its descrip
 
 The Rust tests hold the views of every cell to four invariants, read back from the emitted files as another tool would read them. Devices are compared one by one between the SPICE view and the gates of the GDS view, matched groups are measured in the GDS (pattern, end dummies, drain area, drain perimeter and neighbouring gates), and every gate must have a tie on its bulk net and, in an analog cell, lie inside a closed and contacted ring on that net. Each gate poly carries its device's name as GDS property 1, which DRC and LVS ignore. The test `swapped_widths_fault_is_caught` applies `tests/faults/spice_widths_swapped.patch` to a copy of the crate, builds it in `target/fault-copies` and requires the device comparison to fail.
 
-The mos primitive draws its active, gate poly, contacts and source and drain Metal1 as the kit's `SG13_dev` nmos and pmos PCells draw them for the same W, L and fingers. Each source and drain column carries Metal1 one contact wide with the kit's end cover over the contacts, a finger narrower than a contact with its enclosure is centred in its contacted column, and the gate poly runs past the active to pads above it. Neighbouring gates on one net share one pad and one Metal1 strap, and the Via1 pads of the sources and drains lie below the active. `make check-pcell` runs `checks/pcell_peer.py` in KLayout with the kit's library loaded. It builds a one-device cell at each of 23 sizes as nmos and as pmos, places the PCell on the device's active, and requires the XOR of Activ, GatPoly and Cont to be empty within the PCell's bounding box and that of Metal1 within the box of the PCell's Metal1. The Metal1 window stops at the PCell's own Metal1 because the link from each column to its Via1 pad crosses the band that the PCell leaves empty below a narrow finger. The check fails when the library, a PCell or a compared layer is missing, and its tests in `tests/checks/test_pcell_peer.py` include `tests/faults/mos_contact_shifted.patch`, which moves one contact by 5 nm.
+The mos primitive draws its active, gate poly, contacts and source and drain Metal1 as the kit's `SG13_dev` nmos and pmos PCells draw them for the same W, L and fingers. Each source and drain column carries Metal1 one contact wide with the kit's end cover over the contacts, a finger narrower than a contact with its enclosure is centred in its contacted column, and the gate poly runs past the active to pads above it. Neighbouring gates on one net share one pad and one Metal1 strap, and the Via1 pads of the sources and drains lie below the active. `make check-pcell` runs `checks/pcell_peer.py` in KLayout with the kit's library loaded. It builds a one-device cell at each of 31 sizes as nmos and as pmos, places the PCell on the device's active, and requires the XOR of Activ, GatPoly and Cont to be empty within the PCell's bounding box and that of Metal1 within the box of the PCell's Metal1. The Metal1 window stops at the PCell's own Metal1 because the link from each column to its Via1 pad crosses the band that the PCell leaves empty below a narrow finger. The check fails when the library, a PCell or a compared layer is missing, and its tests in `tests/checks/test_pcell_peer.py` include `tests/faults/mos_contact_shifted.patch`, which moves one contact by 5 nm.
 
 `make check-rings` runs `checks/guard_ring.py` in KLayout on the GDS of every cell whose description says `kind = "analog"`, at present the amplifier. Every NMOS gate must lie inside a closed p+ ring on VSS and every PMOS gate inside a closed n+ ring on VDD, and the check names the cell and the gate that is not. The fault `guard_ring_removed` leaves the p+ ring out of the amplifier and is caught by `make check-rings`. The cases of its tests are shape lists under `tests/cases/guard_ring/`, which the tests write to GDS.
 
@@ -115,31 +115,33 @@ The library's modules import only modules below them, in the order geometry, tec
 
 ## 4. CI time
 
-The times below are from `.ci/run` on a clean clone of commit `fb95a28` with an empty HOME, held to two cores with `taskset -c 0,1`, on 2026-12-26. The sign-off checks run side by side, so their times add up to more than their share of the run. The bench and fault times are read from the first and last files of each folder under `build/signoff/thicket/`. The virtual environment of the sizing tests is made before `make check` starts, and its time is not in the table.
+The times below are from `.ci/run` on a clean clone of commit `42d8d39` with an empty HOME, held to two cores with `taskset -c 0,1`, on 2026-12-26. The sign-off checks run side by side, so their times add up to more than their share of the run. The bench and fault times are read from the first and last files of each folder under `build/signoff/thicket/`, and the two layout checks, which print no time, were timed outside CI on the working tree that followed that commit. The virtual environment of the Python tests is made before `make check` starts, and its time is not in the table.
 
 | Step | Seconds |
 |---|---|
-| cargo build, release | 59 |
-| cargo test, compile | 35 |
-| cargo test, `swapped_widths_fault_is_caught` (builds a patched copy of the crate) | 63 |
-| cargo test, the 14 tests of `tests/views.rs` | 6 |
+| cargo build, release | 52 |
+| cargo test, compile | 31 |
+| cargo test, `swapped_widths_fault_is_caught` (builds a patched copy of the crate) | 55 |
+| cargo test, the 14 tests of `tests/views.rs` | 5 |
 | cargo test, the 11 tests of `tests/offset_bench.rs` and the 10 of `tests/delay_bench.rs` (ngspice runs on stand-ins) | 1 |
-| cargo test, the pattern sweep of `tests/patterns.rs` | 3 |
-| cargo test, the other 175 tests | 5 |
-| pytest, the 181 tests of `tests/sizing/` | 33 |
-| signoff drc (11 cells) | 23 |
+| cargo test, the pattern sweep of `tests/patterns.rs` | 2 |
+| cargo test, the other 179 tests | 4 |
+| pytest, the 229 tests of `tests/sizing/` and `tests/checks/`, of which the PCell comparison's build of a patched copy takes about 55 | 181 |
+| `make check-rings` and `make check-pcell` | 6 |
+| signoff drc (13 cells) | 18 |
 | signoff lvs | 6 |
 | signoff pex | 7 |
 | signoff lef | 0 |
-| signoff spec | 416 |
-| of which the offset bench (30 samples and one run without mismatch at each of three corners) | 405 |
-| of which the hold bench (one run at each corner) | 14 |
-| of which the delay bench (one run at each corner) | 9 |
-| signoff faults (6 faults, each rebuilt with `make`) | 825 |
-| of which `n2_half_width` (the copy's `offset_prior_low`, 90 samples) | 822 |
-| whole `.ci/run` (`make check`) | 1448 |
+| signoff spec | 304 |
+| of which the offset bench (30 samples and one run without mismatch at each of three corners) | 296 |
+| of which the hold bench (one run at each corner) | 12 |
+| of which the delay bench (one run at each corner) | 5 |
+| signoff faults (7 faults, each rebuilt with `make`) | 593 |
+| of which `n2_half_width` (the copy's `offset_prior_low`, 90 samples) | 590 |
+| of which `guard_ring_removed` (the copy's `make check-rings`) | 23 |
+| whole `.ci/run` (`make check`) | 1235 |
 
-The offset bench and the fault that it guards take 1227 s, 85 % of the run. The same steps took 322 and 617 s of 1103 s on commit `23e64eb`. The views of all 11 cells built by commits `2bed8ec` and `fb95a28` are byte-identical and the benches did not change, so the longer run comes from the machine. The fault copies keep `target/`, so only the thicket crate is compiled again. Run `make check` with the same `CARGO_HOME` as the build, because another one makes every fault copy compile all dependencies again, which took the faults from 27 s to 128 s before the offset fault was added. Leave `CARGO_TARGET_DIR` unset as well, because the fault copies then build into that shared folder while `make` in each copy runs the copy's own, unpatched `target/release/thicket`, and the layout faults go uncaught.
+The offset bench and the fault that it guards take 886 s, 72 % of the run. The fault copies keep `target/`, so only the thicket crate is compiled again. Run `make check` with the same `CARGO_HOME` as the build, because another one makes every fault copy compile all dependencies again, which took the faults from 27 s to 128 s before the offset fault was added. Leave `CARGO_TARGET_DIR` unset as well, because the fault copies then build into that shared folder while `make` in each copy runs the copy's own, unpatched `target/release/thicket`, and the layout faults go uncaught.
 
 ## 5. Layout
 
@@ -151,6 +153,6 @@ The offset bench and the fault that it guards take 1227 s, 85 % of the run. The 
 | `sizing/` | the sizing package, the chosen sizes (`sizes.json`), the rejected output stages (`forms/`) and the record of the iterations (`iterations.csv`) |
 | `benches/` | ngspice decks that `signoff` runs on the extracted cells, and the probes that `signoff/crosscheck.toml` names |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `tests/` | Rust tests, the sizing tests (`tests/sizing/`), `cases/` (inputs written here) and `faults/` (planted bugs, for `signoff` and for the tests) |
+| `tests/` | Rust tests, the sizing tests (`tests/sizing/`) and those of the layout checks (`tests/checks/`), `cases/` (inputs written here) and `faults/` (planted bugs, for `signoff` and for the tests) |
 | `docs/` | the sizing report (`docs/sizing.md`), generated by `python -m sizing report` |
 | `doc/` | the design review table (`doc/design_review.rst`) |
