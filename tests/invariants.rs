@@ -234,38 +234,31 @@ fn matched_groups_refuse_a_missing_dummy_on_either_side() {
 }
 
 // A bump of active on one drain, on each device in turn
-#[test]
-fn matched_groups_refuse_a_wider_drain_in_both_orders() {
-    let built = one("pair_n");
-    let extracted = extraction(&built, &built.views.gds);
-    let activ = drawing(&built.tech, Layer::Activ);
-    for (device, drain) in [("MA", "DA"), ("MB", "DB")] {
-        let net = extracted.labels[drain];
-        let gate = extracted.gates.iter().find(|g| g.device.as_deref() == Some(device)).unwrap();
-        let piece = extracted.beside(gate).find(|p| p.net == net).unwrap().rect;
-        let bump = Rect::new(piece.x0 + 10, piece.y1, piece.x1 - 10, piece.y1 + 100);
-        let gds = edit_gds(&built.views.gds, |elements| elements.push(rectangle(activ, bump)));
-        let error = groups(&built, &gds).unwrap_err();
-        assert!(error.contains("drains differ"), "{device}: {error}");
-    }
-}
-
-// The same bump on the current mirror, whose drains are compared per finger
-#[test]
-fn current_mirror_refuses_a_wider_drain_in_both_orders() {
-    let built = one("mirror_n");
+fn wider_drain_refused(cell: &str, drains: [(&str, &str); 2], reason: &str) {
+    let built = one(cell);
     assert!(groups(&built, &built.views.gds).is_ok());
     let extracted = extraction(&built, &built.views.gds);
     let activ = drawing(&built.tech, Layer::Activ);
-    for (device, drain) in [("MREF", "IREF"), ("MOUT", "OUT")] {
+    for (device, drain) in drains {
         let net = extracted.labels[drain];
         let gate = extracted.gates.iter().find(|g| g.device.as_deref() == Some(device)).unwrap();
         let piece = extracted.beside(gate).find(|p| p.net == net).unwrap().rect;
         let bump = Rect::new(piece.x0 + 10, piece.y1, piece.x1 - 10, piece.y1 + 100);
         let gds = edit_gds(&built.views.gds, |elements| elements.push(rectangle(activ, bump)));
         let error = groups(&built, &gds).unwrap_err();
-        assert!(error.contains("drains differ per finger"), "{device}: {error}");
+        assert!(error.contains(reason), "{cell} {device}: {error}");
     }
+}
+
+#[test]
+fn matched_groups_refuse_a_wider_drain_in_both_orders() {
+    wider_drain_refused("pair_n", [("MA", "DA"), ("MB", "DB")], "drains differ");
+}
+
+// A current mirror's drains are compared per finger
+#[test]
+fn current_mirror_refuses_a_wider_drain_in_both_orders() {
+    wider_drain_refused("mirror_n", [("MREF", "IREF"), ("MOUT", "OUT")], "drains differ per finger");
 }
 
 // ============================================================================
