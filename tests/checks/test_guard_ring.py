@@ -116,6 +116,12 @@ def case_params():
 def layers():
     return kit_layers()
 
+def case_gds(name, folder, layers):
+    """The case written as FOLDER/NAME.gds."""
+    gds = folder / f"{name}.gds"
+    write_gds(json.loads((CASES / f"{name}.json").read_text()), gds, layers)
+    return gds
+
 @pytest.mark.parametrize("name", case_params())
 def test_case(name, layers, tmp_path):
     case = json.loads((CASES / f"{name}.json").read_text())
@@ -139,9 +145,7 @@ def test_cases_there():
 
 @pytest.mark.parametrize("mode", ["-zz", "-b"])
 def test_failure_status_in_both_modes(mode, layers, tmp_path):
-    case = json.loads((CASES / "p_ring_gap.json").read_text())
-    gds = tmp_path / "p_ring_gap.gds"
-    write_gds(case, gds, layers)
+    gds = case_gds("p_ring_gap", tmp_path, layers)
     status, output = run_check([gds], mode=mode)
     assert status == 1, output
     assert "not inside a closed p+ ring on VSS" in output
@@ -153,9 +157,7 @@ def test_missing_file_fails(tmp_path):
     assert f"guard_ring: {missing}: cannot read: no such file" in output
 
 def test_missing_file_beside_good_one_fails(layers, tmp_path):
-    case = json.loads((CASES / "p_ring_vss.json").read_text())
-    good = tmp_path / "p_ring_vss.gds"
-    write_gds(case, good, layers)
+    good = case_gds("p_ring_vss", tmp_path, layers)
     status, output = run_check([good, tmp_path / "nowhere.gds"])
     assert status == 2, output
     assert "guard_ring: p_ring_vss: 1 gate enclosed" in output
@@ -167,9 +169,7 @@ def test_garbled_file_fails(content, layers, tmp_path):
     if content == "text":
         garbled.write_bytes(b"this is no GDS stream\n" * 40)
     elif content == "truncated":
-        case = json.loads((CASES / "p_ring_vss.json").read_text())
-        write_gds(case, tmp_path / "whole.gds", layers)
-        whole = (tmp_path / "whole.gds").read_bytes()
+        whole = case_gds("p_ring_vss", tmp_path, layers).read_bytes()
         garbled.write_bytes(whole[: len(whole) // 2])
     else:
         garbled.write_bytes(b"")
@@ -189,9 +189,7 @@ def test_layer_missing_from_kit_fails(layers, tmp_path):
     text = (PDK_ROOT / LYP).read_text()
     assert "<name>pSD.drawing</name>" in text
     (kit / LYP).write_text(text.replace("<name>pSD.drawing</name>", "<name>pSD.renamed</name>"))
-    case = json.loads((CASES / "p_ring_vss.json").read_text())
-    gds = tmp_path / "p_ring_vss.gds"
-    write_gds(case, gds, layers)
+    gds = case_gds("p_ring_vss", tmp_path, layers)
     status, output = run_check([gds], pdk_root=kit)
     assert status == 2, output
     assert "layer pSD.drawing not in the kit's layer file" in output
@@ -204,9 +202,7 @@ def test_no_pdk_root_fails(tmp_path):
     assert "PDK_ROOT is not set" in done.stdout
 
 def test_other_supply_names(layers, tmp_path):
-    case = json.loads((CASES / "p_ring_vss.json").read_text())
-    gds = tmp_path / "p_ring_vss.gds"
-    write_gds(case, gds, layers)
+    gds = case_gds("p_ring_vss", tmp_path, layers)
     status, output = run_check([gds], extra=["-rd", "vss=GND"])
     assert status == 1, output
     assert "is not inside a closed p+ ring on GND: the closed p+ ring around it is on VSS, the wrong net" in output
