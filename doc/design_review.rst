@@ -997,3 +997,22 @@ The offset bench was run with ``ngspice -b`` on the model lines, seeds and extra
 
 The damped rule stays within one step of the bisection (0.073 mV) of the reference, as the plain rule does within two, while Gear moved the figures by up to 0.44 mV. At ss_hot and ff_cold, without mismatch and at sample 2, the damped rule moved the plain figures by at most two steps, 0.146 mV (ff_cold without mismatch after a low result, -0.256 plain and -0.403 damped), and took 4.9 to 7.0 s per sample against 4.9 to 6.5 s, two runs at a time. The 2 ps reference was run at tt only.
 
+11. Conditions of use of the amplifier
+======================================
+
+Issue 34 found two conditions of the amplifier's figures that the README did not state. The finding is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 7 27 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1, SAEN edge and SAEN-low time not stated
+     - A slower SAEN edge lengthens the delay, and a shorter SAEN-low time or weaker bitline drive gives wrong reads.
+     - medium
+     - The README, Section 3, states both.
+     - No check, documents only.

@@ -91,9 +91,9 @@ Besides the rows of the specification, the configuration holds the project's own
 
 The offset bench also serves the locked rows `offset_prior_low` and `offset_prior_high`, with 30 samples of mismatch at each corner. Each transient sets the prior result by a full-swing sense, lets SA0 and SAB0 precharge back through R1 and R2 for 1.95 ns, requires OUT and OUTB at their rails, and then senses BL - BLB = dv. The step is decided by the sign of SA0 - SAB0 1.8 ns after SAEN crosses 50 %, and dv is bisected from +-150 mV in 12 steps after each prior state. The edge rules of the deck's header decide what a run prints when an end does not resolve or decides the wrong way. One sample, both bisections of 27 or 28 transients, took 5.7 to 6.9 s on one thread at tt, against a target of 10 s (samples 1 and 2 and the run without mismatch, design review table, Section 5.3). `tests/offset_bench.rs` runs the deck on a stand-in comparator made of ideal sources, with set offsets inside and just past the +-150 mV ends, an offset that moves with the held state, a regeneration too slow to resolve, a latch that stays off its rails and broken or missing cells. The bisected figure was compared once with a linear sweep of dv in 1 mV steps, `benches/offset_sweep.sp`, which `signoff sim signoff/crosscheck.toml offset_sweep` runs outside CI (design review table, Section 5).
 
-The sense amplifier's description `cells/sense_amp.toml` is written by the sizing package (Section 2). Its output stage drives both outputs at once. Inverters on SA0 and SAB0 make S and SB, S pulls OUT down through ND1 and its SAEN device NG1, and SA0 pulls OUTB up through PU1 and its SAENB device PG1, with the mirror images on the BLB side. A weak cross-coupled pair holds the result while SAEN is low, when the gating devices are off, so a write on the bitlines cannot reach the outputs. SA0 and SAB0 see the same gates in both held states, because S and SB are low and the pull-ups are off whenever SAEN is low.
+The sense amplifier's description `cells/sense_amp.toml` is written by the sizing package (Section 2). Its output stage drives both outputs at once. Inverters on SA0 and SAB0 make S and SB, S pulls OUT down through ND1 and its SAEN device NG1, and SA0 pulls OUTB up through PU1 and its SAENB device PG1, with the mirror images on the BLB side. A weak cross-coupled pair holds the result while SAEN is low, when the gating devices are off, so a write on the bitlines cannot reach the outputs. SA0 and SAB0 see the same gates in both held states, because S and SB are low and the pull-ups are off whenever SAEN is low. SA0 and SAB0 are restored from the bitlines through R1 and R2 while SAEN is low. Every figure here was measured with SAEN low for at least 1.95 ns before each read and the bitlines driven by ideal sources, and a weaker bitline drive needs longer.
 
-The locked row `delay` is served by `benches/delay.sp`. It reads data 1 after a full-swing sense of data 0 and data 0 after one of data 1, at 100 mV of differential, with OUT and OUTB required at their rails before each read. Each of the four delays runs from SAEN at 50 % to an output's 50 % crossing in its own direction, and `delay_ps` is the greatest, the later output of the slower read. An output that does not cross, crosses ahead of SAEN or crosses back stops the run without a figure. `tests/delay_bench.rs` runs the delay deck on stand-in outputs made of ideal sources. Set delays must read back within 0.1 ps, each of the four delays must be taken as the greatest in turn, and a stuck, reverting, early or swapped output, a prior state off its rail and a missing or garbled cell must each fail. The NAND2 latch of commit `36422ef` took 694 ps at tt, 1133 ps at ss_hot and 450 ps at ff_cold to its later output (design review table, Section 6.4). The present amplifier takes 166 ps at tt, 254 ps at ss_hot and 114 ps at ff_cold in the `.ci/run` of commit `42d8d39`, and the row is met. The 163, 249 and 112 ps of `docs/sizing.md`, Section 4, were measured on the layout before the mos primitive took the PCell's geometry (design review table, Section 10).
+The locked row `delay` is served by `benches/delay.sp`. It reads data 1 after a full-swing sense of data 0 and data 0 after one of data 1, at 100 mV of differential, with OUT and OUTB required at their rails before each read. SAEN is driven by an ideal source that rises from 0 to VDD in 50 ps at the pin, and the row is met for that edge. A slower edge lengthens the delay. Each of the four delays runs from SAEN at 50 % to an output's 50 % crossing in its own direction, and `delay_ps` is the greatest, the later output of the slower read. An output that does not cross, crosses ahead of SAEN or crosses back stops the run without a figure. `tests/delay_bench.rs` runs the delay deck on stand-in outputs made of ideal sources. Set delays must read back within 0.1 ps, each of the four delays must be taken as the greatest in turn, and a stuck, reverting, early or swapped output, a prior state off its rail and a missing or garbled cell must each fail. The NAND2 latch of commit `36422ef` took 694 ps at tt, 1133 ps at ss_hot and 450 ps at ff_cold to its later output (design review table, Section 6.4). The present amplifier takes 166 ps at tt, 254 ps at ss_hot and 114 ps at ff_cold in the `.ci/run` of commit `42d8d39`, and the row is met. The 163, 249 and 112 ps of `docs/sizing.md`, Section 4, were measured on the layout before the mos primitive took the PCell's geometry (design review table, Section 10).
 
 The partners come from the `[mirror]` table of the description, and the command refuses any extracted net that has no declared partner. Magic extracts one netlist for every corner, so `signoff` runs the command once (`no_corners`). The planted faults are `n2_half_width` (`offset_prior_low`), `sa0_sab0_short` (LVS), `poly_spacing_cut` (DRC), `output_ungated` (`hold`), `cap_stub_sab0` (`cap_balance_net`) and `metal1_pad_sa0` (`cap_balance_total`).
 
